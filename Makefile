@@ -1,0 +1,46 @@
+BUILD   ?= build
+PYTHON  ?= python3
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BLOCKS   = fts_bias fts_array fts_drivers fts_tia
+NETLISTS = $(BLOCKS:%=$(BUILD)/xschem/%.spice)
+export PYTHONPATH := $(CURDIR)/python
+
+.PHONY: all netlists tools test demo signoff clean
+all: tools netlists cosim
+
+# TOOLS
+TOOLS = xschem ngspice iverilog vvp signoff $(PYTHON)
+tools:
+	@test -n "$(PDK_ROOT)" -a -f "$(XSCHEMRC)" || { echo "error: PDK_ROOT does not hold sky130A's xschemrc" >&2; exit 1; }
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; done
+	@$(PYTHON) -c "import numpy" || { echo "error: $(PYTHON) has no numpy" >&2; exit 1; }
+
+# SCHEMATICS
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym | tools
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o $(abspath $(@D)) $(abspath $<) >$(@:.spice=.log) 2>&1 || { cat $(@:.spice=.log); exit 1; }
+	@grep -q '^\.subckt $*' $@ || { echo "error: $@ has no .subckt $*" >&2; exit 1; }
+
+-include mk/*.mk
+
+# TESTS
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# WHOLE DAC AT TYPICAL
+demo: all
+	signoff sim signoff/furtapstim.toml tone --corner tt
+	$(PYTHON) -m furtapstim.show build/signoff/furtapstim.sim.tone
+
+signoff: all
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)
