@@ -7,11 +7,12 @@ from furtapstim.noisesum import NoiseReportError, read_totals, share
 REPORT = """
 inoise_total = 3.312551e-06
 onoise_total = 5.0e-06
-onoise_total_m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8 = 3.0e-06
-onoise_total_m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_id = 2.9e-06
-onoise_total_m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_1overf = 0.7e-06
-onoise_total_r.xdut.xbias.xr2 = 4.0e-06
-onoise_total_r.xdut.xbias.xr2_thermal = 4.0e-06
+onoise_total.m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8 = 3.0e-06
+onoise_total.m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8.id = 2.9e-06
+onoise_total.m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8.1overf = 0.7e-06
+inoise_total.m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8 = 9.0e+03
+onoise_total_r.xdut.xbias.xr2.rbody = 4.0e-06
+onoise_total_r.xdut.xbias.xr2.rbody_thermal = 4.0e-06
 onoise_total_r.xdut.xtia.xr1 = 1.0e-06
 onoise_total_r.xdut.xbiasx.xr3 = 9.0e-06
 """

@@ -36,9 +36,9 @@ def share(totals, instance):
     A device's parts (thermal, flicker and the like) are printed beside its total, so only names
     that extend no other name are added, and nothing counts twice.
     """
-    prefix = re.compile(rf"^onoise_total_\w\.{re.escape(instance.lower())}\.")
+    prefix = re.compile(rf"^onoise_total[._][a-z]\.{re.escape(instance.lower())}\.")
     inside = [name for name in totals if prefix.match(name)]
-    wholes = [name for name in inside if not any(name.startswith(other + "_") for other in inside)]
+    wholes = [name for name in inside if not any(name.startswith((other + "_", other + ".")) for other in inside)]
     return math.sqrt(sum(totals[name] ** 2 for name in wholes))
 
 

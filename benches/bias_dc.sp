@@ -1,131 +1,0 @@
-bias_dc: trim sweep of fts_bias driving fts_array, summing nodes held at 0.5 V
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/fts_bias.spice
-.include ../build/xschem/fts_array.spice
-.param vdd=1.8
-
-* SUPPLIES AND REFERENCE
-vdd vdd 0 {vdd}
-vddb vddb 0 {vdd}  $ bias block alone, for its power
-iref vddb irefin 10u
-rref vddb irefin 10meg
-rirf irefin iref 1k
-vsettle settlein 0 {vdd}
-rsettle settlein settle 1k
-
-* TRIM CODE
-vcode code 0 31
-btrim5 t5 0 v = {vdd} * (floor(v(code) / 32) - 2 * floor(v(code) / 64))
-btrim4 t4 0 v = {vdd} * (floor(v(code) / 16) - 2 * floor(v(code) / 32))
-btrim3 t3 0 v = {vdd} * (floor(v(code) / 8) - 2 * floor(v(code) / 16))
-btrim2 t2 0 v = {vdd} * (floor(v(code) / 4) - 2 * floor(v(code) / 8))
-btrim1 t1 0 v = {vdd} * (floor(v(code) / 2) - 2 * floor(v(code) / 4))
-btrim0 t0 0 v = {vdd} * (floor(v(code) / 1) - 2 * floor(v(code) / 2))
-rt5 t5 trim5 1k
-rt4 t4 trim4 1k
-rt3 t3 trim3 1k
-rt2 t2 trim2 1k
-rt1 t1 trim1 1k
-rt0 t0 trim0 1k
-
-* EVEN TAPS TO SUMP, ODD TAPS TO SUMN
-vtaplo taplo 0 0
-vtaphi taphi 0 {vdd}
-rdp0 taplo dp0 1k
-rdn0 taphi dn0 1k
-rdp1 taphi dp1 1k
-rdn1 taplo dn1 1k
-rdp2 taplo dp2 1k
-rdn2 taphi dn2 1k
-rdp3 taphi dp3 1k
-rdn3 taplo dn3 1k
-rdp4 taplo dp4 1k
-rdn4 taphi dn4 1k
-rdp5 taphi dp5 1k
-rdn5 taplo dn5 1k
-rdp6 taplo dp6 1k
-rdn6 taphi dn6 1k
-rdp7 taphi dp7 1k
-rdn7 taplo dn7 1k
-rdp8 taplo dp8 1k
-rdn8 taphi dn8 1k
-rdp9 taphi dp9 1k
-rdn9 taplo dn9 1k
-rdp10 taplo dp10 1k
-rdn10 taphi dn10 1k
-rdp11 taphi dp11 1k
-rdn11 taplo dn11 1k
-rdp12 taplo dp12 1k
-rdn12 taphi dn12 1k
-rdp13 taphi dp13 1k
-rdn13 taplo dn13 1k
-rdp14 taplo dp14 1k
-rdn14 taphi dn14 1k
-rdp15 taphi dp15 1k
-rdn15 taplo dn15 1k
-
-* SUMMING NODES HELD BY THE BENCH IN PLACE OF THE TIA
-vsump sump 0 0.5
-vsumn sumn 0 0.5
-
-xbias vddb 0 iref trim5 trim4 trim3 trim2 trim1 trim0 settle vbp vbc ibtia fts_bias
-* TIA BIAS INPUT AS A DIODE-CONNECTED PMOS
-xtia ibtia ibtia vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xarr vdd vbp vbc dp15 dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+ dn15 dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 sump sumn fts_array
-
-.control
-save i(vsump) i(vsumn)
-dc vcode 0 63 1
-let fs = i(vsump) + i(vsumn)
-let mid = (fs[31] + fs[32]) / 2
-let down_pct = 100 * (mid - fs[0]) / mid
-let up_pct = 100 * (fs[63] - mid) / mid
-let steps = 100 * (fs[1,63] - fs[0,62]) / mid
-let step_max_pct = vecmax(steps)
-let step_min_pct = vecmin(steps)
-echo "down_pct = $&down_pct"
-echo "up_pct = $&up_pct"
-echo "step_max_pct = $&step_max_pct"
-echo "step_min_pct = $&step_min_pct"
-
-* HEADROOM AT BOTH ENDS OF THE RANGE
-alter vcode dc = 0
-op
-let margin = vector(4)
-let margin[0] = abs(@m.xbias.xmbase.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmbase.msky130_fd_pr__nfet_01v8[vdsat])
-let margin[1] = abs(@m.xbias.xmrc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xmrc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[2] = abs(@m.xbias.xmtia.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmtia.msky130_fd_pr__nfet_01v8[vdsat])
-let margin[3] = abs(@m.xbias.xmvs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmvs.msky130_fd_pr__nfet_01v8[vdsat])
-let worst = vecmin(margin)
-set worst0 = "$&worst"
-alter vcode dc = 63
-op
-let margin = vector(6)
-let margin[0] = abs(@m.xbias.xmbase.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmbase.msky130_fd_pr__nfet_01v8[vdsat])
-let margin[1] = abs(@m.xbias.xmrc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xmrc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[2] = abs(@m.xbias.xmtia.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmtia.msky130_fd_pr__nfet_01v8[vdsat])
-let margin[3] = abs(@m.xbias.xmvs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmvs.msky130_fd_pr__nfet_01v8[vdsat])
-let margin[4] = abs(@m.xbias.xmu0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmu0.msky130_fd_pr__nfet_01v8[vdsat])
-let margin[5] = abs(@m.xbias.xmu62.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmu62.msky130_fd_pr__nfet_01v8[vdsat])
-let worst = vecmin(margin)
-set worst63 = "$&worst"
-let both = vector(2)
-let both[0] = $worst0
-let both[1] = $worst63
-let vdsat_margin_mv = 1e3 * vecmin(both)
-echo "vdsat_margin_mv = $&vdsat_margin_mv"
-
-* FILTER POLE WITH SETTLE LOW, CHANNEL CONDUCTANCE ONLY
-alter vcode dc = 31
-alter vsettle dc = 0
-op
-let gvbp = @m.xbias.xmfvbp.msky130_fd_pr__nfet_01v8[gds] + @m.xbias.xmbvbp.msky130_fd_pr__nfet_01v8[gds]
-let cvbp = abs(@m.xbias.xmkvbp.msky130_fd_pr__pfet_01v8_lvt[cgg])
-let pole_hz = gvbp / (2 * 3.14159265 * cvbp)
-echo "filter_pole_hz = $&pole_hz"
-let cap_pf = 1e12 * cvbp
-echo "filter_cap_pf = $&cap_pf"
-.endc
-.end
