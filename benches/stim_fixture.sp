@@ -1,6 +1,3 @@
-* DIGITAL SUPPLY, APART FROM THE MACRO'S OWN
-vdig vdig 0 {vdd}
-
 * CLOCK AND RESET
 * Rising edges at 2.5 ns + k * 10 ns, so a 10 ns grid from 5 ns sees the
 * taps settled and the outputs 2.5 ns before the drivers switch.

@@ -5,8 +5,10 @@ tone: whole DAC with its stimulus logic, -3 dBFS tone at fs/1024
 .include stim_fixture.sp
 .model stim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tone.vvp"]
 
-* MACRO SUPPLY, REFERENCE AND COMMON MODE
+* SUPPLIES, REFERENCE AND COMMON MODE
+* The logic's buffers sit on vdig, so i(vdd) is the macro's own current.
 vdd vdd 0 {vdd}
+vdig vdig 0 {vdd}
 iref vdd irefin 10u
 rref vdd irefin 10meg
 rirf irefin iref 1k

@@ -4,7 +4,7 @@
 STIM_RTL      = rtl/fts_stim_cosim.sv rtl/fts_stim.sv rtl/fts_stim_source.sv \
                 rtl/fts_sine_rom.sv rtl/fts_ciff.sv rtl/fts_settle.sv
 COSIM_SETTLE ?= 64
-COSIM_IMAGES  = dcp dcn mid tone ramp p0101 p0011 p0111
+COSIM_IMAGES  = dcp dcn mid tone ramp p0101 p0011 p0111 p1010 start
 
 COSIM_dcp   = -Pfts_stim_cosim.MODE=0 -Pfts_stim_cosim.DC_LEVEL=32767
 COSIM_dcn   = -Pfts_stim_cosim.MODE=0 -Pfts_stim_cosim.DC_LEVEL=-32768
@@ -14,6 +14,11 @@ COSIM_ramp  = -Pfts_stim_cosim.MODE=1 -Pfts_stim_cosim.RAMP_STEP=64
 COSIM_p0101 = -Pfts_stim_cosim.MODE=3 -Pfts_stim_cosim.PATTERN=5
 COSIM_p0011 = -Pfts_stim_cosim.MODE=3 -Pfts_stim_cosim.PATTERN=3
 COSIM_p0111 = -Pfts_stim_cosim.MODE=3 -Pfts_stim_cosim.PATTERN=7
+COSIM_p1010 = -Pfts_stim_cosim.MODE=3 -Pfts_stim_cosim.PATTERN=10
+
+# The start-up bench keeps the product's settle length, so settle stays high.
+COSIM_start = -Pfts_stim_cosim.MODE=0 -Pfts_stim_cosim.DC_LEVEL=0
+SETTLE_start = 16384
 
 .PHONY: cosim
 cosim: $(COSIM_IMAGES:%=$(BUILD)/cosim/%.vvp)
@@ -21,4 +26,4 @@ cosim: $(COSIM_IMAGES:%=$(BUILD)/cosim/%.vvp)
 $(BUILD)/cosim/%.vvp: $(STIM_RTL) mk/stim.mk
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -s fts_stim_cosim -o $@ \
-	  $(COSIM_$*) -Pfts_stim_cosim.SETTLE_CYCLES=$(COSIM_SETTLE) $(STIM_RTL)
+	  $(COSIM_$*) -Pfts_stim_cosim.SETTLE_CYCLES=$(or $(SETTLE_$*),$(COSIM_SETTLE)) $(STIM_RTL)

@@ -45,12 +45,16 @@ module fts_stim #(
     .settle (settle)
   );
 
+  localparam logic [15:0] TAP_RESET = 16'h5555;
+
   // TAP REGISTER
+  // It resets to alternate ones and zeros, which the symmetric weights split
+  // exactly in half, so the output starts at mid-scale instead of a full-scale step.
   assign next_bit = (mode == 2'd3) ? pattern[pattern_index] : modulator_bit;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      tap           <= '0;
+      tap           <= TAP_RESET;
       pattern_index <= 2'd3;
     end else begin
       tap           <= {tap[14:0], next_bit};

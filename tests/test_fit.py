@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from furtapstim.fit import (RecordError, fir_levels, fit_record, fit_records, inband_sndr_db, isi_diff_pct,
+from furtapstim.fit import (RecordError, common_mode_error_mv, fir_levels, fit_record, fit_records, inband_sndr_db, isi_diff_pct,
                             periodic_mean, single_pole)
 
 WEIGHTS = [1, 2, 4, 7, 11, 15, 18, 20, 20, 18, 15, 11, 7, 4, 2, 1]
@@ -134,3 +134,38 @@ def test_isi_difference_is_a_magnitude_in_either_order():
     assert isi_diff_pct(0.1003, 0.1000) == pytest.approx(0.03, rel=1e-6)
     assert isi_diff_pct(0.1000, 0.1003) == pytest.approx(0.03, rel=1e-6)
     assert isi_diff_pct(-0.001, 0.0) == pytest.approx(0.1, rel=1e-6)
+
+
+# START-UP COMMON MODE
+
+def test_common_mode_error_is_a_magnitude():
+    assert common_mode_error_mv(0.95, 0.87, 0.9) == pytest.approx(10.0)
+    assert common_mode_error_mv(0.85, 0.93, 0.9) == pytest.approx(10.0)
+
+
+def test_outputs_stuck_low_read_far_beyond_the_limit():
+    assert common_mode_error_mv(0.0, 0.0, 0.9) == pytest.approx(900.0)
+    assert common_mode_error_mv(0.0, 0.0, 0.9) > 20
+
+
+def test_missing_level_fails():
+    with pytest.raises(RecordError, match="not a number"):
+        common_mode_error_mv(float("nan"), 0.9, 0.9)
+    with pytest.raises(RecordError, match="not a number"):
+        common_mode_error_mv(None, 0.9, 0.9)
+
+
+def test_linear_phase_error_at_the_tone_is_not_distortion():
+    samples, bits, settle = tone_record(NOMINAL_GAIN)
+    fit = fit_record(samples, bits, WEIGHTS, skip=settle)
+    fit.model = fit.offset + (fit.model - fit.offset) * 1.01
+    assert inband_sndr_db(fit) > 100
+
+
+def test_second_harmonic_reads_back():
+    samples, bits, settle = tone_record(NOMINAL_GAIN)
+    body = samples[settle:]
+    first = 2 * abs(np.fft.rfft(body)[1]) / len(body)
+    phase = 2 * math.pi * np.arange(len(samples)) / 1024
+    fit = fit_record(samples + first * 10 ** (-66 / 20) * np.cos(2 * phase), bits, WEIGHTS, skip=settle)
+    assert inband_sndr_db(fit) == pytest.approx(66, abs=0.5)

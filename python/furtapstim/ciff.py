@@ -270,9 +270,12 @@ def simulate(stimulus, cycles, trace_states=False):
     return bits
 
 
+TAP_RESET = 0x5555   # alternate bits: half the weight on each side, so mid-scale
+
+
 def taps(bits):
     """tap[15:0] after each edge, as ints, from the tap[0] sequence."""
-    value = 0
+    value = TAP_RESET
     out = np.zeros(len(bits), dtype=np.int64)
     for n, bit in enumerate(bits):
         value = ((value << 1) | int(bit)) & ((1 << TAP_COUNT) - 1)

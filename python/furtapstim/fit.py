@@ -133,17 +133,29 @@ def fit_record(samples, bits, weights, skip=0):
 
 
 def inband_sndr_db(fit, tone_bin=1, band_bins=BAND_BINS):
-    """In-band SNDR of a coherent record: the tone of the output against the fit's residual in bins 1..band_bins."""
+    """In-band SNDR of a coherent record against the fit, once its gain and delay are refined in band.
+
+    The least-squares fit weighs every frequency alike, so the out-of-band quantization noise sets
+    its pole and delay. A gain and a delay taken again at the tone, where a linear error is no
+    distortion, leave in the band only what the circuit adds.
+    """
     record = fit.record
-    if len(record) < 4 * band_bins:
-        raise RecordError("record too short for its band")
-    spectrum = np.fft.rfft(record) / len(record)
-    residual = np.fft.rfft(fit.residual) / len(record)
+    size = len(record)
+    if size < 4 * band_bins or not 0 < tone_bin <= band_bins:
+        raise RecordError("record too short for its band, or the tone lies outside it")
+    spectrum = np.fft.rfft(record)
+    model = np.fft.rfft(fit.model - fit.offset)
+    if abs(model[tone_bin]) == 0:
+        raise RecordError("no tone in the fitted model")
+    ratio = spectrum[tone_bin] / model[tone_bin]
+    delay = -np.angle(ratio) / (2 * math.pi * tone_bin / size)           # in samples
+    bins = np.arange(len(model))
+    refined = np.abs(ratio) * model * np.exp(-2j * math.pi * bins * delay / size)
+    refined[0] = spectrum[0]
+    error = spectrum - refined
     signal = 2 * abs(spectrum[tone_bin]) ** 2
-    error = 2 * np.sum(np.abs(residual[1: band_bins + 1]) ** 2)
-    if signal <= 0:
-        raise RecordError("no tone in the record")
-    return 10 * math.log10(signal / max(error, 1e-300))
+    noise = 2 * np.sum(np.abs(error[1: band_bins + 1]) ** 2)
+    return 10 * math.log10(signal / max(noise, 1e-300 * signal))
 
 
 def periodic_mean(times, values, period, start, periods):
@@ -165,3 +177,11 @@ def periodic_mean(times, values, period, start, periods):
 def isi_diff_pct(mean_first, mean_second, full_scale=FULL_SCALE_VPP):
     """Magnitude of the difference of two pattern means, in percent of full scale."""
     return 100.0 * abs(mean_first - mean_second) / full_scale
+
+
+def common_mode_error_mv(positive, negative, reference):
+    """Magnitude of the output common mode's distance from its reference, in mV."""
+    for name, value in (("positive", positive), ("negative", negative), ("reference", reference)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise RecordError(f"{name} output level is not a number: {value!r}")
+    return 1e3 * abs((positive + negative) / 2 - reference)

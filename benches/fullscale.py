@@ -1,0 +1,92 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
+from furtapstim.bench import BenchError, Corner, dac_deck, run, static_full_scale, table  # noqa: E402
+from furtapstim.fit import FULL_SCALE_U, FULL_SCALE_VPP, fit_records  # noqa: E402
+from furtapstim.records import cycle_samples  # noqa: E402
+from furtapstim.weights import WEIGHTS  # noqa: E402
+
+MID = 31
+FIRST_BIT, SKIP, MEASURED = 40, 40, 200     # cycles: fit from cycle 95, after settle falls at 66
+STOP_US = (FIRST_BIT + len(WEIGHTS) - 1 + SKIP + MEASURED + 1) * 0.01 + 0.005
+
+
+def code_currents(corner):
+    """Array current into summing nodes held at the TIA input level, for all 64 codes."""
+    taps = " ".join(f"dp{k}" for k in range(15, -1, -1)) + "\n+ " + " ".join(f"dn{k}" for k in range(15, -1, -1))
+    bits = "\n".join(f"btrim{bit} trimsrc{bit} 0 v = {{vdd}} * (floor(v(code) / {2 ** bit}) - 2 * floor(v(code) / {2 ** (bit + 1)}))\n"
+                     f"rtrim{bit} trimsrc{bit} trim{bit} 1k" for bit in range(6))
+    deck = f"""trim search: array current at every code
+{corner.includes}
+vdd vdd 0 {{vdd}}
+iref vdd irefin 10u
+rref vdd irefin 10meg
+rirf irefin iref 1k
+rsettle 0 settle 1k
+vcode code 0 {MID}
+{bits}
+vtaplo taplo 0 0
+vtaphi taphi 0 {{vdd}}
+""" + "\n".join(f"rdp{k} {'taplo' if k % 2 == 0 else 'taphi'} dp{k} 100\nrdn{k} {'taphi' if k % 2 == 0 else 'taplo'} dn{k} 100"
+                for k in range(16)) + f"""
+vsump sump 0 0.5
+vsumn sumn 0 0.5
+xbias vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 settle vbp vbc ibtia fts_bias
+xtiabias ibtia ibtia vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xarray vdd vbp vbc
++ {taps} sump sumn fts_array
+.control
+save i(vsump) i(vsumn)
+dc vcode 0 63 1
+let total = -(i(vsump) + i(vsumn))
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt total
+.endc
+.end
+"""
+    run(corner, "codes", deck)
+    columns = table(corner, "codes.txt")
+    current = columns["total"]
+    if len(current) != 64 or np.any(current <= 0):
+        raise BenchError("the code sweep did not give 64 positive currents")
+    return current
+
+
+def record(corner, image, trim_code):
+    body = f"""* {image.upper()} AT TRIM CODE {trim_code}
+.control
+save v(outp) v(outn) v(tap0)
+tran 5n {STOP_US:.3f}u
+linearize v(outp) v(outn) v(tap0)
+set wr_singlescale
+set wr_vecnames
+wrdata {image}.txt v(outp) v(outn) v(tap0)
+.endc"""
+    run(corner, image, dac_deck(corner, f"fullscale: {image}", image, body, trim_code=trim_code), minutes=30)
+    samples, bits = cycle_samples(corner.folder / f"{image}.txt", corner.vdd)
+    return samples[FIRST_BIT + len(WEIGHTS) - 1:], bits[FIRST_BIT:]
+
+
+def main():
+    corner = Corner()
+    current = code_currents(corner)
+    static_vpp = 2 * FULL_SCALE_U * static_full_scale(corner, MID)
+    full_scale = static_vpp * current / current[MID]
+    middle = (full_scale[31] + full_scale[32]) / 2
+    code = int(np.argmin(np.abs(full_scale - FULL_SCALE_VPP)))
+    print(f"trim_code = {code}")
+    print(f"pretrim_error_pct = {100 * (middle / FULL_SCALE_VPP - 1):.3f}")
+    print(f"predicted_error_pct = {100 * (full_scale[code] / FULL_SCALE_VPP - 1):.3f}")
+
+    fit = fit_records([record(corner, "dcp", code), record(corner, "dcn", code)], WEIGHTS, skip=SKIP)
+    print(f"gain_error_pct = {fit.gain_error_pct():.3f}")
+    print(f"fit_pole_ns = {fit.tau * 10:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,62 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
+from furtapstim.bench import BenchError, Corner, dac_deck, run  # noqa: E402
+from furtapstim.fit import common_mode_error_mv  # noqa: E402
+
+RAMP = "pwl(0 0 1u {vdd})"
+
+# start name: (sources, initial conditions, last arrival in us)
+STARTS = {
+    "zero": (f"""vdd vdd 0 {RAMP}
+vdig vdig 0 {RAMP}
+iref vdd irefin 10u
+vcm vcmin 0 0.9""", "", 1.0),
+    "outputs_high": (f"""vdd vdd 0 {RAMP}
+vdig vdig 0 {RAMP}
+iref vdd irefin 10u
+vcm vcmin 0 0.9""", ".ic v(outp)={vdd} v(outn)={vdd}", 1.0),
+    "late_inputs": (f"""vdd vdd 0 {RAMP}
+vdig vdig 0 {RAMP}
+iref vdd irefin pwl(0 0 1.9u 0 2u 10u)
+vcm vcmin 0 pwl(0 0 1.9u 0 2u 0.9)""", "", 2.0),
+}
+
+
+def start(corner, name):
+    sources, initial, arrival = STARTS[name]
+    stop = arrival + 2.0
+    body = f"""* START: {name.replace('_', ' ')}, MEASURED 2 US AFTER THE LAST INPUT
+{initial}
+.control
+save v(outp) v(outn) v(vcm) v(settle)
+tran 1n {stop}u uic
+meas tran outp_end find v(outp) at={stop}u
+meas tran outn_end find v(outn) at={stop}u
+meas tran vcm_end find v(vcm) at={stop}u
+meas tran settle_end find v(settle) at={stop}u
+echo "startup_outp = $&outp_end"
+echo "startup_outn = $&outn_end"
+echo "startup_vcm = $&vcm_end"
+echo "startup_settle = $&settle_end"
+.endc"""
+    log = run(corner, name, dac_deck(corner, f"startup: {name}", "start", body, sources=sources), minutes=30)
+    values = {key: float(value) for key, value in
+              (line.split(" = ") for line in log.splitlines() if line.startswith("startup_"))}
+    if len(values) != 4:
+        raise BenchError(f"the {name} start printed {sorted(values)}, not its four levels")
+    if values["startup_settle"] < corner.vdd / 2:
+        raise BenchError(f"settle fell during the {name} start, so the filter was not bypassed")
+    return common_mode_error_mv(values["startup_outp"], values["startup_outn"], values["startup_vcm"])
+
+
+def main():
+    corner = Corner()
+    for name in STARTS:
+        print(f"cm_error_mv = {start(corner, name):.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it. They worked concrete
+cases through it by hand and reported only faults that they could show. A second reading of the
+plan and the specification added S1 to S4. The table keeps each case, its severity, what was done
+about it and the test or run that covers it. Runs are named by their bench and corner, and every
+figure in them comes from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Comparing the output with an ideal plus or minus 0.75 over 200 cycles is wrong by up to one
+       bit of the modulator (1.33% of full scale), so a perfect DAC could fail the 0.5% gain row.
+     - serious
+     - The fullscale bench records the tap stream and fits gain, offset, pole and delay of its ideal
+       FIR response to both full-scale records by least squares.
+     - ``tests/test_fit.py``: a planted 0.30% error reads 0.30 +- 0.02% in both signs, a factor of
+       2 reads +100%, a 150-cycle record fails. Bench ``fullscale`` at every corner.
+   * - R2
+     - The bias line is shared by every cell, so its noise reaches the output at full scale
+       (26 uV in band at u = 0.75) against a 20 uV row.
+     - serious
+     - vbp and vbc pass through a pseudo-resistor and 22.5 pF filter, bypassed while settle is high.
+     - Bench ``noise`` prints the bias share (``bias_uv``) in both states.
+   * - R3
+     - A tone reference without fitted gain and delay limits a good circuit to 49 to 64 dB.
+     - serious
+     - The tone bench fits gain, offset, delay and pole, then takes gain and delay again at the tone
+       before it reads the in-band residual of 1024 cycles after 100 settling cycles.
+     - ``tests/test_fit.py``: 0.3% gain and 2 ns delay read above 100 dB, a -70 dBc third harmonic
+       reads 70 +- 0.5 dB, a -66 dBc second harmonic 66 +- 0.5 dB. Bench ``tone`` at tt.
+   * - R4
+     - A cell that changes side moves 2 I of differential current, so the DAC may show only 6 ps of
+       rise-to-fall skew. At reltol 1e-3 the outputs are resolved only to about 0.9 mV.
+     - serious
+     - Latches transparent while clk is low with a symmetric set and reset path, patterns fed through
+       the tap register, reltol 1e-5, means over whole periods after 60 cycles.
+     - Bench ``isi`` at every corner, with its null, reltol and 0111 checks at tt (rows
+       ``isi_null``, ``isi_reltol``, ``isi_half_scale``).
+   * - R5
+     - A binary or segmented trim with 2% units breaks the 0.7% step bound in most 20-sample runs.
+     - serious
+     - 63 identical thermometer units at one drain voltage, decoded by rows and columns in
+       transistors, each unit with two exclusive source paths of equal resistance.
+     - Bench ``trim`` with 20 mismatch samples at every corner.
+   * - R6
+     - At slow transistors, low resistors, 1.62 V and 0 C the trim must add about 20%.
+     - serious at the crossing
+     - The middle code sits about 2% above 1.0 Vpp at typical and R_f is drawn 2 um wide.
+     - Bench ``fullscale`` at both crossings; not yet run (listed in signoff/pending).
+   * - R7
+     - The input common mode follows the output common mode at 0.4 V/V, so the outputs can stick at
+       a rail at the slow corner.
+     - serious
+     - A CMFB that can turn the second-stage loads fully off, an lvt input pair with its tail
+       saturated up to v_icm = 0.8 V at slow, and the common-mode loop measured with R_f and R_c
+       closed.
+     - Bench ``startup`` (three starts) and bench ``stability`` at every corner.
+   * - R8
+     - The rows imply about 200 runs, which would take CI 45 to 95 minutes, and a per-unit cascode
+       and switch would triple every whole-DAC run.
+     - serious for the CI aim
+     - One cascode and one switch pair a tap, short benches for faults, ``xtrtol`` at 7 for the mixed
+       runs, whole-DAC DC sweeps avoided where a held summing node serves.
+     - The bench times of the last CI run, in the README.
+   * - R9
+     - Standard PMOS leaves the TIA tail and the array cascode without headroom at slow.
+     - minor
+     - The TIA input pair, the array cascodes and the switches are pfet_01v8_lvt, and the switch low
+       level is 0 V.
+     - ``vdsat_margin_mv`` of benches ``trim``, ``stability`` and ``array_dc`` at every corner.
+   * - S1
+     - Once settle has fallen, a trim change acts through the millisecond filter, so a trim search
+       stepping a code a millisecond reads a lagging full scale.
+     - serious
+     - A trim change restarts the 2^14-cycle settle period without resetting the stimulus, and a
+       trim search must wait for settle to fall before it measures.
+     - ``tests/test_stim_rtl.py``: settle restarts on two trim changes with the tap stream unchanged.
+   * - S2
+     - Transients that run with the filter bypassed never see the charge that the bypass switch
+       leaves on the held bias lines in service.
+     - serious
+     - The settle length is a parameter. Transient benches use 64 cycles, so settle falls before
+       every measured window, and the DC trim sweep runs with settle low. The start-up bench keeps
+       2^14 cycles.
+     - Benches ``fullscale``, ``isi``, ``tone`` and ``trim``.
+   * - S3
+     - The gain and ISI rows are judged on schematics, though they bind on extracted transistors.
+     - serious
+     - The drawn array with its own configuration of kind analog, and the fullscale and isi benches
+       on its extraction.
+     - Not built yet; listed in signoff/pending.
+   * - S4
+     - The start-up, ISI and agreement figures have only an upper limit, so a large negative error
+       would pass.
+     - serious
+     - Each of these figures is a magnitude.
+     - ``tests/test_fit.py``: outputs stuck at ground read 900 mV, a -0.1% ISI difference reads
+       0.1%. The agreement bench is not built yet; its rule is in its pending row.

@@ -1,0 +1,142 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from furtapstim.records import read_wrdata
+
+ROOT = Path(__file__).resolve().parents[2]
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                    r"unable to open|could not find|mismatched xspice", re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+class Corner:
+    """What signoff passes to a command bench, and the files every deck includes."""
+
+    def __init__(self):
+        self.folder = Path(setting("SIGNOFF_DIR"))
+        self.header = Path(setting("SIGNOFF_HEADER"))
+        self.netlist = Path(setting("SIGNOFF_NETLIST"))
+        self.vdd = float(setting("SIGNOFF_VDD"))
+        self.name = setting("SIGNOFF_CORNER")
+        kit = Path(setting("PDK_ROOT")) / KIT_CELLS
+        for path in (self.header, self.netlist, kit):
+            if not path.is_file():
+                raise BenchError(f"missing file {path}")
+        self.includes = "\n".join(f'.include "{path}"' for path in (self.header, kit, self.netlist))
+
+
+STEADY = """vdd vdd 0 {vdd}
+vdig vdig 0 {vdd}
+iref vdd irefin 10u
+vcm vcmin 0 0.9"""
+
+
+def dac_deck(corner, title, image, body, trim_code=31, options="klu bypass=1", sources=STEADY):
+    """Whole DAC with the stimulus logic in d_cosim, as the transient decks use it."""
+    vvp = ROOT / "build" / "cosim" / f"{image}.vvp"
+    if not vvp.is_file():
+        raise BenchError(f"missing {vvp}: run make cosim")
+    fixture = (ROOT / "benches" / "stim_fixture.sp").read_text()
+    return f"""{title}
+{corner.includes}
+.include "{ROOT / 'spice' / 'fts_dac.spice'}"
+.option {options}
+.param tcode = {trim_code}
+{fixture}
+.model stim d_cosim simulation="ivlng" sim_args=["{vvp}"]
+
+* SUPPLIES, REFERENCE AND COMMON MODE
+{sources}
+rref vdd irefin 10meg
+rirf irefin iref 1k
+rcm vcmin vcm 1k
+
+xdut vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 settle clk
++ tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
++ vcm outp outn fts_dac
+cloadp outp 0 10p
+cloadn outn 0 10p
+
+{body}
+.end
+"""
+
+
+def run(corner, name, deck, minutes=20):
+    """Run one deck in the bench's folder; any ngspice error fails the bench."""
+    path = corner.folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (corner.folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or (found := ERRORS.search(log)):
+        reason = found[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"
+        raise BenchError(f"{name}: ngspice failed ({reason}); see {corner.folder / (name + '.log')}")
+    return log
+
+
+def table(corner, name):
+    return read_wrdata(corner.folder / name)
+
+
+def trim_sources(trim_code):
+    if not 0 <= trim_code <= 63:
+        raise BenchError(f"trim code {trim_code} is outside 0 to 63")
+    return "\n".join(f"vtrim{bit} trimsrc{bit} 0 {{vdd * {(trim_code >> bit) & 1}}}\nrtrim{bit} trimsrc{bit} trim{bit} 1k"
+                     for bit in range(6))
+
+
+def static_full_scale(corner, trim_code=31):
+    """I_tot * R_f from two DC points with every tap to one side, the latches held transparent."""
+    taps = " ".join(f"tap{k}" for k in range(15, -1, -1))
+    deck = f"""static full scale
+{corner.includes}
+.include "{ROOT / 'spice' / 'fts_dac.spice'}"
+.option reltol=1e-6
+vdd vdd 0 {{vdd}}
+iref vdd irefin 10u
+rref vdd irefin 10meg
+rirf irefin iref 1k
+vcm vcmin 0 0.9
+rcm vcmin vcm 1k
+{trim_sources(trim_code)}
+rsettle 0 settle 1k
+vclk clk 0 0
+vtap tapsrc 0 {{vdd}}
+""" + "\n".join(f"rtap{k} tapsrc tap{k} 100" for k in range(16)) + f"""
+xdut vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 settle clk
++ {taps}
++ vcm outp outn fts_dac
+.control
+op
+let high = v(outp) - v(outn)
+echo "static_high = $&high"
+alter vtap dc = 0
+op
+let low = v(outp) - v(outn)
+echo "static_low = $&low"
+.endc
+.end
+"""
+    log = run(corner, f"static_{trim_code}", deck)
+    values = dict(line.split(" = ") for line in log.splitlines() if line.startswith("static_"))
+    if set(values) != {"static_high", "static_low"}:
+        raise BenchError("the static full-scale deck printed no result")
+    return (float(values["static_high"]) - float(values["static_low"])) / 2
