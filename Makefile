@@ -34,7 +34,7 @@ test: all
 # WHOLE DAC AT TYPICAL
 demo: all
 	signoff sim signoff/furtapstim.toml tone --corner tt
-	$(PYTHON) -m furtapstim.show build/signoff/furtapstim.sim.tone
+	$(PYTHON) -m furtapstim.show build/signoff/furtapstim.sim.tone/spec/tone/tt build/demo/tone.png
 
 signoff: all
 	@for config in signoff/*.toml; do \

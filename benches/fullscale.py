@@ -42,7 +42,7 @@ xarray vdd vbp vbc
 .control
 save i(vsump) i(vsumn)
 dc vcode 0 63 1
-let total = -(i(vsump) + i(vsumn))
+let total = i(vsump) + i(vsumn)
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt total
@@ -79,11 +79,20 @@ def main():
     full_scale = static_vpp * current / current[MID]
     middle = (full_scale[31] + full_scale[32]) / 2
     code = int(np.argmin(np.abs(full_scale - FULL_SCALE_VPP)))
-    print(f"trim_code = {code}")
+    print(f"dc_code = {code}")
     print(f"pretrim_error_pct = {100 * (middle / FULL_SCALE_VPP - 1):.3f}")
     print(f"predicted_error_pct = {100 * (full_scale[code] / FULL_SCALE_VPP - 1):.3f}")
 
+    # The DC sweep misses what the running DAC adds (the bias lines once settle has
+    # fallen, the switching), so the code is moved once more by the transient's own gain.
     fit = fit_records([record(corner, "dcp", code), record(corner, "dcn", code)], WEIGHTS, skip=SKIP)
+    measured = 2 * FULL_SCALE_U * fit.gain
+    better = int(np.argmin(np.abs(full_scale * measured / full_scale[code] - FULL_SCALE_VPP)))
+    if better != code:
+        print(f"first_code_error_pct = {fit.gain_error_pct():.3f}")
+        code = better
+        fit = fit_records([record(corner, "dcp", code), record(corner, "dcn", code)], WEIGHTS, skip=SKIP)
+    print(f"trim_code = {code}")
     print(f"gain_error_pct = {fit.gain_error_pct():.3f}")
     print(f"fit_pole_ns = {fit.tau * 10:.2f}")
 

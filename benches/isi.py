@@ -28,23 +28,24 @@ wrdata {name}.txt v(outp) v(outn)
     return periodic_mean(columns["time"], columns["v(outp)"] - columns["v(outn)"], 4 * PERIOD, START, PERIODS)
 
 
-def main():
+def main(check):
     corner = Corner()
     alternate = pattern_mean(corner, "p0101", 1e-5)
-    paired = pattern_mean(corner, "p0011", 1e-5)
-    print(f"diff_pct = {isi_diff_pct(alternate, paired):.5f}")
-    print(f"mean_0101_uv = {alternate * 1e6:.2f}")
-    print(f"mean_0011_uv = {paired * 1e6:.2f}")
-    if corner.name != "tt":
-        return
-    shifted = pattern_mean(corner, "p1010", 1e-5)
-    print(f"null_uv = {abs(shifted - alternate) * 1e6:.2f}")
-    fine = isi_diff_pct(pattern_mean(corner, "p0101", 1e-6), pattern_mean(corner, "p0011", 1e-6))
-    print(f"reltol_uv = {abs(fine - isi_diff_pct(alternate, paired)) * 1e4:.2f}")
-    scale = static_full_scale(corner)
-    three = pattern_mean(corner, "p0111", 1e-5)
-    print(f"half_scale_error_pct = {abs((three - alternate) / (0.5 * scale) - 1) * 100:.4f}")
+    if check == "main":
+        paired = pattern_mean(corner, "p0011", 1e-5)
+        print(f"diff_pct = {isi_diff_pct(alternate, paired):.5f}")
+        print(f"mean_0101_uv = {alternate * 1e6:.2f}")
+        print(f"mean_0011_uv = {paired * 1e6:.2f}")
+    elif check == "null":
+        print(f"null_uv = {abs(pattern_mean(corner, 'p1010', 1e-5) - alternate) * 1e6:.2f}")
+    elif check == "reltol":
+        print(f"reltol_uv = {abs(pattern_mean(corner, 'p0101', 1e-6) - alternate) * 1e6:.2f}")
+    elif check == "half":
+        three = pattern_mean(corner, "p0111", 1e-5)
+        print(f"half_scale_error_pct = {abs((three - alternate) / (0.5 * static_full_scale(corner)) - 1) * 100:.4f}")
+    else:
+        raise SystemExit(f"error: unknown check {check!r}")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1] if len(sys.argv) > 1 else "main")

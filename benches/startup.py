@@ -42,7 +42,9 @@ echo "startup_outn = $&outn_end"
 echo "startup_vcm = $&vcm_end"
 echo "startup_settle = $&settle_end"
 .endc"""
-    log = run(corner, name, dac_deck(corner, f"startup: {name}", "start", body, sources=sources), minutes=30)
+    # Reset is held until the supply is up, so the logic's flops see clock edges while it is low.
+    deck = dac_deck(corner, f"startup: {name}", "start", body, sources=sources, reset_end="1.5u")
+    log = run(corner, name, deck, minutes=30)
     values = {key: float(value) for key, value in
               (line.split(" = ") for line in log.splitlines() if line.startswith("startup_"))}
     if len(values) != 4:

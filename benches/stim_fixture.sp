@@ -1,10 +1,11 @@
 * CLOCK AND RESET
 * Rising edges at 2.5 ns + k * 10 ns, so a 10 ns grid from 5 ns sees the
-* taps settled and the outputs 2.5 ns before the drivers switch.
+* taps settled and the outputs 2.5 ns before the drivers switch. Reset must
+* see clock edges while it is low, because the logic's flops take it on an edge.
 vclk clksrc 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
 rclk clksrc clkin 50
 xclkbuf clkin 0 0 vdig vdig clk sky130_fd_sc_hd__buf_4
-vrst rstsrc 0 pwl(0 0 17.45n 0 17.55n {vdd})
+vrst rstsrc 0 pwl(0 0 {reset_end - 50e-12} 0 {reset_end + 50e-12} {vdd})
 rrst rstsrc rstin 50
 xrstbuf rstin 0 0 vdig vdig rst sky130_fd_sc_hd__buf_2
 

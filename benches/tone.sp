@@ -2,6 +2,7 @@ tone: whole DAC with its stimulus logic, -3 dBFS tone at fs/1024
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/fts_dac.spice
 .param tcode = 31
+.param reset_end = 17.5n
 .include stim_fixture.sp
 .model stim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tone.vvp"]
 
@@ -22,11 +23,11 @@ cloadp outp 0 10p
 cloadn outn 0 10p
 
 * RESET, REGISTER FILL, 100 SETTLING AND 1024 ANALYSED CYCLES
-.option klu bypass=1
+.option klu
 .csparam vdd_value = {vdd}
 
 .control
-save v(outp) v(outn) v(tap0) i(vdd)
+save v(outp) v(outn) v(tap0) i(vdd) v(xdut.vbp) v(xdut.vbc) v(xdut.sump) v(xdut.sumn) v(settle)
 tran 5n 11.405u
 meas tran idd_avg avg i(vdd) from=1.155u to=11.395u
 let power = -idd_avg * vdd_value * 1e3
@@ -35,5 +36,8 @@ linearize v(outp) v(outn) v(tap0)
 set wr_singlescale
 set wr_vecnames
 wrdata tone.txt v(outp) v(outn) v(tap0)
+setplot tran1
+linearize v(xdut.vbp) v(xdut.vbc) v(xdut.sump) v(xdut.sumn) v(settle)
+wrdata tone_bias.txt v(xdut.vbp) v(xdut.vbc) v(xdut.sump) v(xdut.sumn) v(settle)
 .endc
 .end

@@ -44,7 +44,7 @@ iref vdd irefin 10u
 vcm vcmin 0 0.9"""
 
 
-def dac_deck(corner, title, image, body, trim_code=31, options="klu bypass=1", sources=STEADY):
+def dac_deck(corner, title, image, body, trim_code=31, options="klu", sources=STEADY, reset_end="17.5n"):
     """Whole DAC with the stimulus logic in d_cosim, as the transient decks use it."""
     vvp = ROOT / "build" / "cosim" / f"{image}.vvp"
     if not vvp.is_file():
@@ -55,6 +55,7 @@ def dac_deck(corner, title, image, body, trim_code=31, options="klu bypass=1", s
 .include "{ROOT / 'spice' / 'fts_dac.spice'}"
 .option {options}
 .param tcode = {trim_code}
+.param reset_end = {reset_end}
 {fixture}
 .model stim d_cosim simulation="ivlng" sim_args=["{vvp}"]
 
