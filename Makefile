@@ -5,7 +5,7 @@ BLOCKS   = fts_bias fts_array fts_drivers fts_tia
 NETLISTS = $(BLOCKS:%=$(BUILD)/xschem/%.spice)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlists tools test demo signoff clean
+.PHONY: all netlists tools test demo signoff plots clean
 all: tools netlists cosim
 
 # TOOLS
@@ -44,3 +44,7 @@ signoff: all
 
 clean:
 	rm -rf $(BUILD)
+
+# DATASHEET PLOTS, FROM THE LAST SIGN-OFF RUN
+plots:
+	$(PYTHON) -m furtapstim.plots build/signoff/furtapstim/spec doc
