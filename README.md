@@ -17,7 +17,27 @@ furtapstim is an on-die test stimulus DAC for SoCs that carry 12-bit, 100 MHz mo
 
 ## Results
 
-All figures are from the schematic (kit devices with junction areas and estimated wire loads), from `signoff sim signoff/furtapstim.toml BENCH --corner CORNER` or the CI run named in the table. Noise is a `.noise` estimate. RESULTS_TABLE
+All figures come from the schematic (kit devices with junction areas and estimated wire loads), in the CI run of 2026-12-20 (`signoff run signoff/furtapstim.toml`, 40 minutes on 8 cores). Noise is a `.noise` estimate. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C).
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Full-scale error after trim, whole DAC with its logic | +-0.5% | 0.205% (0.171 to 0.205) | slow | met |
+| Full-scale error at the middle code, reported | none | -7.6% to +14.1% | fast, slow | reported |
+| Trim range down, 20 mismatch samples | at least 20% | 20.63% | slow | met |
+| Trim range up, 20 mismatch samples | at least 20% | 20.53% | slow | met |
+| Largest trim step, 20 mismatch samples | at most 0.7% | 0.676% | tt | met |
+| ISI, 0101 against 0011 | at most 0.02% FS | 0.0059% | slow | met |
+| In-band output noise, 1 kHz to 390 kHz | at most 20 uV | 18.6 uV | fast | met |
+| TIA differential phase margin | at least 55 deg | 66.7 deg | tt | met |
+| CMFB phase margin | at least 50 deg | 79.5 deg | fast | met |
+| Start-up common-mode error, three starts | at most 20 mV | 131.6 mV | tt | missed (pending) |
+| In-band SNDR of the whole DAC, -3 dBFS tone | at least 74 dB | 90.7 dB | tt | met |
+| Power of the analog blocks and drivers | at most 4 mW | 2.55 mW | tt | met |
+| Model SNDR, agreement, logic bench and flow | see limits | not built | | pending |
+
+The project's own rows hold the headroom of each block's tightest device (222 mV array, 175 mV bias, 75 mV TIA, all at slow), the drivers' rise-to-fall skew (1.7 ps at slow against a 4 ps share) and the checks of the ISI measurement at tt (null 6.3 uV, reltol 0.5 uV, half scale 0.022%).
+
+![Tone](doc/tone.png)
 
 The rows that are not met yet, and the parts not built yet, are listed in [signoff/pending](signoff/pending) with their reasons. CI prints that list.
 
@@ -27,7 +47,7 @@ Two commands, from a clone:
 
 | Command | What it does |
 |---|---|
-| `make demo` | builds the netlists and the stimulus images, runs the whole DAC with its logic at typical for a -3 dBFS tone (about 25 minutes on one core), prints SNDR and power, and writes `build/demo/tone.png` |
+| `make demo` | builds the netlists and the stimulus images, runs the whole DAC with its logic at typical for a -3 dBFS tone (about 20 minutes on one core), prints SNDR and power, and writes `build/demo/tone.png` (the plot needs matplotlib) |
 | `make test` | builds everything and runs the unit tests of the measurements, the modulator reference and the RTL |
 
 The tools that the project needs are on the machine: the SKY130 PDK under `PDK_ROOT`, xschem, ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog, Python 3 with numpy (and pytest for the tests), and `signoff`, the sign-off command. `make` stops with a clear error when one is missing. CI runs `signoff run` on every configuration in signoff/, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
@@ -62,4 +82,15 @@ fts_stim takes clk, rst_n, mode (DC, ramp, sine or pattern), the stimulus settin
 
 ## Bench times
 
-BENCH_TIMES
+Wall times in the CI run of 2026-12-20, each run on one core of a loaded 8-core machine. The aims are 15 s for a trim run, 15 minutes for the tone and 6 minutes for any other transient, so the tone and the ISI and start-up runs miss theirs (listed in signoff/pending).
+
+| Bench | Runs | Longest run | What one run simulates |
+|---|---|---|---|
+| trim | 63 | 6 s | bias and array, 64 DC points |
+| array_dc, stability, noise | 3 each | 12 s | DC, AC and `.noise` points |
+| drivers | 3 | 3.9 min | 6 cycles of drivers, array and bias |
+| fullscale | 3 | 10.1 min | 64 DC points, two static points, two 296-cycle whole-DAC transients |
+| isi | 3 | 14.4 min | two 100-cycle whole-DAC transients at reltol 1e-5 |
+| isi_null, isi_half, isi_reltol | 1 each | 22.8 min | two 100-cycle transients each (reltol 1e-6 in isi_reltol) |
+| startup | 3 | 15.5 min | three whole-DAC starts of 3 to 4 us |
+| tone | 1 | 21.4 min | 1140 cycles of the whole DAC with its logic |
