@@ -10,6 +10,13 @@ from furtapstim.weights import WEIGHTS
 ANALYSED, SETTLING = 1024, 100
 
 
+def tone_fit(record, vdd):
+    """Fit of the last 1024 cycles of a tone record, after 100 settling cycles."""
+    samples, bits = cycle_samples(record, vdd)
+    first = len(bits) - ANALYSED - SETTLING - (len(WEIGHTS) - 1)
+    return fit_record(samples[first + len(WEIGHTS) - 1:], bits[first:], WEIGHTS, skip=SETTLING)
+
+
 def main(arguments):
     if len(arguments) != 2:
         raise SystemExit("usage: python3 -m furtapstim.show RUN_FOLDER PNG")
@@ -24,9 +31,7 @@ def main(arguments):
     except ImportError:
         raise SystemExit("error: the plot needs matplotlib (python3 -m pip install matplotlib)") from None
 
-    samples, bits = cycle_samples(record, 1.8)
-    first = len(bits) - ANALYSED - SETTLING - (len(WEIGHTS) - 1)
-    fit = fit_record(samples[first + len(WEIGHTS) - 1:], bits[first:], WEIGHTS, skip=SETTLING)
+    fit = tone_fit(record, 1.8)
     sndr = inband_sndr_db(fit)
     print(f"in-band SNDR {sndr:.1f} dB, full scale {2 * 0.75 * fit.gain:.4f} Vpp at the middle trim code")
 
