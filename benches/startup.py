@@ -3,25 +3,19 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
-from furtapstim.bench import BenchError, Corner, dac_deck, run  # noqa: E402
+from furtapstim.bench import BenchError, Corner, dac_deck, echoed, run  # noqa: E402
 from furtapstim.fit import common_mode_error_mv  # noqa: E402
 
-RAMP = "pwl(0 0 1u {vdd})"
+RAMPED = """vdd vdd 0 pwl(0 0 1u {vdd})
+vdig vdig 0 pwl(0 0 1u {vdd})"""
+ON_TIME = "iref vdd irefin 10u\nvcm vcmin 0 0.9"
+LATE = "iref vdd irefin pwl(0 0 1.9u 0 2u 10u)\nvcm vcmin 0 pwl(0 0 1.9u 0 2u 0.9)"
 
 # start name: (sources, initial conditions, last arrival in us)
 STARTS = {
-    "zero": (f"""vdd vdd 0 {RAMP}
-vdig vdig 0 {RAMP}
-iref vdd irefin 10u
-vcm vcmin 0 0.9""", "", 1.0),
-    "outputs_high": (f"""vdd vdd 0 {RAMP}
-vdig vdig 0 {RAMP}
-iref vdd irefin 10u
-vcm vcmin 0 0.9""", ".ic v(outp)={vdd} v(outn)={vdd}", 1.0),
-    "late_inputs": (f"""vdd vdd 0 {RAMP}
-vdig vdig 0 {RAMP}
-iref vdd irefin pwl(0 0 1.9u 0 2u 10u)
-vcm vcmin 0 pwl(0 0 1.9u 0 2u 0.9)""", "", 2.0),
+    "zero": (f"{RAMPED}\n{ON_TIME}", "", 1.0),
+    "outputs_high": (f"{RAMPED}\n{ON_TIME}", ".ic v(outp)={vdd} v(outn)={vdd}", 1.0),
+    "late_inputs": (f"{RAMPED}\n{LATE}", "", 2.0),
 }
 
 
@@ -44,14 +38,10 @@ echo "startup_settle = $&settle_end"
 .endc"""
     # Reset is held until the supply is up, so the logic's flops see clock edges while it is low.
     deck = dac_deck(corner, f"startup: {name}", "start", body, sources=sources, reset_end="1.5u")
-    log = run(corner, name, deck, minutes=30)
-    values = {key: float(value) for key, value in
-              (line.split(" = ") for line in log.splitlines() if line.startswith("startup_"))}
-    if len(values) != 4:
-        raise BenchError(f"the {name} start printed {sorted(values)}, not its four levels")
-    if values["startup_settle"] < corner.vdd / 2:
+    values = echoed(run(corner, name, deck, minutes=30), "startup_", ("outp", "outn", "vcm", "settle"))
+    if values["settle"] < corner.vdd / 2:
         raise BenchError(f"settle fell during the {name} start, so the filter was not bypassed")
-    return common_mode_error_mv(values["startup_outp"], values["startup_outn"], values["startup_vcm"])
+    return common_mode_error_mv(values["outp"], values["outn"], values["vcm"])
 
 
 def main():

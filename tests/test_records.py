@@ -39,3 +39,21 @@ def test_tap_caught_mid_edge_fails(tmp_path):
     write(tmp_path / "edge.txt", time, {"v(outp)": time, "v(outn)": time, "v(tap0)": np.full(len(time), 0.9)})
     with pytest.raises(RecordError, match="mid-rail"):
         cycle_samples(tmp_path / "edge.txt", 1.8)
+
+
+# ECHOED FIGURES OF A COMMAND BENCH'S DECK
+
+def test_echoed_values_by_name():
+    from furtapstim.bench import echoed
+    log = "noise\nstartup_outp = 0.9\nstartup_outn = 0.91\nother = 3\n"
+    assert echoed(log, "startup_", ("outp", "outn")) == {"outp": 0.9, "outn": 0.91}
+
+
+def test_echoed_missing_repeated_or_garbled_fails():
+    from furtapstim.bench import BenchError, echoed
+    with pytest.raises(BenchError, match="once each"):
+        echoed("static_high = 1\n", "static_", ("high", "low"))
+    with pytest.raises(BenchError, match="once each"):
+        echoed("static_high = 1\nstatic_high = 2\nstatic_low = 0\n", "static_", ("high", "low"))
+    with pytest.raises(BenchError, match="not a number"):
+        echoed("static_high = x\nstatic_low = 0\n", "static_", ("high", "low"))

@@ -93,6 +93,21 @@ def run(corner, name, deck, minutes=20):
     return log
 
 
+def echoed(log, prefix, names):
+    """Values that a deck echoed as 'PREFIXname = value', each of the names exactly once."""
+    values = {}
+    for line in log.splitlines():
+        key, separator, value = line.partition(" = ")
+        if separator and key.startswith(prefix):
+            values.setdefault(key[len(prefix):], []).append(value)
+    if sorted(values) != sorted(names) or any(len(found) != 1 for found in values.values()):
+        raise BenchError(f"the deck echoed {sorted(values)}, not {sorted(names)} once each")
+    try:
+        return {key: float(found[0]) for key, found in values.items()}
+    except ValueError as error:
+        raise BenchError(f"the deck echoed a value that is not a number ({error})") from None
+
+
 def table(corner, name):
     return read_wrdata(corner.folder / name)
 
@@ -136,8 +151,5 @@ echo "static_low = $&low"
 .endc
 .end
 """
-    log = run(corner, f"static_{trim_code}", deck)
-    values = dict(line.split(" = ") for line in log.splitlines() if line.startswith("static_"))
-    if set(values) != {"static_high", "static_low"}:
-        raise BenchError("the static full-scale deck printed no result")
-    return (float(values["static_high"]) - float(values["static_low"])) / 2
+    values = echoed(run(corner, f"static_{trim_code}", deck), "static_", ("high", "low"))
+    return (values["high"] - values["low"]) / 2

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from furtapstim.records import read_wrdata
-from furtapstim.show import main as tone_plot
+from furtapstim.show import main as tone_plot, pyplot
 
 CORNERS = ("tt", "slow", "fast")
 
@@ -33,12 +33,7 @@ def main(arguments):
     if len(arguments) != 2:
         raise SystemExit("usage: python3 -m furtapstim.plots SPEC_FOLDER OUT_FOLDER")
     spec, out = Path(arguments[0]), Path(arguments[1])
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plot
-    except ImportError:
-        raise SystemExit("error: the plots need matplotlib (python3 -m pip install matplotlib)") from None
+    plot = pyplot()
     out.mkdir(parents=True, exist_ok=True)
     trim_plot(spec, out / "trim.png", plot)
     tone_plot([str(spec / "tone" / "tt"), str(out / "tone.png")])

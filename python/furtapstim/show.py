@@ -17,6 +17,16 @@ def tone_fit(record, vdd):
     return fit_record(samples[first + len(WEIGHTS) - 1:], bits[first:], WEIGHTS, skip=SETTLING)
 
 
+def pyplot():
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plot
+    except ImportError:
+        raise SystemExit("error: the plots need matplotlib (python3 -m pip install matplotlib)") from None
+    return plot
+
+
 def main(arguments):
     if len(arguments) != 2:
         raise SystemExit("usage: python3 -m furtapstim.show RUN_FOLDER PNG")
@@ -24,13 +34,7 @@ def main(arguments):
     record = folder / "tone.txt"
     if not record.is_file():
         raise SystemExit(f"error: {record} is missing; run the tone bench first")
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plot
-    except ImportError:
-        raise SystemExit("error: the plot needs matplotlib (python3 -m pip install matplotlib)") from None
-
+    plot = pyplot()
     fit = tone_fit(record, 1.8)
     sndr = inband_sndr_db(fit)
     print(f"in-band SNDR {sndr:.1f} dB, full scale {2 * 0.75 * fit.gain:.4f} Vpp at the middle trim code")
