@@ -1,5 +1,4 @@
 array_dc: fts_bias and fts_array at DC, summing nodes held at 0.5 V
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/fts_bias.spice
 .include ../build/xschem/fts_array.spice
 .param vdd=1.8

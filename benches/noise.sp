@@ -1,5 +1,4 @@
 noise: whole DAC at static taps, balanced and near full scale, .noise estimate
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/fts_dac.spice
 .csparam vdd_value = {vdd}
 

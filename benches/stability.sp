@@ -1,6 +1,5 @@
 fts_tia stability: differential and common-mode loop gain
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/fts_tia.spice
 
 * SUPPLY AND BIAS

@@ -1,5 +1,4 @@
 tone: whole DAC with its stimulus logic, -3 dBFS tone at fs/1024
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/fts_dac.spice
 .param tcode = 31
 .param reset_end = 17.5n

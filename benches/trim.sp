@@ -1,5 +1,4 @@
 trim: full scale at every trim code, bias and array into summing nodes held at the TIA input level
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/fts_bias.spice
 .include ../build/xschem/fts_array.spice
 .param vdd=1.8

@@ -6,7 +6,6 @@ from pathlib import Path
 from furtapstim.records import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[2]
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|could not find|mismatched xspice", re.I | re.M)
 
@@ -31,11 +30,13 @@ class Corner:
         self.netlist = Path(setting("SIGNOFF_NETLIST"))
         self.vdd = float(setting("SIGNOFF_VDD"))
         self.name = setting("SIGNOFF_CORNER")
-        kit = Path(setting("PDK_ROOT")) / KIT_CELLS
-        for path in (self.header, self.netlist, kit):
+        for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"missing file {path}")
-        self.includes = "\n".join(f'.include "{path}"' for path in (self.header, kit, self.netlist))
+        # The kit's standard cells come in the header, from the configuration's [spice] include.
+        if "sky130_fd_sc_hd.spice" not in self.header.read_text():
+            raise BenchError(f"{self.header} does not include the kit's standard cells")
+        self.includes = "\n".join(f'.include "{path}"' for path in (self.header, self.netlist))
 
 
 STEADY = """vdd vdd 0 {vdd}
