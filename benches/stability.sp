@@ -1,67 +1,93 @@
-fts_tia stability: differential and common-mode loop gain
+fts_tia stability: differential and common-mode loop gain, with the bias block and array at static taps
+.include ../spice/fts_dac.spice
 
-.include ../build/xschem/fts_tia.spice
-
-* SUPPLY AND BIAS
+* SUPPLY, REFERENCE AND COMMON MODE
 vsup vdd 0 {vdd}
-ibias ibtia 0 10u
-rbias ibtia 0 10meg
+iref vdd irefin 10u
+rref vdd irefin 10meg
+rirf irefin iref 1k
 vref vcmref 0 0.9
-rref vcmref vcm 10k
+rref2 vcmref vcm 10k
 
-* ARRAY STAND-IN
-varray vdda 0 {vdd}
-iap vdda sump 136u
-ian vdda sumn 136u
-cap sump 0 2p
-can sumn 0 2p
+* TRIM AT MID CODE, SETTLE LOW AS IN SERVICE
+vtrimhi trimhi 0 {vdd}
+rtrim5 0 trim5 1k
+rtrim4 trimhi trim4 1k
+rtrim3 trimhi trim3 1k
+rtrim2 trimhi trim2 1k
+rtrim1 trimhi trim1 1k
+rtrim0 trimhi trim0 1k
+rsettle 0 settle 1k
+
+* STATIC TAPS, BALANCED
+* The clock is held low, so the latches are transparent and each switch pair
+* follows its tap. Even taps steer to sump, odd taps to sumn.
+rclk 0 clk 1k
+rtap15 trimhi tap15 1k
+rtap14 0 tap14 1k
+rtap13 trimhi tap13 1k
+rtap12 0 tap12 1k
+rtap11 trimhi tap11 1k
+rtap10 0 tap10 1k
+rtap9 trimhi tap9 1k
+rtap8 0 tap8 1k
+rtap7 trimhi tap7 1k
+rtap6 0 tap6 1k
+rtap5 trimhi tap5 1k
+rtap4 0 tap4 1k
+rtap3 trimhi tap3 1k
+rtap2 0 tap2 1k
+rtap1 trimhi tap1 1k
+rtap0 0 tap0 1k
 
 * LOADS
 clp outp 0 10p
 cln outn 0 10p
 
-x1 vdd 0 sump sumn vcm ibtia outp outn fts_tia
+xdut vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 settle clk
++ tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
++ vcm outp outn fts_dac
 
 * LOOP PROBES
 * Each probe sits across a metal link of the cell, which is opened below.
 * The voltage source drives the amplifier side, the current source the return side.
-vdmp x1.gp sump dc 0 ac 1
-vdmn x1.gn sumn dc 0 ac -1
-idmp 0 sump dc 0 ac 0
-idmn 0 sumn dc 0 ac 0
-vcmp x1.pg x1.cmo dc 0 ac 1
-icmp 0 x1.cmo dc 0 ac 0
+vdmp xdut.xtia.gp xdut.sump dc 0 ac 1
+vdmn xdut.xtia.gn xdut.sumn dc 0 ac -1
+idmp 0 xdut.sump dc 0 ac 0
+idmn 0 xdut.sumn dc 0 ac 0
+vcmp xdut.xtia.pg xdut.xtia.cmo dc 0 ac 1
+icmp 0 xdut.xtia.cmo dc 0 ac 0
 
 .control
-alter @r.x1.rbp[resistance] = 1e12
-alter @r.x1.rbn[resistance] = 1e12
-alter @r.x1.rbc[resistance] = 1e12
-save vdd outp outn sump sumn x1.cmo vsup#branch vdmp#branch vdmn#branch vcmp#branch
+alter @r.xdut.xtia.rbp[resistance] = 1e12
+alter @r.xdut.xtia.rbn[resistance] = 1e12
+alter @r.xdut.xtia.rbc[resistance] = 1e12
+save vdd outp outn xdut.sump xdut.sumn xdut.xtia.cmo vsup#branch vdmp#branch vdmn#branch vcmp#branch
 
 * OPERATING POINT
 op
 let margin = 1
-let margin = min(margin, abs(@m.x1.xmpt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margin = min(margin, abs(@m.x1.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margin = min(margin, abs(@m.x1.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margin = min(margin, abs(@m.x1.xmp3p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xmp3p.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margin = min(margin, abs(@m.x1.xmp3n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xmp3n.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margin = min(margin, abs(@m.x1.xmpc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xmpc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margin = min(margin, abs(@m.x1.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margin = min(margin, abs(@m.x1.xmn1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.x1.xmn1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margin = min(margin, abs(@m.x1.xmn1n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.x1.xmn1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margin = min(margin, abs(@m.x1.xmn2p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.x1.xmn2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margin = min(margin, abs(@m.x1.xmn2n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.x1.xmn2n.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margin = min(margin, abs(@m.x1.xmnc1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.x1.xmnc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margin = min(margin, abs(@m.x1.xmnc2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.x1.xmnc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margin = min(margin, abs(@m.x1.xmnct.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xmnct.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin = min(margin, abs(@m.xdut.xtia.xmpt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtia.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin = min(margin, abs(@m.xdut.xtia.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtia.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin = min(margin, abs(@m.xdut.xtia.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtia.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin = min(margin, abs(@m.xdut.xtia.xmp3p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtia.xmp3p.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin = min(margin, abs(@m.xdut.xtia.xmp3n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtia.xmp3n.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin = min(margin, abs(@m.xdut.xtia.xmpc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtia.xmpc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin = min(margin, abs(@m.xdut.xtia.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtia.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin = min(margin, abs(@m.xdut.xtia.xmn1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xtia.xmn1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin = min(margin, abs(@m.xdut.xtia.xmn1n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xtia.xmn1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin = min(margin, abs(@m.xdut.xtia.xmn2p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xtia.xmn2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin = min(margin, abs(@m.xdut.xtia.xmn2n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xtia.xmn2n.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin = min(margin, abs(@m.xdut.xtia.xmnc1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xtia.xmnc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin = min(margin, abs(@m.xdut.xtia.xmnc2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xtia.xmnc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin = min(margin, abs(@m.xdut.xtia.xmnct.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xtia.xmnct.msky130_fd_pr__nfet_01v8[vdsat]))
 let vdsat_margin = 1000*margin
 let power = -1e3*vsup#branch*v(vdd)
 echo "vdsat_margin_mv = $&vdsat_margin"
-echo "power_tia_mw = $&power"
+echo "power_static_mw = $&power"
 let vout_cm = (v(outp) + v(outn))/2
 echo "vout_cm_v = $&vout_cm"
-let vsum = v(sump)
+let vsum = v(xdut.sump)
 echo "vsum_v = $&vsum"
 
 * VOLTAGE INJECTION
@@ -77,17 +103,17 @@ alter icmp acmag = 1
 ac dec 40 1k 1g
 
 * TIAN LOOP GAIN, T = (Tv Ti - 1)/(Tv + Ti + 2), positive at DC for negative feedback
-let v1 = (ac1.v(sump) - ac1.v(sumn))/2
+let v1 = (ac1.v(xdut.sump) - ac1.v(xdut.sumn))/2
 let i1 = (ac1.vdmp#branch - ac1.vdmn#branch)/2
-let v2 = (v(sump) - v(sumn))/2
+let v2 = (v(xdut.sump) - v(xdut.sumn))/2
 let i2 = (vdmp#branch - vdmn#branch)/2
 let tv = -v1/(v1 + 1)
 let ti = -(i2 + 1)/i2
 let tdm = (tv*ti - 1)/(tv + ti + 2)
 
-let v1 = ac1.v(x1.cmo)
+let v1 = ac1.v(xdut.xtia.cmo)
 let i1 = ac1.vcmp#branch
-let v2 = v(x1.cmo)
+let v2 = v(xdut.xtia.cmo)
 let i2 = vcmp#branch
 let tv = -v1/(v1 + 1)
 let ti = -(i2 + 1)/i2
