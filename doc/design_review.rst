@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it. They worked concrete
 cases through it by hand and reported only faults that they could show. A second reading of the
-plan and the specification added S1 to S4. The table keeps each case, its severity, what was done
+plan and the specification added S1 to S4. After the first cut, a review of the revised plan, the
+first cut's netlists and results and a trial synthesis of the RTL added R10 to R16. R11, R13 and R14
+concern the model and the logic flow, which are not built yet. The table keeps each case, its severity, what was done
 about it and the test or run that covers it. Runs are named by their bench and corner, and every
 figure in them comes from the schematic.
 
@@ -43,8 +45,9 @@ figure in them comes from the schematic.
      - serious
      - Latches transparent while clk is low with a symmetric set and reset path, patterns fed through
        the tap register, reltol 1e-5, means over whole periods after 60 cycles.
-     - Bench ``isi`` at every corner, with its null, reltol and 0111 checks at tt (rows
-       ``isi_null``, ``isi_reltol``, ``isi_half_scale``).
+     - Bench ``isi`` at every corner. The checks of the method (null, reltol and 0111) run by
+       ``make isi-checks`` outside CI, recorded in ``doc/isi_checks.md``, with their known answers
+       as unit tests on synthetic records.
    * - R5
      - A binary or segmented trim with 2% units breaks the 0.7% step bound in most 20-sample runs.
      - serious
@@ -55,7 +58,8 @@ figure in them comes from the schematic.
      - At slow transistors, low resistors, 1.62 V and 0 C the trim must add about 20%.
      - serious at the crossing
      - The middle code sits about 2% above 1.0 Vpp at typical and R_f is drawn 2 um wide.
-     - Bench ``fullscale`` at both crossings; not yet run (listed in signoff/pending).
+     - Bench ``fullscale`` at both passive crossings by ``make crossings``, recorded in
+       ``doc/runs/crossings.md``.
    * - R7
      - The input common mode follows the output common mode at 0.4 V/V, so the outputs can stick at
        a rail at the slow corner.
@@ -97,7 +101,8 @@ figure in them comes from the schematic.
      - serious
      - The drawn array with its own configuration of kind analog, and the fullscale and isi benches
        on its extraction.
-     - Not built yet; listed in signoff/pending.
+     - ``signoff/fts_array.toml`` (DRC, LVS, the array's own row) and benches ``fullscale``,
+       ``isi`` and ``stability`` on the merged extraction at every corner.
    * - S4
      - The start-up, ISI and agreement figures have only an upper limit, so a large negative error
        would pass.
@@ -105,3 +110,51 @@ figure in them comes from the schematic.
      - Each of these figures is a magnitude.
      - ``tests/test_fit.py``: outputs stuck at ground read 900 mV, a -0.1% ISI difference reads
        0.1%. The agreement bench is not built yet; its rule is in its pending row.
+   * - R10
+     - The NMOS gate bus holds about 100 pF, so the 10 uA reference needs microseconds to bias the
+       TIA. With iref 1 us late the output common mode was 132 mV off 2 us later, and a second
+       diode or a slow follower cannot fix it.
+     - serious
+     - A start-up device sources current into the bus while the TIA's bias copy is low and is off
+       afterwards. The copies that set no trim ratio are smaller.
+     - Bench ``startup`` at every corner, three starts, with the bus and ibtia errors 1.5 us after
+       iref. Benches ``trim`` and ``noise`` still met.
+   * - R11
+     - The model bench repeats its block simulations in each of its 60 runs, and an ISI transient at
+       the drivers bench's 2 ps step costs 3.9 minutes, so the model rows alone would cost 240
+       CPU-minutes. One tap's charge scaled to all taps is wrong by up to tenfold.
+     - serious
+     - Charges for each tap from a short transient at default tolerances, one model run under 30 s.
+     - Not built yet (``fts_dac_model`` in signoff/pending).
+   * - R12
+     - The first clean-clone CI run took 72 minutes on 8 cores for 404 CPU-minutes, which cannot
+       finish on 2 cores, and a flat extracted array would make every whole-DAC run 45% slower.
+     - serious
+     - Fewer settling cycles and time points in the transients, the ISI method's checks out of CI,
+       the extracted array simulated with its parallel unit sources merged and its shorted
+       dummies dropped, longest benches first.
+     - ``.ci/run`` prints its CPU-minutes and wall time. The README records each bench's runs and
+       longest run. ``tests/test_merge.py`` for the merging script.
+   * - R13
+     - Setup timed at ss_100C_1v60 alone misses PMOS-limited arcs that are slower cold.
+     - serious
+     - Setup at ss_100C_1v60 and ss_n40C_1v60, hold at ff_n40C_1v95 and ff_100C_1v95, 5% derate.
+     - Not built yet (flow rows in signoff/pending).
+   * - R14
+     - Model noise with the in-band rms in each sample puts only 1/128 of it in band.
+     - serious for the model
+     - Each sample carries sqrt(128) times the in-band rms.
+     - Not built yet (``fts_dac_model`` in signoff/pending).
+   * - R15
+     - The stability bench stood ideal current sources and 2 pF in for the array, so the drawn
+       array's capacitance never reached the phase margins.
+     - minor now, serious after layout
+     - The stability bench drives the whole macro with static taps, so the real bias block and
+       array (extracted once drawn) load the TIA.
+     - Bench ``stability`` at every corner.
+   * - R16
+     - A layout fault that moves a slice's switches away from their cascode changes both edges
+       alike and fails nothing.
+     - minor
+     - The planted layout fault ties one unit's drain to the neighbouring tap's track.
+     - The ``[[fault]]`` of ``signoff/fts_array.toml``, caught by LVS.
