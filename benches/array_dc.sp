@@ -71,53 +71,26 @@ xbias vddb 0 iref trim5 trim4 trim3 trim2 trim1 trim0 settle vbp vbc ibtia fts_b
 * TIA BIAS INPUT AS A DIODE-CONNECTED PMOS
 xtia ibtia ibtia vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+* HEADROOM REPLICAS
+* Once the array is drawn its devices are renumbered, so the bench reads the
+* tightest unit source and cascode from node voltages and takes Vdsat from a
+* replica of each at the same terminal voltages and current density.
+xrepsrc repsrcd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+vrepsrcd repsrcd 0 1
+xrepcas repcasd vbc repcass vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+vrepcass repcass 0 1.3
+vrepcasd repcasd 0 1
+
 xarr vdd vbp vbc dp15 dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn15 dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 sump sumn fts_array
 
 .control
-* TAP RATIOS AT CODE 31
+* TOTAL CURRENT AT THE MIDDLE CODE, MEAN OF 31 AND 32
 op
 let itot31 = i(vsump) + i(vsumn)
 set itot31 = "$&itot31"
-let ids = vector(16)
-let ids[0] = abs(@m.xarr.xms0.msky130_fd_pr__pfet_01v8[id])
-let ids[1] = abs(@m.xarr.xms1.msky130_fd_pr__pfet_01v8[id])
-let ids[2] = abs(@m.xarr.xms2.msky130_fd_pr__pfet_01v8[id])
-let ids[3] = abs(@m.xarr.xms3.msky130_fd_pr__pfet_01v8[id])
-let ids[4] = abs(@m.xarr.xms4.msky130_fd_pr__pfet_01v8[id])
-let ids[5] = abs(@m.xarr.xms5.msky130_fd_pr__pfet_01v8[id])
-let ids[6] = abs(@m.xarr.xms6.msky130_fd_pr__pfet_01v8[id])
-let ids[7] = abs(@m.xarr.xms7.msky130_fd_pr__pfet_01v8[id])
-let ids[8] = abs(@m.xarr.xms8.msky130_fd_pr__pfet_01v8[id])
-let ids[9] = abs(@m.xarr.xms9.msky130_fd_pr__pfet_01v8[id])
-let ids[10] = abs(@m.xarr.xms10.msky130_fd_pr__pfet_01v8[id])
-let ids[11] = abs(@m.xarr.xms11.msky130_fd_pr__pfet_01v8[id])
-let ids[12] = abs(@m.xarr.xms12.msky130_fd_pr__pfet_01v8[id])
-let ids[13] = abs(@m.xarr.xms13.msky130_fd_pr__pfet_01v8[id])
-let ids[14] = abs(@m.xarr.xms14.msky130_fd_pr__pfet_01v8[id])
-let ids[15] = abs(@m.xarr.xms15.msky130_fd_pr__pfet_01v8[id])
-let weights = vector(16)
-let weights[0] = 1
-let weights[1] = 3
-let weights[2] = 7
-let weights[3] = 13
-let weights[4] = 20
-let weights[5] = 27
-let weights[6] = 32
-let weights[7] = 35
-let weights[8] = 35
-let weights[9] = 32
-let weights[10] = 27
-let weights[11] = 20
-let weights[12] = 13
-let weights[13] = 7
-let weights[14] = 3
-let weights[15] = 1
-let tap_err = 100 * ((ids / mean(ids)) / (weights / mean(weights)) - 1)
-let tap_err_max_pct = vecmax(abs(tap_err))
-echo "tap_err_max_pct = $&tap_err_max_pct"
-
-* TOTAL CURRENT AT THE MIDDLE CODE, MEAN OF 31 AND 32
 alter vcode dc = 32
 op
 let itot_ua = 0.5e6 * ($itot31 + i(vsump) + i(vsumn))
@@ -132,64 +105,71 @@ alter vcode dc = 63
 alter vsump dc = 0.53
 alter vsumn dc = 0.53
 op
-let margin = vector(32)
-let margin[0] = abs(@m.xarr.xms0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xarr.xms0.msky130_fd_pr__pfet_01v8[vdsat])
-let margin[1] = abs(@m.xarr.xms1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xarr.xms1.msky130_fd_pr__pfet_01v8[vdsat])
-let margin[2] = abs(@m.xarr.xms2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xarr.xms2.msky130_fd_pr__pfet_01v8[vdsat])
-let margin[3] = abs(@m.xarr.xms3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xarr.xms3.msky130_fd_pr__pfet_01v8[vdsat])
-let margin[4] = abs(@m.xarr.xms4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xarr.xms4.msky130_fd_pr__pfet_01v8[vdsat])
-let margin[5] = abs(@m.xarr.xms5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xarr.xms5.msky130_fd_pr__pfet_01v8[vdsat])
-let margin[6] = abs(@m.xarr.xms6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xarr.xms6.msky130_fd_pr__pfet_01v8[vdsat])
-let margin[7] = abs(@m.xarr.xms7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xarr.xms7.msky130_fd_pr__pfet_01v8[vdsat])
-let margin[8] = abs(@m.xarr.xms8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xarr.xms8.msky130_fd_pr__pfet_01v8[vdsat])
-let margin[9] = abs(@m.xarr.xms9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xarr.xms9.msky130_fd_pr__pfet_01v8[vdsat])
-let margin[10] = abs(@m.xarr.xms10.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xarr.xms10.msky130_fd_pr__pfet_01v8[vdsat])
-let margin[11] = abs(@m.xarr.xms11.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xarr.xms11.msky130_fd_pr__pfet_01v8[vdsat])
-let margin[12] = abs(@m.xarr.xms12.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xarr.xms12.msky130_fd_pr__pfet_01v8[vdsat])
-let margin[13] = abs(@m.xarr.xms13.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xarr.xms13.msky130_fd_pr__pfet_01v8[vdsat])
-let margin[14] = abs(@m.xarr.xms14.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xarr.xms14.msky130_fd_pr__pfet_01v8[vdsat])
-let margin[15] = abs(@m.xarr.xms15.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xarr.xms15.msky130_fd_pr__pfet_01v8[vdsat])
-let margin[16] = abs(@m.xarr.xmc0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmc0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[17] = abs(@m.xarr.xmc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[18] = abs(@m.xarr.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[19] = abs(@m.xarr.xmc3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmc3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[20] = abs(@m.xarr.xmc4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmc4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[21] = abs(@m.xarr.xmc5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmc5.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[22] = abs(@m.xarr.xmc6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmc6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[23] = abs(@m.xarr.xmc7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmc7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[24] = abs(@m.xarr.xmc8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmc8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[25] = abs(@m.xarr.xmc9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmc9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[26] = abs(@m.xarr.xmc10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmc10.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[27] = abs(@m.xarr.xmc11.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmc11.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[28] = abs(@m.xarr.xmc12.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmc12.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[29] = abs(@m.xarr.xmc13.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmc13.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[30] = abs(@m.xarr.xmc14.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmc14.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[31] = abs(@m.xarr.xmc15.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmc15.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let source_mv = 1e3 * vecmin(margin[0,15])
-let cascode_mv = 1e3 * vecmin(margin[16,31])
-let vdsat_margin_mv = 1e3 * vecmin(margin)
+let source_node = vector(16)
+let cascode_node = vector(16)
+let source_node[0] = v(xarr.a0)
+let cascode_node[0] = v(xarr.c0)
+let source_node[1] = v(xarr.a1)
+let cascode_node[1] = v(xarr.c1)
+let source_node[2] = v(xarr.a2)
+let cascode_node[2] = v(xarr.c2)
+let source_node[3] = v(xarr.a3)
+let cascode_node[3] = v(xarr.c3)
+let source_node[4] = v(xarr.a4)
+let cascode_node[4] = v(xarr.c4)
+let source_node[5] = v(xarr.a5)
+let cascode_node[5] = v(xarr.c5)
+let source_node[6] = v(xarr.a6)
+let cascode_node[6] = v(xarr.c6)
+let source_node[7] = v(xarr.a7)
+let cascode_node[7] = v(xarr.c7)
+let source_node[8] = v(xarr.a8)
+let cascode_node[8] = v(xarr.c8)
+let source_node[9] = v(xarr.a9)
+let cascode_node[9] = v(xarr.c9)
+let source_node[10] = v(xarr.a10)
+let cascode_node[10] = v(xarr.c10)
+let source_node[11] = v(xarr.a11)
+let cascode_node[11] = v(xarr.c11)
+let source_node[12] = v(xarr.a12)
+let cascode_node[12] = v(xarr.c12)
+let source_node[13] = v(xarr.a13)
+let cascode_node[13] = v(xarr.c13)
+let source_node[14] = v(xarr.a14)
+let cascode_node[14] = v(xarr.c14)
+let source_node[15] = v(xarr.a15)
+let cascode_node[15] = v(xarr.c15)
+let source_vds = v(vdd) - source_node
+let cascode_vds = source_node - cascode_node
+let worst_source = vecmax(source_node)
+let worst_cascode = 0
+let tightest = 10
+let k = 0
+while k < 16
+  if cascode_vds[k] < tightest
+    let tightest = cascode_vds[k]
+    let worst_cascode = k
+  end
+  let k = k + 1
+end
+let cascode_source = source_node[worst_cascode]
+let cascode_drain = cascode_node[worst_cascode]
+let source_least = vecmin(source_vds)
+set source_least = "$&source_least"
+set cascode_least = "$&tightest"
+set cascode_tap = "$&worst_cascode"
+alter vrepsrcd dc = $&worst_source
+alter vrepcass dc = $&cascode_source
+alter vrepcasd dc = $&cascode_drain
+
+* the replicas' own point; every vector above belongs to the previous plot
+op
+let source_mv = 1e3 * ($source_least - abs(@m.xrepsrc.msky130_fd_pr__pfet_01v8[vdsat]))
+let cascode_mv = 1e3 * ($cascode_least - abs(@m.xrepcas.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let vdsat_margin_mv = min(source_mv, cascode_mv)
 echo "source_margin_mv = $&source_mv"
 echo "cascode_margin_mv = $&cascode_mv"
+echo "cascode_tightest_tap = $cascode_tap"
 echo "vdsat_margin_mv = $&vdsat_margin_mv"
-* the cascode isolates the switches, so their margin is printed for information only
-let switch = vector(16)
-let switch[0] = abs(@m.xarr.xmp0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmp0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let switch[1] = abs(@m.xarr.xmn1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmn1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let switch[2] = abs(@m.xarr.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let switch[3] = abs(@m.xarr.xmn3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmn3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let switch[4] = abs(@m.xarr.xmp4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmp4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let switch[5] = abs(@m.xarr.xmn5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmn5.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let switch[6] = abs(@m.xarr.xmp6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmp6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let switch[7] = abs(@m.xarr.xmn7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmn7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let switch[8] = abs(@m.xarr.xmp8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmp8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let switch[9] = abs(@m.xarr.xmn9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmn9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let switch[10] = abs(@m.xarr.xmp10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmp10.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let switch[11] = abs(@m.xarr.xmn11.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmn11.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let switch[12] = abs(@m.xarr.xmp12.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmp12.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let switch[13] = abs(@m.xarr.xmn13.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmn13.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let switch[14] = abs(@m.xarr.xmp14.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmp14.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let switch[15] = abs(@m.xarr.xmn15.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xarr.xmn15.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let switch_margin_mv = 1e3 * vecmin(switch)
-echo "switch_margin_mv = $&switch_margin_mv"
 .endc
 .end

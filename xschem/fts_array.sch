@@ -543,16 +543,3 @@ T {tap 15, 1 unit} 4460 -70 0 0 0.2 0.2 {}
 T {unit source: one 4/8 finger per unit, about 0.8% sigma per unit} -360 -20 0 0 0.2 0.2 {}
 T {lvt cascode: standard pfet leaves no gate voltage at slow} -360 130 0 0 0.2 0.2 {}
 T {lvt switches: standard pfet needs 0.25 V more above the summing node} -360 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} -300 500 0 0 {name=Cw_sump m=1 value=60f}
-C {devices/lab_pin.sym} -300 470 0 0 {name=l264 sig_type=std_logic lab=sump}
-C {devices/lab_pin.sym} -300 530 0 0 {name=l265 sig_type=std_logic lab=0}
-C {devices/capa.sym} -200 500 0 0 {name=Cw_sumn m=1 value=60f}
-C {devices/lab_pin.sym} -200 470 0 0 {name=l266 sig_type=std_logic lab=sumn}
-C {devices/lab_pin.sym} -200 530 0 0 {name=l267 sig_type=std_logic lab=0}
-C {devices/capa.sym} -100 500 0 0 {name=Cw_vbp m=1 value=100f}
-C {devices/lab_pin.sym} -100 470 0 0 {name=l268 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} -100 530 0 0 {name=l269 sig_type=std_logic lab=vdd}
-C {devices/capa.sym} 0 500 0 0 {name=Cw_vbc m=1 value=100f}
-C {devices/lab_pin.sym} 0 470 0 0 {name=l270 sig_type=std_logic lab=vbc}
-C {devices/lab_pin.sym} 0 530 0 0 {name=l271 sig_type=std_logic lab=vdd}
-T {est. wire: summing rails across the array, bias rails along it} -320 560 0 0 0.2 0.2 {}
