@@ -5,15 +5,23 @@ BLOCKS   = fts_bias fts_array fts_drivers fts_tia
 NETLISTS = $(BLOCKS:%=$(BUILD)/xschem/%.spice)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlists tools test demo signoff plots clean
+.PHONY: all netlists setup tools test demo signoff plots clean
 all: tools netlists cosim
 
 # TOOLS
-TOOLS = xschem ngspice iverilog vvp signoff $(PYTHON)
+# CI and a fresh clone install the Python packages by `make setup`; the rest come with the machine.
+TOOLS           = xschem ngspice iverilog vvp signoff $(PYTHON)
+PYTHON_PACKAGES = numpy pytest matplotlib
+
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
+
 tools:
 	@test -n "$(PDK_ROOT)" -a -f "$(XSCHEMRC)" || { echo "error: PDK_ROOT does not hold sky130A's xschemrc" >&2; exit 1; }
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; done
-	@$(PYTHON) -c "import numpy" || { echo "error: $(PYTHON) has no numpy" >&2; exit 1; }
+	@for package in $(PYTHON_PACKAGES); do \
+	  $(PYTHON) -c "import $$package" 2>/dev/null || { echo "error: $(PYTHON) has no $$package (make setup)" >&2; exit 1; }; \
+	done
 
 # SCHEMATICS
 netlists: $(NETLISTS)

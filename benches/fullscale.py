@@ -7,12 +7,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from furtapstim.bench import BenchError, Corner, dac_deck, run, static_full_scale, table  # noqa: E402
 from furtapstim.fit import FULL_SCALE_U, FULL_SCALE_VPP, fit_records  # noqa: E402
-from furtapstim.records import cycle_samples  # noqa: E402
+from furtapstim.records import cycle_samples, with_reset_history  # noqa: E402
 from furtapstim.weights import WEIGHTS  # noqa: E402
 
 MID = 31
-FIRST_BIT, SKIP, MEASURED = 40, 40, 200     # cycles: fit from cycle 95, after settle falls at 66
-STOP_US = (FIRST_BIT + len(WEIGHTS) - 1 + SKIP + MEASURED + 1) * 0.01 + 0.005
+# The run starts from the reset state and its stream is known from there. The fit still
+# skips 60 cycles, because the single pole does not follow the first step from mid-scale
+# exactly: a skip of 30 moved the gain by 0.02% and the pole by 5%.
+RESET_CYCLE, SKIP, MEASURED = 1, 60, 200     # cycles
+STOP_US = (RESET_CYCLE + SKIP + MEASURED + 1) * 0.01 + 0.005
 
 
 def code_currents(corner):
@@ -67,9 +70,10 @@ set wr_singlescale
 set wr_vecnames
 wrdata {image}.txt v(outp) v(outn) v(tap0)
 .endc"""
-    run(corner, image, dac_deck(corner, f"fullscale: {image}", image, body, trim_code=trim_code), minutes=30)
+    run(corner, image, dac_deck(corner, f"fullscale: {image}", image, body, trim_code=trim_code, reset_state=True),
+        minutes=30)
     samples, bits = cycle_samples(corner.folder / f"{image}.txt", corner.vdd)
-    return samples[FIRST_BIT + len(WEIGHTS) - 1:], bits[FIRST_BIT:]
+    return samples[RESET_CYCLE:], with_reset_history(bits[RESET_CYCLE:], len(WEIGHTS))
 
 
 def main():

@@ -4,12 +4,21 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from furtapstim.bench import Corner, dac_deck, run, static_full_scale, table  # noqa: E402
-from furtapstim.fit import isi_diff_pct, periodic_mean  # noqa: E402
+from furtapstim.fit import half_scale_error_pct, isi_diff_pct, mean_difference_uv, periodic_mean  # noqa: E402
 
 PERIOD = 10e-9
-START = 60 * PERIOD + 2.5e-9     # whole patterns from the 60th rising edge
-PERIODS = 10                     # of four cycles each
-STOP = START + PERIODS * 4 * PERIOD + 5e-9
+PATTERN = 4 * PERIOD
+# The pattern's start leaves a tail of the output pole (about 6 cycles) that must fall
+# under a microvolt. A noiseless periodic output needs no more than two whole periods.
+SETTLING = 68                    # cycles before the first whole pattern
+PERIODS = 2
+START = SETTLING * PERIOD + 2.5e-9
+STOP = START + PERIODS * PATTERN + 5e-9
+
+
+def window_mean(times, values):
+    """Mean of the differential output over the bench's whole patterns."""
+    return periodic_mean(times, values, PATTERN, START, PERIODS)
 
 
 def pattern_mean(corner, image, reltol):
@@ -23,9 +32,10 @@ set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt v(outp) v(outn)
 .endc"""
-    run(corner, name, dac_deck(corner, f"isi: pattern {image} through the tap register", image, body), minutes=30)
+    deck = dac_deck(corner, f"isi: pattern {image} through the tap register", image, body, reset_state=True)
+    run(corner, name, deck, minutes=30)
     columns = table(corner, f"{name}.txt")
-    return periodic_mean(columns["time"], columns["v(outp)"] - columns["v(outn)"], 4 * PERIOD, START, PERIODS)
+    return window_mean(columns["time"], columns["v(outp)"] - columns["v(outn)"])
 
 
 def main(check):
@@ -37,12 +47,12 @@ def main(check):
         print(f"mean_0101_uv = {alternate * 1e6:.2f}")
         print(f"mean_0011_uv = {paired * 1e6:.2f}")
     elif check == "null":
-        print(f"null_uv = {abs(pattern_mean(corner, 'p1010', 1e-5) - alternate) * 1e6:.2f}")
+        print(f"null_uv = {mean_difference_uv(pattern_mean(corner, 'p1010', 1e-5), alternate):.2f}")
     elif check == "reltol":
-        print(f"reltol_uv = {abs(pattern_mean(corner, 'p0101', 1e-6) - alternate) * 1e6:.2f}")
+        print(f"reltol_uv = {mean_difference_uv(pattern_mean(corner, 'p0101', 1e-6), alternate):.2f}")
     elif check == "half":
         three = pattern_mean(corner, "p0111", 1e-5)
-        print(f"half_scale_error_pct = {abs((three - alternate) / (0.5 * static_full_scale(corner)) - 1) * 100:.4f}")
+        print(f"half_scale_error_pct = {half_scale_error_pct(three, alternate, static_full_scale(corner)):.4f}")
     else:
         raise SystemExit(f"error: unknown check {check!r}")
 

@@ -1,11 +1,15 @@
 * CLOCK AND RESET
 * Rising edges at 2.5 ns + k * 10 ns, so a 10 ns grid from 5 ns sees the
-* taps settled and the outputs 2.5 ns before the drivers switch. Reset must
-* see clock edges while it is low, because the logic's flops take it on an edge.
+* taps settled and the outputs 2.5 ns before the drivers switch. The pulse's
+* corners are breakpoints, so ngspice resolves every clock edge. A smooth source
+* without them saved a fifth of the time but lost the switch timing.
+* Reset must see clock edges while it is low, because the logic's flops take
+* it on an edge. With reset_state it falls at 50 ps, so the tap register takes
+* its reset value at once, as the operating point assumed.
 vclk clksrc 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
 rclk clksrc clkin 50
 xclkbuf clkin 0 0 vdig vdig clk sky130_fd_sc_hd__buf_4
-vrst rstsrc 0 pwl(0 0 {reset_end - 50e-12} 0 {reset_end + 50e-12} {vdd})
+vrst rstsrc 0 pwl(0 {vdd * reset_state} 20p {vdd * reset_state} 70p 0 {reset_end - 50e-12} 0 {reset_end + 50e-12} {vdd})
 rrst rstsrc rstin 50
 xrstbuf rstin 0 0 vdig vdig rst sky130_fd_sc_hd__buf_2
 

@@ -2,6 +2,7 @@ tone: whole DAC with its stimulus logic, -3 dBFS tone at fs/1024
 .include ../spice/fts_dac.spice
 .param tcode = 31
 .param reset_end = 17.5n
+.param reset_state = 0
 .include stim_fixture.sp
 .model stim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tone.vvp"]
 

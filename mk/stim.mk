@@ -3,7 +3,7 @@
 # time. Benches use a short settle so that it ends before their measured window.
 STIM_RTL      = rtl/fts_stim_cosim.sv rtl/fts_stim.sv rtl/fts_stim_source.sv \
                 rtl/fts_sine_rom.sv rtl/fts_ciff.sv rtl/fts_settle.sv
-COSIM_SETTLE ?= 64
+COSIM_SETTLE ?= 8
 COSIM_IMAGES  = dcp dcn mid tone ramp p0101 p0011 p0111 p1010 start
 
 COSIM_dcp   = -Pfts_stim_cosim.MODE=0 -Pfts_stim_cosim.DC_LEVEL=32767
@@ -20,10 +20,15 @@ COSIM_p1010 = -Pfts_stim_cosim.MODE=3 -Pfts_stim_cosim.PATTERN=10
 COSIM_start = -Pfts_stim_cosim.MODE=0 -Pfts_stim_cosim.DC_LEVEL=0
 SETTLE_start = 16384
 
+# The tone run is not shortened, so it keeps the settle of its signed-off runs.
+SETTLE_tone = 64
+
 .PHONY: cosim
 cosim: $(COSIM_IMAGES:%=$(BUILD)/cosim/%.vvp)
 
-$(BUILD)/cosim/%.vvp: $(STIM_RTL) mk/stim.mk
+# Each image is written aside and renamed, so a bench that is running never reads a half-written one.
+$(BUILD)/cosim/%.vvp: $(STIM_RTL) mk/stim.mk | tools
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -Wno-timescale -s fts_stim_cosim -o $@ \
+	iverilog -g2012 -Wall -Wno-timescale -s fts_stim_cosim -o $@.part \
 	  $(COSIM_$*) -Pfts_stim_cosim.SETTLE_CYCLES=$(or $(SETTLE_$*),$(COSIM_SETTLE)) $(STIM_RTL)
+	@mv -f $@.part $@

@@ -169,3 +169,21 @@ def test_second_harmonic_reads_back():
     phase = 2 * math.pi * np.arange(len(samples)) / 1024
     fit = fit_record(samples + first * 10 ** (-66 / 20) * np.cos(2 * phase), bits, WEIGHTS, skip=settle)
     assert inband_sndr_db(fit) == pytest.approx(66, abs=0.5)
+
+
+# RECORD FROM THE RESET STATE
+
+@pytest.mark.parametrize("planted", [0.30, -0.30])
+def test_record_from_reset_reads_planted_gain(planted):
+    from furtapstim.records import with_reset_history
+    gain = NOMINAL_GAIN * (1 + planted / 100)
+    records = []
+    for level in (0.75, -0.75):
+        bits = np.concatenate([[1], modulate(np.full(260, level))])
+        stream = with_reset_history(bits)
+        # The output starts settled at mid-scale, as the reset state leaves it, then a 1 mV glitch.
+        samples = output(stream, gain) - 0.002
+        samples[:3] += 1e-3 * np.exp(-np.arange(3) / 5.3)
+        records.append((samples, stream))
+    fit = fit_records(records, WEIGHTS, skip=60)
+    assert fit.gain_error_pct() == pytest.approx(planted, abs=0.02)

@@ -1,9 +1,10 @@
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
-from furtapstim.records import read_wrdata
+from furtapstim.records import TAP_RESET, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[2]
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
@@ -45,11 +46,27 @@ iref vdd irefin 10u
 vcm vcmin 0 0.9"""
 
 
-def dac_deck(corner, title, image, body, trim_code=31, options="klu", sources=STEADY, reset_end="17.5n"):
-    """Whole DAC with the stimulus logic in d_cosim, as the transient decks use it."""
+
+def reset_state_ic():
+    """Operating point with the tap pins at the tap register's reset value, so the output starts at mid-scale."""
+    return ".ic " + " ".join(f"v(tap{k})={{vdd * {(TAP_RESET >> k) & 1}}}" for k in range(16))
+
+
+def dac_deck(corner, title, image, body, trim_code=31, options="klu", sources=STEADY, reset_end="17.5n",
+             reset_state=False):
+    """Whole DAC with the stimulus logic in d_cosim, as the transient decks use it.
+
+    With reset_state the operating point holds the tap register's reset value and reset
+    falls 50 ps into the run. Otherwise every tap is low at the operating point (minus full
+    scale) until the first clock edge resets the register.
+    """
     vvp = ROOT / "build" / "cosim" / f"{image}.vvp"
     if not vvp.is_file():
         raise BenchError(f"missing {vvp}: run make cosim")
+    # ngspice lowercases sim_args, so a path with capitals loses its image. The deck
+    # names a copy in its own folder instead, which a later make cannot rewrite either.
+    image_copy = f"stim_{image.lower()}.vvp"
+    shutil.copyfile(vvp, corner.folder / image_copy)
     fixture = (ROOT / "benches" / "stim_fixture.sp").read_text()
     return f"""{title}
 {corner.includes}
@@ -57,8 +74,10 @@ def dac_deck(corner, title, image, body, trim_code=31, options="klu", sources=ST
 .option {options}
 .param tcode = {trim_code}
 .param reset_end = {reset_end}
+.param reset_state = {int(reset_state)}
 {fixture}
-.model stim d_cosim simulation="ivlng" sim_args=["{vvp}"]
+{reset_state_ic() if reset_state else ""}
+.model stim d_cosim simulation="ivlng" sim_args=["{image_copy}"]
 
 * SUPPLIES, REFERENCE AND COMMON MODE
 {sources}

@@ -179,6 +179,25 @@ def isi_diff_pct(mean_first, mean_second, full_scale=FULL_SCALE_VPP):
     return 100.0 * abs(mean_first - mean_second) / full_scale
 
 
+def mean_difference_uv(mean_first, mean_second):
+    """Magnitude of the difference of two means in volts, in uV."""
+    for name, value in (("first", mean_first), ("second", mean_second)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise RecordError(f"{name} mean is not a number: {value!r}")
+    return 1e6 * abs(mean_first - mean_second)
+
+
+def half_scale_error_pct(three_quarters, alternate, full_scale):
+    """Step from the 0101 mean to the 0111 mean against half of the static full scale I_tot * R_f, in percent.
+
+    Pattern 0111 has a signed mean of one half, 0101 of zero, so the step must be exactly
+    half the full scale. A swapped output reads near 200%, a step twice too large 100%.
+    """
+    if not full_scale > 0:
+        raise RecordError(f"static full scale must be positive, got {full_scale!r}")
+    return 100.0 * abs((three_quarters - alternate) / (0.5 * full_scale) - 1.0)
+
+
 def common_mode_error_mv(positive, negative, reference):
     """Magnitude of the output common mode's distance from its reference, in mV."""
     for name, value in (("positive", positive), ("negative", negative), ("reference", reference)):
