@@ -36,11 +36,14 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym | tools
 -include mk/*.mk
 
 # TESTS
-test: all
+test: setup
+	@$(MAKE) --no-print-directory all
 	$(PYTHON) -m pytest -q tests
 
 # WHOLE DAC AT TYPICAL
-demo: all
+demo: setup
+	@$(MAKE) --no-print-directory all
+	@echo "demo: 1140 cycles of the whole DAC with its logic at tt, one ngspice run on one core; about 30 minutes on an idle machine, 40 on a loaded one"
 	signoff sim signoff/furtapstim.toml tone --corner tt
 	$(PYTHON) -m furtapstim.show build/signoff/furtapstim.sim.tone/spec/tone/tt build/demo/tone.png
 
