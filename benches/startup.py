@@ -1,9 +1,10 @@
+import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
-from furtapstim.bench import BenchError, Corner, dac_deck, echoed, run  # noqa: E402
+from furtapstim.bench import ROOT, BenchError, Corner, dac_deck, echoed, run, trim_sources  # noqa: E402
 from furtapstim.fit import common_mode_error_mv  # noqa: E402
 
 RAMPED = """vdd vdd 0 pwl(0 0 1u {vdd})
@@ -17,16 +18,102 @@ STARTS = {
     "outputs_high": (f"{RAMPED}\n{ON_TIME}", ".ic v(outp)={vdd} v(outn)={vdd}", 1.0),
     "late_inputs": (f"{RAMPED}\n{LATE}", "", 2.0),
 }
+LATE_IREF = 2.0     # us, when iref reaches its value in the late start
+BIAS_SETTLED = 1.5  # us after iref, when the bias lines are judged
+
+# The NMOS gate bus is the iref pin itself, and ibtia is a net of fts_dac, so both
+# stay readable when the leaf blocks are extracted.
+BIAS_NODES = {"bus": "v(iref)", "ibtia": "v(xdut.ibtia)"}
+
+# Reference step of the bias levels deck, as a fraction of iref
+REFERENCE_STEP = 0.01
+
+# Once the modulator runs, the logic edges and the switching set the step (about
+# 27 points a cycle), so the step is only capped at half a clock period, which
+# still samples every half of the clock while reset holds the taps.
+TRAN = "tran 10n {stop}u 0 5n uic"
+
+# Outputs at VDD while the supply is still at 0 V forward-bias the output stage's
+# drain junctions, so a point may take 200 Newton iterations. That start still
+# fails at ff (note 21).
+OPTIONS = "klu itl4=200"
+
+
+def settling_error_pct(level, final, slope):
+    """Distance of a bias node from its final level, as a percent of the current it sets.
+
+    slope is the node's change for a relative change of its current (volts per unit of
+    ln I), from two operating points, so the figure reads the same for the NMOS gate bus
+    and the TIA's PMOS bias, whose slopes differ in sign.
+    """
+    for name, value in (("level", level), ("final", final), ("slope", slope)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"bias {name} is not a number: {value!r}")
+    if abs(slope) < 1e-4:
+        raise BenchError(f"bias slope of {slope!r} V is too small to convert into a current")
+    return 100.0 * abs((level - final) / slope)
+
+
+def bias_levels(corner):
+    """Final levels of the bias nodes and their slopes, from operating points at iref and 1% above."""
+    taps = " ".join(f"tap{k}" for k in range(15, -1, -1))
+    names = [f"{node}_{kind}" for node in BIAS_NODES for kind in ("final", "slope")]
+    # Each op opens a plot of its own, so the first levels cross over as strings.
+    lets = "\n".join(f'let {node}_final = {probe}\nset {node}_first = "$&{node}_final"'
+                     for node, probe in BIAS_NODES.items())
+    slopes = "\n".join(f"let {node}_final = ${node}_first\n"
+                       f"let {node}_slope = ({probe} - {node}_final) / {math.log1p(REFERENCE_STEP)}"
+                       for node, probe in BIAS_NODES.items())
+    echoes = "\n".join(f'echo "levels_{name} = $&{name}"' for name in names)
+    deck = f"""startup: final bias levels, static taps, settle high
+{corner.includes}
+.include "{ROOT / 'spice' / 'fts_dac.spice'}"
+.option klu
+vdd vdd 0 {{vdd}}
+iref vdd irefin 10u
+rref vdd irefin 10meg
+rirf irefin iref 1k
+vcm vcmin 0 0.9
+rcm vcmin vcm 1k
+{trim_sources(31)}
+rsettle vdd settle 1k
+vclk clk 0 0
+""" + "\n".join(f"rtap{k} 0 tap{k} 100" for k in range(16)) + f"""
+xdut vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 settle clk
++ {taps}
++ vcm outp outn fts_dac
+.control
+op
+{lets}
+alter iref dc = {10e-6 * (1 + REFERENCE_STEP)}
+op
+{slopes}
+{echoes}
+.endc
+.end
+"""
+    return echoed(run(corner, "levels", deck), "levels_", names)
 
 
 def start(corner, name):
     sources, initial, arrival = STARTS[name]
     stop = arrival + 2.0
+    saves = "v(outp) v(outn) v(vcm) v(settle)"
+    measures = ""
+    names = ["outp", "outn", "vcm", "settle"]
+    if name == "late_inputs":
+        saves += " " + " ".join(BIAS_NODES.values())
+        judged = LATE_IREF + BIAS_SETTLED
+        for node, probe in BIAS_NODES.items():
+            measures += f"""meas tran {node}_judged find {probe} at={judged}u
+echo "startup_{node} = $&{node}_judged"
+"""
+            names.append(node)
     body = f"""* START: {name.replace('_', ' ')}, MEASURED 2 US AFTER THE LAST INPUT
 {initial}
 .control
-save v(outp) v(outn) v(vcm) v(settle)
-tran 1n {stop}u uic
+save {saves}
+{TRAN.format(stop=stop)}
 meas tran outp_end find v(outp) at={stop}u
 meas tran outn_end find v(outn) at={stop}u
 meas tran vcm_end find v(vcm) at={stop}u
@@ -35,19 +122,26 @@ echo "startup_outp = $&outp_end"
 echo "startup_outn = $&outn_end"
 echo "startup_vcm = $&vcm_end"
 echo "startup_settle = $&settle_end"
-.endc"""
+{measures}.endc"""
     # Reset is held until the supply is up, so the logic's flops see clock edges while it is low.
-    deck = dac_deck(corner, f"startup: {name}", "start", body, sources=sources, reset_end="1.5u")
-    values = echoed(run(corner, name, deck, minutes=30), "startup_", ("outp", "outn", "vcm", "settle"))
+    deck = dac_deck(corner, f"startup: {name}", "start", body, options=OPTIONS, sources=sources,
+                    reset_end="1.5u")
+    values = echoed(run(corner, name, deck, minutes=30), "startup_", names)
     if values["settle"] < corner.vdd / 2:
         raise BenchError(f"settle fell during the {name} start, so the filter was not bypassed")
-    return common_mode_error_mv(values["outp"], values["outn"], values["vcm"])
+    return values
 
 
 def main():
     corner = Corner()
+    levels = bias_levels(corner)
     for name in STARTS:
-        print(f"cm_error_mv = {start(corner, name):.3f}")
+        values = start(corner, name)
+        print(f"cm_error_mv = {common_mode_error_mv(values['outp'], values['outn'], values['vcm']):.3f}")
+        if name == "late_inputs":
+            for node in BIAS_NODES:
+                error = settling_error_pct(values[node], levels[f"{node}_final"], levels[f"{node}_slope"])
+                print(f"{node}_error_pct = {error:.3f}")
 
 
 if __name__ == "__main__":
