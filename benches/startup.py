@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
-from furtapstim.bench import ROOT, BenchError, Corner, dac_deck, echoed, run, trim_sources  # noqa: E402
+from furtapstim.bench import BenchError, Corner, dac_deck, echoed, run, static_deck  # noqa: E402
 from furtapstim.fit import common_mode_error_mv  # noqa: E402
 
 RAMPED = """vdd vdd 0 pwl(0 0 1u {vdd})
@@ -12,10 +12,18 @@ vdig vdig 0 pwl(0 0 1u {vdd})"""
 ON_TIME = "iref vdd irefin 10u\nvcm vcmin 0 0.9"
 LATE = "iref vdd irefin pwl(0 0 1.9u 0 2u 10u)\nvcm vcmin 0 pwl(0 0 1.9u 0 2u 0.9)"
 
+# Both outputs are tied to the ramping supply through 100 ohm and let go once it
+# has arrived. An initial condition at the full supply while the supply is still
+# at 0 V forward-biases the output junctions, which ngspice cannot start from at ff.
+HELD_HIGH = """shold_p vdd outp hold 0 hold_switch
+shold_n vdd outn hold 0 hold_switch
+vhold hold 0 pwl(0 1 1u 1 1.01u 0)
+.model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12"""
+
 # start name: (sources, initial conditions, last arrival in us)
 STARTS = {
     "zero": (f"{RAMPED}\n{ON_TIME}", "", 1.0),
-    "outputs_high": (f"{RAMPED}\n{ON_TIME}", ".ic v(outp)={vdd} v(outn)={vdd}", 1.0),
+    "outputs_high": (f"{RAMPED}\n{ON_TIME}\n{HELD_HIGH}", "", 1.0),
     "late_inputs": (f"{RAMPED}\n{LATE}", "", 2.0),
 }
 LATE_IREF = 2.0     # us, when iref reaches its value in the late start
@@ -33,9 +41,6 @@ REFERENCE_STEP = 0.01
 # still samples every half of the clock while reset holds the taps.
 TRAN = "tran 10n {stop}u 0 5n uic"
 
-# Outputs at VDD while the supply is still at 0 V forward-bias the output stage's
-# drain junctions, so a point may take 200 Newton iterations. That start still
-# fails at ff (note 21).
 OPTIONS = "klu itl4=200"
 
 
@@ -56,7 +61,6 @@ def settling_error_pct(level, final, slope):
 
 def bias_levels(corner):
     """Final levels of the bias nodes and their slopes, from operating points at iref and 1% above."""
-    taps = " ".join(f"tap{k}" for k in range(15, -1, -1))
     names = [f"{node}_{kind}" for node in BIAS_NODES for kind in ("final", "slope")]
     # Each op opens a plot of its own, so the first levels cross over as strings.
     lets = "\n".join(f'let {node}_final = {probe}\nset {node}_first = "$&{node}_final"'
@@ -65,33 +69,13 @@ def bias_levels(corner):
                        f"let {node}_slope = ({probe} - {node}_final) / {math.log1p(REFERENCE_STEP)}"
                        for node, probe in BIAS_NODES.items())
     echoes = "\n".join(f'echo "levels_{name} = $&{name}"' for name in names)
-    deck = f"""startup: final bias levels, static taps, settle high
-{corner.includes}
-.include "{ROOT / 'spice' / 'fts_dac.spice'}"
-.option klu
-vdd vdd 0 {{vdd}}
-iref vdd irefin 10u
-rref vdd irefin 10meg
-rirf irefin iref 1k
-vcm vcmin 0 0.9
-rcm vcmin vcm 1k
-{trim_sources(31)}
-rsettle vdd settle 1k
-vclk clk 0 0
-""" + "\n".join(f"rtap{k} 0 tap{k} 100" for k in range(16)) + f"""
-xdut vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 settle clk
-+ {taps}
-+ vcm outp outn fts_dac
-.control
-op
+    control = f"""op
 {lets}
 alter iref dc = {10e-6 * (1 + REFERENCE_STEP)}
 op
 {slopes}
-{echoes}
-.endc
-.end
-"""
+{echoes}"""
+    deck = static_deck(corner, "startup: final bias levels, static taps, settle high", control, "klu", settle="vdd")
     return echoed(run(corner, "levels", deck), "levels_", names)
 
 

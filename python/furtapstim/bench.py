@@ -139,13 +139,13 @@ def trim_sources(trim_code):
                      for bit in range(6))
 
 
-def static_full_scale(corner, trim_code=31):
-    """I_tot * R_f from two DC points with every tap to one side, the latches held transparent."""
-    taps = " ".join(f"tap{k}" for k in range(15, -1, -1))
-    deck = f"""static full scale
+def static_deck(corner, title, control, option, trim_code=31, settle="0", taps="0", sources=""):
+    """Whole DAC at DC with steady supplies, the clock low and every tap pin through 100 ohm to one node."""
+    pins = " ".join(f"tap{k}" for k in range(15, -1, -1))
+    return f"""{title}
 {corner.includes}
 .include "{ROOT / 'spice' / 'fts_dac.spice'}"
-.option reltol=1e-6
+.option {option}
 vdd vdd 0 {{vdd}}
 iref vdd irefin 10u
 rref vdd irefin 10meg
@@ -153,23 +153,31 @@ rirf irefin iref 1k
 vcm vcmin 0 0.9
 rcm vcmin vcm 1k
 {trim_sources(trim_code)}
-rsettle 0 settle 1k
+rsettle {settle} settle 1k
 vclk clk 0 0
-vtap tapsrc 0 {{vdd}}
-""" + "\n".join(f"rtap{k} tapsrc tap{k} 100" for k in range(16)) + f"""
+{sources}
+""" + "\n".join(f"rtap{k} {taps} tap{k} 100" for k in range(16)) + f"""
 xdut vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 settle clk
-+ {taps}
++ {pins}
 + vcm outp outn fts_dac
 .control
-op
+{control}
+.endc
+.end
+"""
+
+
+def static_full_scale(corner, trim_code=31):
+    """I_tot * R_f from two DC points with every tap to one side, the latches held transparent."""
+    control = """op
 let high = v(outp) - v(outn)
 echo "static_high = $&high"
 alter vtap dc = 0
 op
 let low = v(outp) - v(outn)
 echo "static_low = $&low"
-.endc
-.end
 """
+    deck = static_deck(corner, "static full scale", control.strip(), "reltol=1e-6", trim_code=trim_code,
+                       taps="tapsrc", sources="vtap tapsrc 0 {vdd}")
     values = echoed(run(corner, f"static_{trim_code}", deck), "static_", ("high", "low"))
     return (values["high"] - values["low"]) / 2

@@ -10,4 +10,4 @@ The start sets `.ic v(outp)={vdd} v(outn)={vdd}` at t = 0, when the supply is st
 
 At tt and ss the same initial condition does not keep the outputs at VDD either. The loads dump their charge into the supply within picoseconds, and the outputs start from about a junction drop above the ramping supply. The R7 case, both outputs at the rail when the supply and bias arrive, is therefore not what this start tests at any corner.
 
-A start that meets R7 holds the outputs at the supply while it ramps and lets them go when the supply arrives, for example through a bench source on the output pins that follows vdd and is released at 1 us. That changes the stimulus of a locked row, so it is left open.
+The start now holds both outputs at the supply while it ramps, through a bench switch of 100 ohm from vdd to each output, and lets them go at 1 us when the supply has arrived. That is the case R7 describes, and it starts at every corner because no junction is forward-biased at t = 0. The common-mode error is still read 2 us after the supply arrives.
