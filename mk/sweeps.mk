@@ -1,6 +1,7 @@
 # SWEEPS OUTSIDE CI
 # Each writes its table to doc/runs/, failures included, with the verdict
-# line of its run. The target fails when the run fails.
+# line of its run. The target fails when the run fails. JOBS=N limits the
+# cores that signoff uses.
 .PHONY: crossings trim-mismatch
 crossings: all
 	@$(MAKE) --no-print-directory sweep-crossings
@@ -10,7 +11,7 @@ trim-mismatch: all
 sweep-%:
 	@mkdir -p doc/runs
 	@echo "signoff run sweeps/$*.toml, log in $(BUILD)/$*.log"
-	signoff run sweeps/$*.toml >$(BUILD)/$*.log 2>&1; status=$$?; \
+	signoff run sweeps/$*.toml $(if $(JOBS),-j $(JOBS)) >$(BUILD)/$*.log 2>&1; status=$$?; \
 	tail -n 3 $(BUILD)/$*.log; \
 	{ echo "# Sweep $*"; echo; \
 	  echo "Written by \`make $(subst _,-,$*)\` from build/signoff/$*/spec/values.csv, run of $$(date -u +%Y-%m-%d) on the schematic."; \
