@@ -47,10 +47,19 @@ Two commands, from a clone:
 
 | Command | What it does |
 |---|---|
-| `make demo` | builds the netlists and the stimulus images, runs the whole DAC with its logic at typical for a -3 dBFS tone (about 20 minutes on one core), prints SNDR and power, and writes `build/demo/tone.png` (the plot needs matplotlib) |
-| `make test` | builds everything and runs the unit tests of the measurements, the modulator reference and the RTL |
+| `make demo` | installs the Python packages (`make setup`), builds the netlists, the drawn array and its extraction and the stimulus images, runs the whole DAC with its logic at typical for a -3 dBFS tone, prints SNDR and power, and writes `build/demo/tone.png`; the tone run takes about 30 minutes on one core of an idle machine and says so before it starts |
+| `make test` | installs the Python packages, builds everything and runs the unit tests of the measurements, the merging script, the modulator reference and the RTL |
 
-The tools that the project needs are on the machine: the SKY130 PDK under `PDK_ROOT`, xschem, ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog, Python 3 with numpy (and pytest for the tests), and `signoff`, the sign-off command. `make` stops with a clear error when one is missing. CI runs `signoff run` on every configuration in signoff/, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+`make setup` is the one install step, shared with CI: it installs numpy, pytest and matplotlib with pip. The rest must be on the machine: the SKY130 PDK under `PDK_ROOT`, xschem, Magic, ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog, and `signoff`, the sign-off command that the project needs. `make` stops with a clear error when one is missing. CI (`.ci/run`) runs `make test`, then `signoff run` on every configuration in signoff/, and prints the pending list, its CPU-minutes and its wall time. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+
+Sweeps that are too long for CI are make targets whose results are written to doc/, failures included:
+
+| Command | What it runs | Record |
+|---|---|---|
+| `make crossings` | each block's shortest bench at slow and cold, fast and hot at 1.62 V, and passives against transistors, with fullscale at the two passive crossings | doc/runs/crossings.md |
+| `make trim-mismatch` | the trim bench with 300 mismatch samples at each corner | doc/runs/trim_mismatch.md |
+| `make isi-checks` | the checks of the ISI measurement (null, reltol, half scale) at tt | doc/isi_checks.md |
+| `make layout-plot` | the picture of the drawn array | doc/fts_array_layout.png |
 
 ## Ports
 
@@ -73,12 +82,14 @@ fts_stim takes clk, rst_n, mode (DC, ramp, sine or pattern), the stimulus settin
 |---|---|
 | xschem/ | leaf schematics and symbols of fts_bias, fts_array, fts_drivers and fts_tia |
 | spice/ | fts_dac, the macro that joins them |
+| layout/ | fts_array.tcl, the Magic script that draws the unit array, and its plot script |
 | rtl/ | fts_stim and its modules |
-| python/furtapstim/ | tap weights, modulator reference, fits and other measurements |
+| python/furtapstim/ | tap weights, modulator reference, fits, extraction merging and other measurements |
 | benches/ | ngspice decks and command benches |
-| signoff/ | configuration, the copy of the locked limits, pending list |
-| doc/ | datasheet, design review table, notes on design failures |
-| tests/ | unit tests, cases written here and fixtures from elsewhere |
+| signoff/ | configurations of the DAC and of the drawn array, the copies of the locked limits, pending list |
+| sweeps/ | configurations of the runs outside CI |
+| doc/ | datasheet, design review table, sweep records, notes on design failures |
+| tests/ | unit tests, planted faults, cases written here and fixtures from elsewhere |
 
 ## Bench times
 
