@@ -1,0 +1,17 @@
+# Tone run on the extracted array
+
+With the merged extraction of the drawn array in the DAC's configuration, the tone run at tt read 56.5 dB of in-band SNDR, against 90.7 dB on the schematic in the CI run of 2026-12-20. Power was unchanged (2.57 mW).
+
+Fits of 260-cycle windows along the same record show the cause is a gain that moves with the tone. The fitted gain error went from 3.94% in the first window to 1.97% near cycle 730, and the offset from -1.3 to -5.1 mV, while the residual inside each window stayed near 0.5 mV rms, as on the schematic. The bias lines held to 10 uV over the run, and the tap stream was read the same at every phase from 5 to 8 ns into the cycle.
+
+Short runs of the first 300 cycles of the tone at tt set the schematic and the extraction side by side:
+
+| Run | Against | Difference |
+|---|---|---|
+| present tree, extracted array | present tree, array schematic | 0.51% gain, -3.1 mV offset, 38 uV rms after both are fitted out |
+| present tree, extracted array | first-cut fts_bias, extracted array | 14 uV mean, 11 uV rms |
+| first-cut tree (c50ddf6), schematic | present tree, array schematic | under 100 uV at every cycle |
+
+The bias rework is therefore not the cause, and the schematic DAC is unchanged. The extraction adds about 1 pF of coupling between the tap drain tracks (nodes a0 to a15), 0.5 pF from those tracks to vbp, 30 fF from each slice's cascode node to the summing rails, and an untied substrate node with 3 pF to vdd. The drain tracks of the small taps sit behind cascodes of only a few microsiemens, so the coupling between tracks and into the held bias line is the first suspect. It has not been confirmed, because a whole tone run takes 40 minutes.
+
+Until it is found, the DAC's benches simulate the array's schematic with its estimated wire loads in fts_dac, and the drawn array is judged by its own configuration (DRC, LVS and the FIR stopband of its extracted tap currents).
