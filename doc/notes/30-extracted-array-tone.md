@@ -10,7 +10,7 @@ Short runs of the first 300 cycles of the tone at tt set the schematic and the e
 |---|---|---|
 | present tree, extracted array | present tree, array schematic | 0.51% gain, -3.1 mV offset, 38 uV rms after both are fitted out |
 | present tree, extracted array | first-cut fts_bias, extracted array | 14 uV mean, 11 uV rms |
-| first-cut tree (c50ddf6), schematic | present tree, array schematic | under 100 uV at every cycle |
+| first-cut tree (c50ddf6), schematic | present tree, array schematic | within about 0.1 mV at every cycle |
 
 The bias rework is therefore not the cause, and the schematic DAC is unchanged. The extraction adds about 1 pF of coupling between the tap drain tracks (nodes a0 to a15), 0.5 pF from those tracks to vbp, 30 fF from each slice's cascode node to the summing rails, and an untied substrate node with 3 pF to vdd. The drain tracks of the small taps sit behind cascodes of only a few microsiemens, so the coupling between tracks and into the held bias line is the first suspect. It has not been confirmed, because a whole tone run takes 40 minutes.
 
