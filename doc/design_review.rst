@@ -101,8 +101,9 @@ figure in them comes from the schematic.
      - serious
      - The drawn array with its own configuration of kind analog, and the fullscale and isi benches
        on its extraction.
-     - ``signoff/fts_array.toml`` (DRC, LVS, the array's own row) and benches ``fullscale``,
-       ``isi`` and ``stability`` on the merged extraction at every corner.
+     - ``signoff/fts_array.toml`` (DRC, LVS and the stopband of the extracted tap currents at every
+       corner). The DAC's benches on the merged extraction are open: the tone run lost 34 dB on it
+       (doc/notes/30-extracted-array-tone.md, listed in signoff/pending).
    * - S4
      - The start-up, ISI and agreement figures have only an upper limit, so a large negative error
        would pass.
@@ -118,7 +119,7 @@ figure in them comes from the schematic.
      - A start-up device sources current into the bus while the TIA's bias copy is low and is off
        afterwards. The copies that set no trim ratio are smaller.
      - Bench ``startup`` at every corner, three starts, with the bus and ibtia errors 1.5 us after
-       iref. Benches ``trim`` and ``noise`` still met.
+       iref. Benches ``trim`` and ``noise`` still met, and ``make trim-mismatch`` at 300 samples.
    * - R11
      - The model bench repeats its block simulations in each of its 60 runs, and an ISI transient at
        the drivers bench's 2 ps step costs 3.9 minutes, so the model rows alone would cost 240
@@ -130,11 +131,12 @@ figure in them comes from the schematic.
      - The first clean-clone CI run took 72 minutes on 8 cores for 404 CPU-minutes, which cannot
        finish on 2 cores, and a flat extracted array would make every whole-DAC run 45% slower.
      - serious
-     - Fewer settling cycles and time points in the transients, the ISI method's checks out of CI,
-       the extracted array simulated with its parallel unit sources merged and its shorted
-       dummies dropped, longest benches first.
-     - ``.ci/run`` prints its CPU-minutes and wall time. The README records each bench's runs and
-       longest run. ``tests/test_merge.py`` for the merging script.
+     - Transients start from the reset state with shorter windows, the drivers bench steps at
+       10 ps, the ISI method's checks run outside CI, the extracted array is merged to the
+       schematic's 64 devices, longest benches first.
+     - ``.ci/run`` prints its CPU-minutes and wall time, and the README records each bench's runs
+       and longest run. The budget is still missed (run_times in signoff/pending).
+       ``tests/test_merge.py`` for the merging script.
    * - R13
      - Setup timed at ss_100C_1v60 alone misses PMOS-limited arcs that are slower cold.
      - serious
@@ -150,7 +152,7 @@ figure in them comes from the schematic.
        array's capacitance never reached the phase margins.
      - minor now, serious after layout
      - The stability bench drives the whole macro with static taps, so the real bias block and
-       array (extracted once drawn) load the TIA.
+       array load the TIA.
      - Bench ``stability`` at every corner.
    * - R16
      - A layout fault that moves a slice's switches away from their cascode changes both edges

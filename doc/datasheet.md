@@ -16,8 +16,8 @@ The 16 taps carry 1, 3, 7, 13, 20, 27, 32, 35, 35, 32, 27, 20, 13, 7, 3 and 1 un
 
 | Block | Devices | Main choices |
 |---|---|---|
-| fts_bias | 378 MOSFETs | 10 uA reference, 120-unit base and 63 thermometer units of 65 nA with row and column decoding in transistors, cascoded replica for vbp, pseudo-resistor and 22.5 pF filter with settle bypass, 10 uA to the TIA |
-| fts_array | 64 MOSFETs | pfet_01v8 unit sources 4/8 per unit, one lvt cascode and one lvt switch pair a tap |
+| fts_bias | 383 MOSFETs | 10 uA reference, 120-unit base and 63 thermometer units of 65 nA with row and column decoding in transistors, cascoded replica for vbp, pseudo-resistor and 22.5 pF filter with settle bypass, 10 uA to the TIA, start-up device on the NMOS gate bus |
+| fts_array | 64 MOSFETs (schematic), 276 unit sources and 88 dummies drawn | pfet_01v8 unit sources 4/8 per unit in a common centroid, one lvt cascode and one lvt switch pair a tap, drawn by layout/fts_array.tcl |
 | fts_drivers | 290 MOSFETs | latch transparent while clk is low with symmetric set and reset stacks, buffers that pull down 2.5 times harder than up, so dp and dn cross low |
 | fts_tia | 35 devices | lvt PMOS input pair at 400 uA, NMOS loads 160/2, NMOS common-source second stage, CMFB on the second-stage PMOS loads, 10 pF Miller capacitors, R_f 2.5 kohm and R_c 1.7 kohm of res_high_po, C_f 21 pF |
 
@@ -44,8 +44,36 @@ The start-up row is not met. With iref and vcm arriving 1 us after the supply, t
 
 ![Tone at tt](tone.png)
 
+## Start-up
+
+The NMOS gate bus of the bias block carries about 100 pF of mirror gates, which the 10 uA reference alone charges in several microseconds. A start-up follower (MSN, an lvt NMOS behind 10 kohm of res_high_po) sources about 100 uA into the bus while a sense copy of the bus (MSS, 9 units) carries less than a reference current of about 1 uA, and is cut off once the bus is up. The reference is an NMOS with its gate at vdd through a 4:1 PMOS mirror, whose current spreads by only 1.42 times from ss to ff, so the follower turns off at 0.49 to 0.70 of the final bus current at every corner. With the bus up, the follower's gate sits at 40 to 85 mV and it leaks in the femtoampere range (20 mismatch seeds at ss and ff). The TIA and cascode-bias copies, which set no trim ratio, were shortened from 2/20 to 2/10 units, so they load the bus less. The mirror ratios of the trim are unchanged.
+
+The start-up bench ramps the supply from 0 V in 1 us with the clock running and settle high, and reads the output common-mode error 2 us after the last input arrives. It starts once from zero, once with both outputs held at the ramping supply through 100 ohm and released at 1 us, and once with iref and vcm arriving 1 us after the supply. In the late start it also reads the NMOS gate bus and the TIA's bias 1.5 us after iref, in percent of the current that each sets.
+
+## Drawn array
+
+fts_array is drawn by one Magic Tcl script (`make layout`), from a table of unit positions that the script computes. It is 270.0 um by 107.3 um.
+
+- The 276 unit sources (pfet_01v8, 4 um by 8 um) sit in a grid of 24 by 12 active slots at a pitch of 9.43 um by 5.66 um, with a ring of dummy units on every side (26 by 14 slots in all). The 12 spare active slots are dummies too. Every dummy has its gate, source and drain at vdd.
+- Units pair up through the centre, and the one unpaired unit of an odd tap sits next to the centre opposite its mirror tap, so every tap's centroid lies within half a pitch of the grid's centre (taps 0 and 15 at 0.5 pitch, the others at 0.17 pitch or less).
+- Each unit's drain runs in metal2 over its own unit to its tap's metal3 track in that column. The tracks end on 16 buses below the grid, which feed the row of 16 tap slices (cascode, then the two switches) in tap order. vbc runs above the row and sump and sumn below it, the full length of the row.
+- The vdd mesh (metal1 on every column boundary, via stacks in every row and 3 um metal4 straps to a metal4 strap along the top edge) keeps the estimated drop from the pin to the farthest unit at 19.3 uV, against 0.1 mV.
+- Under a linear gradient of 1% per 100 um the FIR stopband stays at 48.39 dB in x and in y, the ideal value.
+
+The drawn array is DRC clean in Magic's full rules and in the kit's KLayout deck, and matches its schematic in LVS (64 devices and 37 ports). Magic's flat extraction holds 1192 MOSFETs, one for each finger, and 6.85 pF of wiring capacitance. python/furtapstim/merge.py merges each tap's parallel devices into one device of the summed width, drops the 88 shorted dummies and keeps all 577 capacitors, which gives the schematic's 64 MOSFETs. The array's own configuration (signoff/fts_array.toml) judges the FIR stopband of the 16 tap currents of the extraction at every corner. A planted fault that moves one tap-7 unit's drain onto the track of tap 8 is caught by LVS.
+
+![Drawn array](fts_array_layout.png)
+
+The DAC's transistor benches still simulate the array's schematic with its estimated wire loads. With the merged extraction in their place the tone run at tt lost about 34 dB of SNDR, and the cause is not found yet (doc/notes/30-extracted-array-tone.md).
+
 ## Trim
 
 The trim current is 120 base units plus one of 63 thermometer units for each code, against a reference of 153.5 units, so code 0 gives -20.7% and code 63 gives +20.7% of the middle value in steps of 0.65%. The fullscale bench picks the code at each corner from a DC sweep of the array current and one static full-scale point, then moves it by the gain of a transient at that code if that would bring it closer.
 
 ![Trim](trim.png)
+
+With 300 mismatch samples at each corner (`make trim-mismatch`, doc/runs/trim_mismatch.md, schematic) the range is at least 20.60% down and 20.50% up, and the largest step is 0.681%, against 20% and 0.7%.
+
+## Crossings
+
+Each block's shortest bench ran once at the crossings of the specification's ranges (`make crossings`, doc/runs/crossings.md, schematic): ss at 1.62 V and 0 C, ff at 1.62 V and 100 C, ss with low resistors and capacitors, and ff with high resistors and capacitors. Every row held. The full scale needs the widest trim at ff with high resistors, where the middle code is 24.2% high and code 2 of 63 is chosen (gain error -0.023%). At ss with low resistors the middle code is 14.8% low and the gain error after trim is 0.028%.
