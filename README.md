@@ -17,29 +17,32 @@ furtapstim is an on-die test stimulus DAC for SoCs that carry 12-bit, 100 MHz mo
 
 ## Results
 
-All figures come from the schematic (kit devices with junction areas and estimated wire loads), in the CI run of 2026-12-20 (`signoff run signoff/furtapstim.toml`, 40 minutes on 8 cores). Noise is a `.noise` estimate. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C).
+The DAC's figures come from the schematic (kit devices with junction areas and estimated wire loads) in the CI run of 2026-12-21 on a clean clone (`signoff run signoff/furtapstim.toml`). The array's own row comes from its extracted layout in the same run (`signoff run signoff/fts_array.toml`). Noise is a `.noise` estimate. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C).
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Full-scale error after trim, whole DAC with its logic | +-0.5% | 0.205% (0.171 to 0.205) | slow | met |
-| Full-scale error at the middle code, reported | none | -7.6% to +14.1% | fast, slow | reported |
-| Trim range down, 20 mismatch samples | at least 20% | 20.63% | slow | met |
-| Trim range up, 20 mismatch samples | at least 20% | 20.53% | slow | met |
-| Largest trim step, 20 mismatch samples | at most 0.7% | 0.676% | tt | met |
-| ISI, 0101 against 0011 | at most 0.02% FS | 0.0059% | slow | met |
-| In-band output noise, 1 kHz to 390 kHz | at most 20 uV | 18.6 uV | fast | met |
-| TIA differential phase margin | at least 55 deg | 66.7 deg | tt | met |
-| CMFB phase margin | at least 50 deg | 79.5 deg | fast | met |
-| Start-up common-mode error, three starts | at most 20 mV | 131.6 mV | tt | missed (pending) |
-| In-band SNDR of the whole DAC, -3 dBFS tone | at least 74 dB | 90.7 dB | tt | met |
-| Power of the analog blocks and drivers | at most 4 mW | 2.55 mW | tt | met |
-| Model SNDR, agreement, logic bench and flow | see limits | not built | | pending |
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Full-scale error after trim, whole DAC with its logic | +-0.5% | 0.192% (code 27) | 0.199% (code 13) | 0.172% (code 44) | met, schematic |
+| Full-scale error at the middle code | reported | +3.25% | +14.05% | -7.55% | reported |
+| Trim range down, least of 20 mismatch samples | at least 20% | 20.67% | 20.63% | 20.68% | met, schematic |
+| Trim range up, least of 20 mismatch samples | at least 20% | 20.62% | 20.54% | 20.63% | met, schematic |
+| Largest trim step of 20 mismatch samples | at most 0.7% | 0.676% | 0.676% | 0.673% | met, schematic |
+| ISI, 0101 against 0011 | at most 0.02% FS | 0.0027% | 0.0061% | 0.0014% | met, schematic |
+| In-band output noise, 1 kHz to 390 kHz (.noise estimate) | at most 20 uV | 17.2 uV | 17.2 uV | 18.6 uV | met, schematic |
+| TIA differential phase margin | at least 55 deg | 68.7 deg | 69.6 deg | 68.7 deg | met, schematic |
+| CMFB phase margin | at least 50 deg | 87.1 deg | 93.6 deg | 80.3 deg | met, schematic |
+| Start-up common-mode error (zero, outputs high, late inputs) | at most 20 mV | 1.26, 1.26, 1.22 mV | 1.22, 1.22, 1.34 mV | 1.50, 1.50, 1.53 mV | met, schematic |
+| In-band SNDR of the whole DAC, -3 dBFS tone | at least 74 dB | 90.8 dB | | | met, schematic |
+| Power of the analog blocks and drivers | at most 4 mW | 2.56 mW | | | met, schematic |
+| FIR stopband of the drawn array's tap currents (own row) | at least 47.4 dB | 48.39 dB | 48.39 dB | 48.39 dB | met, extracted |
+| Model SNDR, agreement, logic bench and flow | see limits | not built | | | pending |
 
-The project's own rows hold the headroom of each block's tightest device (222 mV array, 175 mV bias, 75 mV TIA, all at slow), the drivers' rise-to-fall skew (1.7 ps at slow against a 4 ps share) and the checks of the ISI measurement at tt (null 6.3 uV, reltol 0.5 uV, half scale 0.022%).
+The project's own rows hold the headroom of each block's tightest device (221 mV array, 175 mV bias, 73 mV TIA, all at slow) and the drivers' rise-to-fall skew (1.67 ps at slow against a 4 ps share). In the late start the NMOS gate bus and the TIA's bias are within 0.57% and 0.59% of their final currents 1.5 us after iref at slow. The array's configuration is DRC clean in Magic and KLayout, matches in LVS, and catches its planted layout fault.
+
+Outside CI, the crossings (doc/runs/crossings.md), the 300-sample trim run (doc/runs/trim_mismatch.md) and the checks of the ISI measurement (doc/isi_checks.md) all met their rows.
 
 ![Tone](doc/tone.png)
 
-The rows that are not met yet, and the parts not built yet, are listed in [signoff/pending](signoff/pending) with their reasons. CI prints that list.
+The DAC's benches do not yet run on the extracted array. With the merged extraction in place the tone run at tt read 56.5 dB, and the cause is open (doc/notes/30-extracted-array-tone.md). That item, the CI run time, and the parts not built yet are listed in [signoff/pending](signoff/pending) with their reasons. CI prints that list.
 
 ## Using it
 
@@ -93,15 +96,15 @@ fts_stim takes clk, rst_n, mode (DC, ramp, sine or pattern), the stimulus settin
 
 ## Bench times
 
-Wall times in the CI run of 2026-12-20, each run on one core of a loaded 8-core machine. The aims are 15 s for a trim run, 15 minutes for the tone and 6 minutes for any other transient, so the tone and the ISI and start-up runs miss theirs (listed in signoff/pending).
+Wall times of each run in the CI run of 2026-12-21 on a clean clone, one run on one core of an 8-core machine that ran every bench side by side. The whole run printed its CPU-minutes and wall time at its end (250.6 CPU-minutes and 59.3 minutes of wall time, against 150 and 30). The aims are 15 minutes for the tone, 6 minutes for any other transient and 150 CPU-minutes for the whole run, so the tone, isi, fullscale and start-up benches miss theirs (run_times in signoff/pending).
 
 | Bench | Runs | Longest run | What one run simulates |
 |---|---|---|---|
-| trim | 63 | 6 s | bias and array, 64 DC points |
-| array_dc, stability, noise | 3 each | 12 s | DC, AC and `.noise` points |
-| drivers | 3 | 3.9 min | 6 cycles of drivers, array and bias |
-| fullscale | 3 | 10.1 min | 64 DC points, two static points, two 296-cycle whole-DAC transients |
-| isi | 3 | 14.4 min | two 100-cycle whole-DAC transients at reltol 1e-5 |
-| isi_null, isi_half, isi_reltol | 1 each | 22.8 min | two 100-cycle transients each (reltol 1e-6 in isi_reltol) |
-| startup | 3 | 15.5 min | three whole-DAC starts of 3 to 4 us |
-| tone | 1 | 21.4 min | 1140 cycles of the whole DAC with its logic |
+| tone | 1 | 36.7 min | 1140 cycles of the whole DAC with its logic |
+| startup | 3 | 28.3 min | three whole-DAC starts of 3 to 4 us, and two DC points |
+| isi | 3 | 22.3 min | two 77-cycle whole-DAC transients at reltol 1e-5 |
+| fullscale | 3 | 20.3 min | 64 DC points, two static points, two 262-cycle whole-DAC transients |
+| drivers | 3 | 1.8 min | 6 cycles of drivers, array and bias at a 10 ps step |
+| noise, stability, array_dc | 3 each | 0.3 min | `.noise`, AC and DC points |
+| trim | 63 | 0.3 min | bias and array, 64 DC points |
+| fts_array (DRC, LVS, extraction, row, fault) | 1 | about 2 min | the drawn array's configuration |

@@ -23,24 +23,26 @@ The 16 taps carry 1, 3, 7, 13, 20, 27, 32, 35, 35, 32, 27, 20, 13, 7, 3 and 1 un
 
 ## Results
 
-Schematic, CI run of 2026-12-20 (`signoff run signoff/furtapstim.toml`). Noise is a `.noise` estimate.
+Schematic of the DAC, CI run of 2026-12-21 on a clean clone (`signoff run signoff/furtapstim.toml`). Noise is a `.noise` estimate. The array's own row is from its extracted layout in the same run (`signoff run signoff/fts_array.toml`).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Full-scale error after trim | 0.193% (code 27) | 0.205% (code 13) | 0.171% (code 44) | +-0.5% |
-| Full-scale error at the middle code | +3.25% | +14.05% | -7.56% | reported |
-| In-band output noise | 17.1 to 17.2 uV | 17.0 to 17.2 uV | 18.5 to 18.6 uV | 20 uV |
-| TIA differential phase margin | 66.7 deg | 67.6 deg | 67.1 deg | 55 deg |
-| CMFB phase margin | 85.6 deg | 91.4 deg | 79.5 deg | 50 deg |
-| ISI, 0101 against 0011 | 0.0026% | 0.0059% | 0.0014% | 0.02% FS |
-| Drivers' rise-to-fall skew | 0.9 ps | 1.7 ps | 0.6 ps | 4 ps share |
-| Start-up common-mode error (zero, outputs high, late inputs) | 3.4, 3.4, 131.6 mV | 8.8, 20.7, 119.8 mV | 0.06, 0.08, 32.5 mV | 20 mV |
-| In-band SNDR, -3 dBFS tone | 90.7 dB | | | 74 dB |
-| Power, analog blocks and drivers | 2.55 mW | | | 4 mW |
+| Full-scale error after trim | 0.192% (code 27) | 0.199% (code 13) | 0.172% (code 44) | +-0.5% |
+| Full-scale error at the middle code | +3.25% | +14.05% | -7.55% | reported |
+| Trim range down and up, least of 20 samples | 20.67%, 20.62% | 20.63%, 20.54% | 20.68%, 20.63% | 20% |
+| Largest trim step of 20 samples | 0.676% | 0.676% | 0.673% | 0.7% |
+| In-band output noise, balanced and near full scale | 17.1, 17.2 uV | 17.0, 17.2 uV | 18.5, 18.6 uV | 20 uV |
+| TIA differential phase margin | 68.7 deg | 69.6 deg | 68.7 deg | 55 deg |
+| CMFB phase margin | 87.1 deg | 93.6 deg | 80.3 deg | 50 deg |
+| ISI, 0101 against 0011 | 0.0027% | 0.0061% | 0.0014% | 0.02% FS |
+| Drivers' rise-to-fall skew | 0.94 ps | 1.67 ps | 0.56 ps | 4 ps share |
+| Start-up common-mode error (zero, outputs high, late inputs) | 1.26, 1.26, 1.22 mV | 1.22, 1.22, 1.34 mV | 1.50, 1.50, 1.53 mV | 20 mV |
+| Bus and ibtia error 1.5 us after a late iref | 0.04%, 0.03% | 0.57%, 0.59% | 1.49%, 1.67% | 1% at slow |
+| In-band SNDR, -3 dBFS tone | 90.8 dB | | | 74 dB |
+| Power, analog blocks and drivers | 2.56 mW | | | 4 mW |
+| FIR stopband of the extracted array's tap currents | 48.39 dB | 48.39 dB | 48.39 dB | 47.4 dB (own row) |
 
-The trim rows hold over 20 mismatch samples at each corner: at least 20.53% down and 20.53% up, and no step above 0.676%. The noise rows give two values because the bench reads a balanced state and a state near full scale; the bias chain adds 0.9 uV at full scale through its filter.
-
-The start-up row is not met. With iref and vcm arriving 1 us after the supply, the 10 uA reference needs several microseconds to charge the gates of its mirror copies, and the output common mode is still off when it is read.
+The noise rows give two values because the bench reads a balanced state and a state near full scale. The bias chain adds about 1 uV at full scale through its filter.
 
 ![Tone at tt](tone.png)
 

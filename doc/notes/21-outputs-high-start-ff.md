@@ -10,4 +10,4 @@ The start sets `.ic v(outp)={vdd} v(outn)={vdd}` at t = 0, when the supply is st
 
 At tt and ss the same initial condition does not keep the outputs at VDD either. The loads dump their charge into the supply within picoseconds, and the outputs start from about a junction drop above the ramping supply. The R7 case, both outputs at the rail when the supply and bias arrive, is therefore not what this start tests at any corner.
 
-The start now holds both outputs at the supply while it ramps, through a bench switch of 100 ohm from vdd to each output, and lets them go at 1 us when the supply has arrived. That is the case R7 describes, and it starts at every corner because no junction is forward-biased at t = 0. The common-mode error is still read 2 us after the supply arrives.
+The start now holds both outputs at the supply while it ramps, through a bench switch of 100 ohm from vdd to each output, and lets them go at 1 us when the supply has arrived. That is the case R7 describes, and no junction is forward-biased at t = 0. The common-mode error is still read 2 us after the supply arrives. In the CI run of 2026-12-21 this start read 1.26 mV at tt, 1.22 mV at ss and 1.50 mV at ff.
