@@ -20,11 +20,11 @@ shold_n vdd outn hold 0 hold_switch
 vhold hold 0 pwl(0 1 1u 1 1.01u 0)
 .model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12"""
 
-# start name: (sources, initial conditions, last arrival in us)
+# start name: (sources, last arrival in us)
 STARTS = {
-    "zero": (f"{RAMPED}\n{ON_TIME}", "", 1.0),
-    "outputs_high": (f"{RAMPED}\n{ON_TIME}\n{HELD_HIGH}", "", 1.0),
-    "late_inputs": (f"{RAMPED}\n{LATE}", "", 2.0),
+    "zero": (f"{RAMPED}\n{ON_TIME}", 1.0),
+    "outputs_high": (f"{RAMPED}\n{ON_TIME}\n{HELD_HIGH}", 1.0),
+    "late_inputs": (f"{RAMPED}\n{LATE}", 2.0),
 }
 LATE_IREF = 2.0     # us, when iref reaches its value in the late start
 BIAS_SETTLED = 1.5  # us after iref, when the bias lines are judged
@@ -80,7 +80,7 @@ op
 
 
 def start(corner, name):
-    sources, initial, arrival = STARTS[name]
+    sources, arrival = STARTS[name]
     stop = arrival + 2.0
     saves = "v(outp) v(outn) v(vcm) v(settle)"
     measures = ""
@@ -94,7 +94,6 @@ echo "startup_{node} = $&{node}_judged"
 """
             names.append(node)
     body = f"""* START: {name.replace('_', ' ')}, MEASURED 2 US AFTER THE LAST INPUT
-{initial}
 .control
 save {saves}
 {TRAN.format(stop=stop)}

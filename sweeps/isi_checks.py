@@ -1,4 +1,3 @@
-import csv
 import os
 import subprocess
 import sys
@@ -6,16 +5,19 @@ import time
 from datetime import datetime, timezone
 from pathlib import Path
 
+from furtapstim.sweeps import SweepError, summarise
+
 BENCHES = ["isi_null", "isi_reltol", "isi_half"]
 ROWS = ["isi_null", "isi_reltol", "isi_half_scale"]
 OUT = Path("build/isi_checks")
 
 
 def read_figures(table):
-    if not table.is_file():
+    """Each row's figure at its one corner, or nothing when the run left no readable table."""
+    try:
+        return {row: f"{least:g}" for (row, _), (least, *_) in summarise(table).items()}
+    except SweepError:
         return {}
-    with open(table) as handle:
-        return {row["row"]: row["value"] for row in csv.DictReader(handle)}
 
 
 def main(config, record, jobs="3"):

@@ -49,7 +49,7 @@ def test_garbled_input_fails(level, final, slope):
 
 
 def test_bias_is_judged_after_the_late_iref():
-    sources, _, arrival = startup.STARTS["late_inputs"]
+    sources, arrival = startup.STARTS["late_inputs"]
     assert arrival == startup.LATE_IREF
     assert f"{startup.LATE_IREF - 0.1:g}u 0 {startup.LATE_IREF:g}u 10u" in sources
     assert startup.LATE_IREF + startup.BIAS_SETTLED < arrival + 2.0
