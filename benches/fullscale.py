@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 from furtapstim.bench import BenchError, Corner, dac_deck, run, static_full_scale, table  # noqa: E402
 from furtapstim.fit import FULL_SCALE_U, FULL_SCALE_VPP, fit_records  # noqa: E402
 from furtapstim.records import cycle_samples, with_reset_history  # noqa: E402
+from furtapstim.trimlines import pin_lines, sweep_sources  # noqa: E402
 from furtapstim.weights import WEIGHTS  # noqa: E402
 
 MID = 31
@@ -21,8 +22,6 @@ STOP_US = (RESET_CYCLE + SKIP + MEASURED + 1) * 0.01 + 0.005
 def code_currents(corner):
     """Array current into summing nodes held at the TIA input level, for all 64 codes."""
     taps = " ".join(f"dp{k}" for k in range(15, -1, -1)) + "\n+ " + " ".join(f"dn{k}" for k in range(15, -1, -1))
-    bits = "\n".join(f"btrim{bit} trimsrc{bit} 0 v = {{vdd}} * (floor(v(code) / {2 ** bit}) - 2 * floor(v(code) / {2 ** (bit + 1)}))\n"
-                     f"rtrim{bit} trimsrc{bit} trim{bit} 1k" for bit in range(6))
     deck = f"""trim search: array current at every code
 {corner.includes}
 vdd vdd 0 {{vdd}}
@@ -31,14 +30,15 @@ rref vdd irefin 10meg
 rirf irefin iref 1k
 rsettle 0 settle 1k
 vcode code 0 {MID}
-{bits}
-vtaplo taplo 0 0
+{sweep_sources()}vtaplo taplo 0 0
 vtaphi taphi 0 {{vdd}}
 """ + "\n".join(f"rdp{k} {'taplo' if k % 2 == 0 else 'taphi'} dp{k} 100\nrdn{k} {'taphi' if k % 2 == 0 else 'taplo'} dn{k} 100"
                 for k in range(16)) + f"""
 vsump sump 0 0.5
 vsumn sumn 0 0.5
-xbias vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 settle vbp vbc ibtia fts_bias
+xbias vdd 0 iref
+{pin_lines()}
++ settle vbp vbc ibtia fts_bias
 xtiabias ibtia ibtia vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xarray vdd vbp vbc
 + {taps} sump sumn fts_array

@@ -14,6 +14,7 @@ SETTLING = 68                    # cycles before the first whole pattern
 PERIODS = 2
 START = SETTLING * PERIOD + 2.5e-9
 STOP = START + PERIODS * PATTERN + 5e-9
+RELTOL = 1e-4                    # the reltol check holds it against ten times tighter
 
 
 def window_mean(times, values):
@@ -40,18 +41,18 @@ wrdata {name}.txt v(outp) v(outn)
 
 def main(check):
     corner = Corner()
-    alternate = pattern_mean(corner, "p0101", 1e-5)
+    alternate = pattern_mean(corner, "p0101", RELTOL)
     if check == "main":
-        paired = pattern_mean(corner, "p0011", 1e-5)
+        paired = pattern_mean(corner, "p0011", RELTOL)
         print(f"diff_pct = {isi_diff_pct(alternate, paired):.5f}")
         print(f"mean_0101_uv = {alternate * 1e6:.2f}")
         print(f"mean_0011_uv = {paired * 1e6:.2f}")
     elif check == "null":
-        print(f"null_uv = {mean_difference_uv(pattern_mean(corner, 'p1010', 1e-5), alternate):.2f}")
+        print(f"null_uv = {mean_difference_uv(pattern_mean(corner, 'p1010', RELTOL), alternate):.2f}")
     elif check == "reltol":
-        print(f"reltol_uv = {mean_difference_uv(pattern_mean(corner, 'p0101', 1e-6), alternate):.2f}")
+        print(f"reltol_uv = {mean_difference_uv(pattern_mean(corner, 'p0101', RELTOL / 10), alternate):.2f}")
     elif check == "half":
-        three = pattern_mean(corner, "p0111", 1e-5)
+        three = pattern_mean(corner, "p0111", RELTOL)
         print(f"half_scale_error_pct = {half_scale_error_pct(three, alternate, static_full_scale(corner)):.4f}")
     else:
         raise SystemExit(f"error: unknown check {check!r}")

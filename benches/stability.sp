@@ -11,12 +11,8 @@ rref2 vcmref vcm 10k
 
 * TRIM AT MID CODE, SETTLE LOW AS IN SERVICE
 vtrimhi trimhi 0 {vdd}
-rtrim5 0 trim5 1k
-rtrim4 trimhi trim4 1k
-rtrim3 trimhi trim3 1k
-rtrim2 trimhi trim2 1k
-rtrim1 trimhi trim1 1k
-rtrim0 trimhi trim0 1k
+.param tcode = 31
+.include trim_code.sp
 rsettle 0 settle 1k
 
 * STATIC TAPS, BALANCED
@@ -44,7 +40,10 @@ rtap0 0 tap0 1k
 clp outp 0 10p
 cln outn 0 10p
 
-xdut vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 settle clk
+xdut vdd 0 iref settle clk
++ trim_on62 trim_on61 trim_on60 trim_on59 trim_on58 trim_on57 trim_on56 trim_on55 trim_on54 trim_on53 trim_on52 trim_on51 trim_on50 trim_on49 trim_on48 trim_on47 trim_on46 trim_on45 trim_on44 trim_on43 trim_on42
++ trim_on41 trim_on40 trim_on39 trim_on38 trim_on37 trim_on36 trim_on35 trim_on34 trim_on33 trim_on32 trim_on31 trim_on30 trim_on29 trim_on28 trim_on27 trim_on26 trim_on25 trim_on24 trim_on23 trim_on22 trim_on21
++ trim_on20 trim_on19 trim_on18 trim_on17 trim_on16 trim_on15 trim_on14 trim_on13 trim_on12 trim_on11 trim_on10 trim_on9 trim_on8 trim_on7 trim_on6 trim_on5 trim_on4 trim_on3 trim_on2 trim_on1 trim_on0
 + tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
 + vcm outp outn fts_dac
 

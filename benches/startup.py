@@ -36,9 +36,7 @@ BIAS_NODES = {"bus": "v(iref)", "ibtia": "v(xdut.ibtia)"}
 # Reference step of the bias levels deck, as a fraction of iref
 REFERENCE_STEP = 0.01
 
-# Once the modulator runs, the logic edges and the switching set the step (about
-# 27 points a cycle), so the step is only capped at half a clock period, which
-# still samples every half of the clock while reset holds the taps.
+# The clock edges set the step, so it is only capped at half a clock period.
 TRAN = "tran 10n {stop}u 0 5n uic"
 
 OPTIONS = "klu itl4=200"
@@ -106,9 +104,11 @@ echo "startup_outn = $&outn_end"
 echo "startup_vcm = $&vcm_end"
 echo "startup_settle = $&settle_end"
 {measures}.endc"""
-    # Reset is held until the supply is up, so the logic's flops see clock edges while it is low.
+    # The stimulus stays in reset with the clock running, so the taps hold the
+    # mid-scale reset pattern. The row judges the self-biased blocks, and a
+    # switching array would triple the cost of every cycle.
     deck = dac_deck(corner, f"startup: {name}", "start", body, options=OPTIONS, sources=sources,
-                    reset_end="1.5u")
+                    reset_end=f"{stop + 1.0}u")
     values = echoed(run(corner, name, deck, minutes=30), "startup_", names)
     if values["settle"] < corner.vdd / 2:
         raise BenchError(f"settle fell during the {name} start, so the filter was not bypassed")

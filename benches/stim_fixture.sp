@@ -27,6 +27,11 @@ rtrim2 trimsrc2 trim2 1k
 rtrim1 trimsrc1 trim1 1k
 rtrim0 trimsrc0 trim0 1k
 
+* TRIM LINES AS THE LOGIC DECODES THE PINS
+* d_cosim reports a combinational output only 1 ns into the run, which would
+* turn every trim unit off for that time, so the static lines come from the code.
+.include trim_code.sp
+
 * STIMULUS LOGIC
 * One threshold for both levels, because a band between them makes the
 * bridge pass through unknown, and 0-x-1 is two rising edges in Verilog.

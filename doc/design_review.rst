@@ -44,15 +44,17 @@ figure in them comes from the schematic.
        rise-to-fall skew. At reltol 1e-3 the outputs are resolved only to about 0.9 mV.
      - serious
      - Latches transparent while clk is low with a symmetric set and reset path, patterns fed through
-       the tap register, reltol 1e-5, means over whole periods after 60 cycles.
+       the tap register, reltol 1e-4 (checked against 1e-5 by the reltol check), means over whole
+       periods after 68 cycles.
      - Bench ``isi`` at every corner. The checks of the method (null, reltol and 0111) run by
        ``make isi-checks`` outside CI, recorded in ``doc/isi_checks.md``, with their known answers
        as unit tests on synthetic records.
    * - R5
      - A binary or segmented trim with 2% units breaks the 0.7% step bound in most 20-sample runs.
      - serious
-     - 63 identical thermometer units at one drain voltage, decoded by rows and columns in
-       transistors, each unit with two exclusive source paths of equal resistance.
+     - 63 identical thermometer units at one drain voltage, each behind one switch. The stimulus
+       logic decodes the trim pins into the 63 lines (first cut: a row and column decoder in
+       transistors, moved out under R12).
      - Bench ``trim`` with 20 mismatch samples at every corner.
    * - R6
      - At slow transistors, low resistors, 1.62 V and 0 C the trim must add about 20%.

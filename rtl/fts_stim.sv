@@ -12,7 +12,8 @@ module fts_stim #(
   input  logic [3:0]         pattern,         // pattern[3] goes out first
   input  logic [5:0]         trim,
   output logic [15:0]        tap,             // tap[0] is the newest bit
-  output logic               settle
+  output logic               settle,
+  output logic [62:0]        trim_on          // bias trim unit k on
 );
 
   logic signed [15:0] sample;
@@ -44,6 +45,13 @@ module fts_stim #(
     .trim   (trim),
     .settle (settle)
   );
+
+  // TRIM DECODER
+  // Combinational from the pins, so the bias block holds its code from power-up,
+  // before any clock edge. A glitch while the pins change is covered by settle.
+  always_comb
+    for (int k = 0; k < 63; k++)
+      trim_on[k] = (trim > 6'(k));
 
   localparam logic [15:0] TAP_RESET = 16'h5555;
 

@@ -1,4 +1,5 @@
 // Stimulus logic with its settings fixed at compile time, for d_cosim in ngspice.
+// The benches drive the static trim lines themselves, so trim_on stays inside.
 `timescale 1ns / 1ps
 
 module fts_stim_cosim #(
@@ -28,7 +29,8 @@ module fts_stim_cosim #(
     .pattern        (4'(PATTERN)),
     .trim           (trim),
     .tap            (tap),
-    .settle         (settle)
+    .settle         (settle),
+    .trim_on        ()
   );
 
 endmodule

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from furtapstim import ciff
+from furtapstim import ciff, trimlines
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ["fts_stim.sv", "fts_stim_source.sv", "fts_sine_rom.sv", "fts_ciff.sv", "fts_settle.sv"]
@@ -33,6 +33,7 @@ module tb;
   logic [5:0] trim;
   logic [15:0] tap;
   logic settle;
+  logic [62:0] trim_on;
 
   int cycles, value, handle, overflows, unknowns;
   int change_at[2], change_to[2];
@@ -68,17 +69,17 @@ module tb;
     // RESET
     rst_n = 1'b0;
     #1;
-    if ((^{tap, settle}) === 1'bx) unknowns++;
+    if ((^{tap, settle, trim_on}) === 1'bx) unknowns++;
     repeat (3) @(posedge clk);
-    if ((^{tap, settle}) === 1'bx) unknowns++;
+    if ((^{tap, settle, trim_on}) === 1'bx) unknowns++;
     @(negedge clk) rst_n = 1'b1;
 
     // RUN
     for (int n = 0; n < cycles; n++) begin
       @(posedge clk);
       #1;
-      if ((^{tap, settle}) === 1'bx) unknowns++;
-      $fwrite(handle, "%h %0d %0d %0d\n", tap, settle, overflows, unknowns);
+      if ((^{tap, settle, trim_on}) === 1'bx) unknowns++;
+      $fwrite(handle, "%h %0d %0d %0d %h\n", tap, settle, overflows, unknowns, trim_on);
       @(negedge clk);
       for (int k = 0; k < 2; k++)
         if (change_at[k] == n) trim = change_to[k];
@@ -154,7 +155,7 @@ def build(tmp_path_factory):
     return folder, images
 
 
-def run(build, settle=SHORT_SETTLE, **arguments):
+def rows_of(build, settle=SHORT_SETTLE, **arguments):
     folder, images = build
     if "mode" in arguments and isinstance(arguments["mode"], str):
         arguments["mode"] = ciff.MODES[arguments["mode"]]
@@ -163,6 +164,11 @@ def run(build, settle=SHORT_SETTLE, **arguments):
     assert result.returncode == 0, result.stderr
     rows = [line.split() for line in (folder / "run.txt").read_text().splitlines()]
     assert len(rows) == arguments.get("cycles", 100)
+    return rows
+
+
+def run(build, settle=SHORT_SETTLE, **arguments):
+    rows = rows_of(build, settle, **arguments)
     tap = np.array([int(row[0], 16) for row in rows])
     settle_out = np.array([int(row[1]) for row in rows])
     return tap, settle_out, int(rows[-1][2]), int(rows[-1][3])
@@ -234,6 +240,24 @@ def test_cosim_images_match_reference(tmp_path, image):
         assert settings["sine_amplitude"] == ciff.sine_amplitude_code(-3.0)
     if image in ("dcp", "dcn"):
         assert abs(settings["dc_level"]) >= 32767
+
+
+# TRIM DECODER
+
+
+@pytest.mark.parametrize("code", [0, 1, 31, 32, 62, 63])
+def test_trim_lines_are_the_thermometer_of_the_pins(build, code):
+    rows = rows_of(build, mode="dc", trim=code, cycles=4)
+    for row in rows:
+        lines = int(row[4], 16)
+        assert [(lines >> k) & 1 for k in range(63)] == trimlines.thermometer(code)
+    assert int(rows[-1][3]) == 0
+
+
+def test_trim_lines_follow_a_change_of_the_pins(build):
+    rows = rows_of(build, mode="dc", trim=5, cycles=12, change_at_a=3, change_to_a=40)
+    assert int(rows[2][4], 16) == (1 << 5) - 1
+    assert int(rows[-1][4], 16) == (1 << 40) - 1
 
 
 # SETTLE

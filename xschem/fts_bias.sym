@@ -20,9 +20,9 @@ T {vss} -75 14 0 0 0.15 0.15 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=iref dir=in}
 L 7 -100 40 -80 40 {}
 T {iref} -75 34 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=trim[5:0] dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=trim_on[62:0] dir=in}
 L 7 -100 60 -80 60 {}
-T {trim[5:0]} -75 54 0 0 0.15 0.15 {}
+T {trim_on[62:0]} -75 54 0 0 0.15 0.15 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=settle dir=in}
 L 7 -100 80 -80 80 {}
 T {settle} -75 74 0 0 0.15 0.15 {}

@@ -5,6 +5,7 @@ import subprocess
 from pathlib import Path
 
 from furtapstim.records import TAP_RESET, read_wrdata
+from furtapstim.trimlines import code_sources, pin_lines
 
 ROOT = Path(__file__).resolve().parents[2]
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
@@ -68,6 +69,7 @@ def dac_deck(corner, title, image, body, trim_code=31, options="klu", sources=ST
     image_copy = f"stim_{image.lower()}.vvp"
     shutil.copyfile(vvp, corner.folder / image_copy)
     fixture = (ROOT / "benches" / "stim_fixture.sp").read_text()
+    fixture = fixture.replace(".include trim_code.sp", f'.include "{ROOT / "benches" / "trim_code.sp"}"')
     return f"""{title}
 {corner.includes}
 .include "{ROOT / 'spice' / 'fts_dac.spice'}"
@@ -85,7 +87,8 @@ rref vdd irefin 10meg
 rirf irefin iref 1k
 rcm vcmin vcm 1k
 
-xdut vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 settle clk
+xdut vdd 0 iref settle clk
+{pin_lines()}
 + tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
 + vcm outp outn fts_dac
 cloadp outp 0 10p
@@ -133,10 +136,10 @@ def table(corner, name):
 
 
 def trim_sources(trim_code):
-    if not 0 <= trim_code <= 63:
-        raise BenchError(f"trim code {trim_code} is outside 0 to 63")
-    return "\n".join(f"vtrim{bit} trimsrc{bit} 0 {{vdd * {(trim_code >> bit) & 1}}}\nrtrim{bit} trimsrc{bit} trim{bit} 1k"
-                     for bit in range(6))
+    """The bias block's trim lines at a code, as the logic would decode it."""
+    if isinstance(trim_code, bool) or not isinstance(trim_code, int) or not 0 <= trim_code <= 63:
+        raise BenchError(f"trim code {trim_code!r} is not an integer from 0 to 63")
+    return f".param tcode = {trim_code}\n" + code_sources()
 
 
 def static_deck(corner, title, control, option, trim_code=31, settle="0", taps="0", sources=""):
@@ -157,7 +160,8 @@ rsettle {settle} settle 1k
 vclk clk 0 0
 {sources}
 """ + "\n".join(f"rtap{k} {taps} tap{k} 100" for k in range(16)) + f"""
-xdut vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 settle clk
+xdut vdd 0 iref settle clk
+{pin_lines()}
 + {pins}
 + vcm outp outn fts_dac
 .control

@@ -5,12 +5,13 @@ furtapstim is an on-die test stimulus DAC for SoCs that carry 12-bit, 100 MHz mo
 ```
            fts_stim (SystemVerilog)
  stimulus --> ramp / sine source --> CIFF modulator --> tap register --+ tap[15:0], settle
+ trim[5:0] --> thermometer decoder -------------------------------------|-- trim_on[62:0]
  clk -------------------------------------------------------------------|------------+
                                                                        v            v
                                                    fts_drivers: 16 latch drivers, transparent while clk is low
                                                                        | dp[15:0], dn[15:0]
  iref 10 uA --> fts_bias --vbp, vbc (filtered)--> fts_array: 16 taps, 276 units of 1 uA
- trim[5:0] --->    |                                 | sump          | sumn
+ trim_on ----->    |                                 | sump          | sumn
  settle ------>    +--ibtia-->  fts_tia: two-stage Miller TIA, CT CMFB, R_f || C_f, R_c to ground
  vcm ----------------------------> (output common mode)                --> outp, outn, 10 pF each
 ```
@@ -70,14 +71,14 @@ Sweeps that are too long for CI are make targets whose results are written to do
 |---|---|---|
 | vdd, vss | supply | 1.8 V analog supply of the macro and its drivers |
 | iref | in | 10 uA reference current, pushed into the pin |
-| trim[5:0] | in | full-scale trim, 63 thermometer steps of 0.65% |
+| trim_on[62:0] | in | full-scale trim lines from fts_stim, unit k on while line k is high, steps of 0.65% |
 | settle | in | bypasses the bias filter while high (from fts_stim) |
 | clk | in | 100 MHz clock; the switches move on its falling edge |
 | tap[15:0] | in | tap register of fts_stim, tap[0] newest |
 | vcm | in | output common-mode reference, 0.9 V |
 | outp, outn | out | differential output, 1.0 Vpp at full scale into 10 pF each |
 
-fts_stim takes clk, rst_n, mode (DC, ramp, sine or pattern), the stimulus settings and the trim code, and gives tap[15:0] and settle. Settle is high for 2^14 cycles after reset and again for 2^14 cycles after every trim change, so a trim search must wait for settle to fall before it reads the full scale.
+fts_stim takes clk, rst_n, mode (DC, ramp, sine or pattern), the stimulus settings and the 6-bit trim code, and gives tap[15:0], settle and trim_on[62:0]. trim_on is decoded from the trim pins by gates alone, so the bias holds its code from power-up. Settle is high for 2^14 cycles after reset and again for 2^14 cycles after every trim change, so a trim search must wait for settle to fall before it reads the full scale.
 
 ## Layout of the repository
 

@@ -16,7 +16,7 @@ The 16 taps carry 1, 3, 7, 13, 20, 27, 32, 35, 35, 32, 27, 20, 13, 7, 3 and 1 un
 
 | Block | Devices | Main choices |
 |---|---|---|
-| fts_bias | 383 MOSFETs | 10 uA reference, 120-unit base and 63 thermometer units of 65 nA with row and column decoding in transistors, cascoded replica for vbp, pseudo-resistor and 22.5 pF filter with settle bypass, 10 uA to the TIA, start-up device on the NMOS gate bus |
+| fts_bias | 146 MOSFETs | 10 uA reference, 120-unit base and 63 thermometer units of 65 nA, each behind one switch driven by a trim line of fts_stim, cascoded replica for vbp, pseudo-resistor and 22.5 pF filter with settle bypass, 10 uA to the TIA, start-up device on the NMOS gate bus |
 | fts_array | 64 MOSFETs (schematic), 276 unit sources and 88 dummies drawn | pfet_01v8 unit sources 4/8 per unit in a common centroid, one lvt cascode and one lvt switch pair a tap, drawn by layout/fts_array.tcl |
 | fts_drivers | 290 MOSFETs | latch transparent while clk is low with symmetric set and reset stacks, buffers that pull down 2.5 times harder than up, so dp and dn cross low |
 | fts_tia | 35 devices | lvt PMOS input pair at 400 uA, NMOS loads 160/2, NMOS common-source second stage, CMFB on the second-stage PMOS loads, 10 pF Miller capacitors, R_f 2.5 kohm and R_c 1.7 kohm of res_high_po, C_f 21 pF |
