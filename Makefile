@@ -43,7 +43,7 @@ test: setup
 # WHOLE DAC AT TYPICAL
 demo: setup
 	@$(MAKE) --no-print-directory all
-	@echo "demo: 1140 cycles of the whole DAC with its logic at tt, one ngspice run on one core; about 30 minutes on an idle machine, 40 on a loaded one"
+	@echo "demo: 1140 cycles of the whole DAC with its logic at tt, one ngspice run on one core, about 12 minutes"
 	signoff sim signoff/furtapstim.toml tone --corner tt
 	$(PYTHON) -m furtapstim.show build/signoff/furtapstim.sim.tone/spec/tone/tt build/demo/tone.png
 

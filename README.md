@@ -51,7 +51,7 @@ Two commands, from a clone:
 
 | Command | What it does |
 |---|---|
-| `make demo` | installs the Python packages (`make setup`), builds the netlists, the drawn array and its extraction and the stimulus images, runs the whole DAC with its logic at typical for a -3 dBFS tone, prints SNDR and power, and writes `build/demo/tone.png`; the tone run takes about 30 minutes on one core of an idle machine and says so before it starts |
+| `make demo` | installs the Python packages (`make setup`), builds the netlists, the drawn array and its extraction and the stimulus images, runs the whole DAC with its logic at typical for a -3 dBFS tone, prints SNDR and power, and writes `build/demo/tone.png`; the tone run takes about 12 minutes on one core and says so before it starts |
 | `make test` | installs the Python packages, builds everything and runs the unit tests of the measurements, the merging script, the modulator reference and the RTL |
 
 `make setup` is the one install step, shared with CI: it installs numpy, pytest and matplotlib with pip. The rest must be on the machine: the SKY130 PDK under `PDK_ROOT`, xschem, Magic, ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog, and `signoff`, the sign-off command that the project needs. `make` stops with a clear error when one is missing. CI (`.ci/run`) runs `make test`, then `signoff run` on every configuration in signoff/, and prints the pending list, its CPU-minutes and its wall time. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.

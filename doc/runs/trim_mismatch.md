@@ -5,8 +5,8 @@ Verdict of `signoff run sweeps/trim_mismatch.toml`: SIGNOFF PASS trim_mismatch: 
 
 | Row | Unit | tt | slow | fast |
 |---|---|---|---|---|
-| trim_range_down | % | 20.64 to 20.79 (300) | 20.6 to 20.76 (300) | 20.65 to 20.79 (300) |
-| trim_range_up | % | 20.57 to 20.77 (300) | 20.5 to 20.7 (300) | 20.6 to 20.77 (300) |
-| trim_step | % | 0.6633 to 0.6808 (300) | 0.663 to 0.6802 (300) | 0.6623 to 0.6782 (300) |
+| trim_range_down | % | 20.64 to 20.78 (300) | 20.6 to 20.75 (300) | 20.66 to 20.78 (300) |
+| trim_range_up | % | 20.56 to 20.8 (300) | 20.49 to 20.73 (300) | 20.59 to 20.79 (300) |
+| trim_step | % | 0.6646 to 0.6784 (300) | 0.6636 to 0.6787 (300) | 0.6639 to 0.676 (300) |
 
 Netlist: schematic. A cell with a count gives the least and greatest of that many samples.
