@@ -34,3 +34,4 @@ The first run of the present window, on the work tree of 7f5bd30 with fts_bias u
 | Date (UTC) | Commit | Null (uV) | Reltol (uV) | Half-scale error (%) | Verdict | Wall (min) | CPU (min) |
 |---|---|---|---|---|---|---|---|
 | 2026-12-21 03:01 | 7f5bd30-dirty | 6.14 | 0.71 | 0.0241 | met | 32.0 | 73.4 |
+| 2026-12-21 07:37 | 16c6245 | 6.18 | 0.52 | 0.0243 | met | 5.0 | 11.7 |
