@@ -26,22 +26,24 @@ def pin_lines(prefix="trim_on", per_line=21):
     return "\n".join("+ " + " ".join(names[start:start + per_line]) for start in range(0, LINES, per_line))
 
 
-def code_sources():
-    """Lines from the deck's parameter tcode."""
-    lines = ["* TRIM LINES FROM THE PARAMETER TCODE"]
+def sources(title, source):
+    """Each line through SOURCE_OHMS from the element that source(k) writes."""
+    lines = [f"* {title}"]
     for k in range(LINES - 1, -1, -1):
-        lines.append(f"vtrim_on{k} trim_src{k} 0 {{tcode > {k} ? vdd : 0}}")
+        lines.append(source(k))
         lines.append(f"rtrim_on{k} trim_src{k} trim_on{k} {SOURCE_OHMS}")
     return "\n".join(lines) + "\n"
+
+
+def code_sources():
+    """Lines from the deck's parameter tcode."""
+    return sources("TRIM LINES FROM THE PARAMETER TCODE", lambda k: f"vtrim_on{k} trim_src{k} 0 {{tcode > {k} ? vdd : 0}}")
 
 
 def sweep_sources():
     """Lines from the voltage of node code, for a DC sweep over the codes."""
-    lines = ["* TRIM LINES FROM V(CODE), FOR A DC SWEEP"]
-    for k in range(LINES - 1, -1, -1):
-        lines.append(f"btrim_on{k} trim_src{k} 0 v = v(code) > {k + 0.5} ? {{vdd}} : 0")
-        lines.append(f"rtrim_on{k} trim_src{k} trim_on{k} {SOURCE_OHMS}")
-    return "\n".join(lines) + "\n"
+    return sources("TRIM LINES FROM V(CODE), FOR A DC SWEEP",
+                   lambda k: f"btrim_on{k} trim_src{k} 0 v = v(code) > {k + 0.5} ? {{vdd}} : 0")
 
 
 def fragments():
