@@ -395,7 +395,7 @@ set vbc_y [expr {[bus_y [expr {$taps - 1}]] - 1.1}]
 draw_rect metal2 $row_left [expr {$vbc_y - 0.15}] $row_right [expr {$vbc_y + 0.15}]
 set cascode_y [expr {$vbc_y - 1.9}]
 set switch_p_y [expr {$cascode_y - 2.6}]
-set switch_n_y [expr {$switch_p_y - 2.6}]
+set switch_n_y [expr {$switch_p_y - 3.35}]   ;# room for the second bar of node c
 set sumn_y [expr {$switch_n_y - 1.9}]
 set sump_y [expr {$switch_n_y - 2.7}]
 draw_rect metal2 $row_left [expr {$sumn_y - 0.17}] $row_right [expr {$sumn_y + 0.17}]
@@ -465,9 +465,11 @@ for {set k 0} {$k < $taps} {incr k} {
                 draw_rect metal1 [expr {$drop_x - 0.15}] [bus_y $k] [expr {$drop_x + 0.15}] $middle
                 add_via via1 $drop_x [bus_y $k]
                 add_via via1 $drop_x $middle
-                draw_rect metal1 [expr {$first_drain - 0.115}] $bar_lo [expr {$tie_x + 0.16}] $bar_hi
+                set c_bar_left [expr {$first_drain - 0.115}]
+                draw_rect metal1 $c_bar_left $bar_lo [expr {$tie_x + 0.16}] $bar_hi
                 add_via via1 $tie_x [expr {($bar_lo + $bar_hi) / 2}]
                 set c_top [expr {($bar_lo + $bar_hi) / 2}]
+                set c_bar_lo $bar_lo
                 add_via via1 $gate_x $gate_mid
                 draw_rect metal2 [expr {$gate_x - 0.16}] $gate_mid [expr {$gate_x + 0.16}] $vbc_y
             }
@@ -476,10 +478,19 @@ for {set k 0} {$k < $taps} {incr k} {
                 draw_rect metal1 [expr {$drop_x - 0.15}] $bar_lo [expr {$last_drain + 0.115}] $bar_hi
                 draw_rect metal1 [expr {$drop_x - 0.15}] $sump_y [expr {$drop_x + 0.15}] $bar_hi
                 add_via via1 $drop_x $sump_y
+                set c_gap [expr {$c_bar_lo - $gate_hi}]
             }
             switch_n {
                 draw_rect metal2 [expr {[lindex $sources 0] - 0.16}] [expr {$middle - 0.16}] [expr {$tie_x + 0.16}] [expr {$middle + 0.16}]
                 draw_rect metal2 [expr {$tie_x - 0.16}] $middle [expr {$tie_x + 0.16}] $c_top
+
+                # A second bar of node c runs above the dn strip at the distance that the
+                # cascode's bar keeps above dp, so both gate lines couple equally into c.
+                # Unequal coupling leaves a charge of one sign at every edge, because the
+                # kick leaves c through the switch that is turning on (note 31).
+                set balance_lo [expr {$gate_hi + $c_gap}]
+                draw_rect metal1 $c_bar_left $balance_lo [expr {$tie_x + 0.16}] [expr {$balance_lo + 0.3}]
+                add_via via1 $tie_x [expr {$balance_lo + 0.15}]
                 draw_rect metal1 [expr {$first_drain - 0.115}] $bar_lo [expr {$last_drain + 0.115}] $bar_hi
                 set mid_drain [lindex $drains [expr {[llength $drains] / 2}]]
                 add_via via1 $mid_drain [expr {($bar_lo + $bar_hi) / 2}]

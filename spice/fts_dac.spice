@@ -22,11 +22,4 @@ cw_sump sump vss 40f
 cw_sumn sumn vss 40f
 cw_ibtia ibtia vss 20f
 
-* ARRAY WIRING, ESTIMATED
-* The DAC's benches simulate the array's schematic, so its summing rails and
-* bias rails keep their estimated loads here.
-cw_array_sump sump vss 60f
-cw_array_sumn sumn vss 60f
-cw_array_vbp vbp vdd 100f
-cw_array_vbc vbc vdd 100f
 .ends

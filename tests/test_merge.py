@@ -88,3 +88,19 @@ def test_command_writes_merged_netlist(tmp_path):
     assert main([str(source), str(target)]) == 0
     assert "merged from" in target.read_text().splitlines()[0]
     assert len(devices(target.read_text())) == 3
+
+
+def test_reversed_device_keeps_its_areas_on_their_nets():
+    reversed_pair = """* toy, extracted by Magic
+.subckt toy vdd dp c0 sump
+X0 sump dp c0 vdd sky130_fd_pr__pfet_01v8_lvt ad=0.0725 pd=0.79 as=0.145 ps=1.58 w=0.5 l=0.35
+X1 c0 dp sump vdd sky130_fd_pr__pfet_01v8_lvt ad=0.0725 pd=0.79 as=0.145 ps=1.58 w=0.5 l=0.35
+.ends toy
+"""
+    text, _ = merge(reversed_pair)
+    switch = devices(text)[("dp", "sky130_fd_pr__pfet_01v8_lvt", 0.35)]
+    assert text.splitlines()[2].split()[1] == "sump"
+    assert float(switch["ad"]) == pytest.approx(0.2175)
+    assert float(switch["as"]) == pytest.approx(0.2175)
+    assert float(switch["pd"]) == pytest.approx(2.37)
+    assert float(switch["ps"]) == pytest.approx(2.37)

@@ -53,6 +53,13 @@ def parse_mosfet(fields):
             "model": model, "params": params}
 
 
+def side(device, first, key):
+    """Parameter of device on the net that key describes in first: ad and as, pd and ps trade places on a reversed device."""
+    if device["drain"] == first["drain"]:
+        return key
+    return {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[key]
+
+
 def merge(text):
     """Return the merged netlist and a summary dict."""
     lines = logical_lines(text)
@@ -102,7 +109,7 @@ def merge(text):
                  first["model"], f"l={first['params']['l']:.6g}", f"w={width:.6g}", f"nf={fingers}"]
         for key in AREA_KEYS:
             if all(key in d["params"] for d in devices):
-                parts.append(f"{key}={sum(d['params'][key] for d in devices):.6g}")
+                parts.append(f"{key}={sum(d['params'][side(d, first, key)] for d in devices):.6g}")
         merged.append(" ".join(parts))
     summary["mosfets_out"] = len(merged)
 
