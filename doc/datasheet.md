@@ -70,12 +70,12 @@ The DAC's transistor benches still simulate the array's schematic with its estim
 
 ## Trim
 
-The trim current is 120 base units plus one of 63 thermometer units for each code, against a reference of 153.5 units, so code 0 gives -20.7% and code 63 gives +20.7% of the middle value in steps of 0.65%. The fullscale bench picks the code at each corner from a DC sweep of the array current and one static full-scale point, then moves it by the gain of a transient at that code if that would bring it closer.
+The trim current is 120 base units plus one of 63 thermometer units for each code, each unit behind its own switch on one trim line of fts_stim, against a reference of 153.5 units, so code 0 gives -20.7% and code 63 gives +20.7% of the middle value in steps of 0.65%. The fullscale bench picks the code at each corner from a DC sweep of the array current and one static full-scale point, then moves it by the gain of a transient at that code if that would bring it closer.
 
 ![Trim](trim.png)
 
-With 300 mismatch samples at each corner (`make trim-mismatch`, doc/runs/trim_mismatch.md, schematic) the range is at least 20.60% down and 20.50% up, and the largest step is 0.681%, against 20% and 0.7%.
+With 300 mismatch samples at each corner (`make trim-mismatch`, doc/runs/trim_mismatch.md, schematic, trim lines from the code) the range is at least 20.60% down and 20.49% up, and the largest step is 0.679%, against 20% and 0.7%.
 
 ## Crossings
 
-Each block's shortest bench ran once at the crossings of the specification's ranges (`make crossings`, doc/runs/crossings.md, schematic): ss at 1.62 V and 0 C, ff at 1.62 V and 100 C, ss with low resistors and capacitors, and ff with high resistors and capacitors. Every row held. The full scale needs the widest trim at ff with high resistors, where the middle code is 24.2% high and code 2 of 63 is chosen (gain error -0.023%). At ss with low resistors the middle code is 14.8% low and the gain error after trim is 0.028%.
+Each block's shortest bench ran once at the crossings of the specification's ranges (`make crossings`, doc/runs/crossings.md, schematic): ss at 1.62 V and 0 C, ff at 1.62 V and 100 C, ss with low resistors and capacitors, and ff with high resistors and capacitors. Every row held. The full scale needs the widest trim at ff with high resistors, where the middle code is 24.2% high and code 2 of 63 is chosen (gain error -0.030%). At ss with low resistors the middle code is 14.8% low, code 58 is chosen and the gain error after trim is 0.029%.
