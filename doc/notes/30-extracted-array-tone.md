@@ -12,6 +12,6 @@ Short runs of the first 300 cycles of the tone at tt set the schematic and the e
 | present tree, extracted array | first-cut fts_bias, extracted array | 14 uV mean, 11 uV rms |
 | first-cut tree (c50ddf6), schematic | present tree, array schematic | within about 0.1 mV at every cycle |
 
-The bias rework is therefore not the cause, and the schematic DAC is unchanged. The extraction adds about 1 pF of coupling between the tap drain tracks (nodes a0 to a15), 0.5 pF from those tracks to vbp, 30 fF from each slice's cascode node to the summing rails, and an untied substrate node with 3 pF to vdd. The drain tracks of the small taps sit behind cascodes of only a few microsiemens, so the coupling between tracks and into the held bias line is the first suspect. It has not been confirmed, because a whole tone run takes 40 minutes.
+The bias rework is therefore not the cause, and the schematic DAC is unchanged. The extraction adds about 1 pF of coupling between the tap drain tracks (nodes a0 to a15), 0.5 pF from those tracks to vbp, 30 fF from each slice's cascode node to the summing rails, and an untied substrate node with 3 pF to vdd. The drain tracks of the small taps sit behind cascodes of only a few microsiemens, so the coupling between tracks and into the held bias line was the first suspect.
 
-Until it is found, the DAC's benches simulate the array's schematic with its estimated wire loads in fts_dac, and the drawn array is judged by its own configuration (DRC, LVS and the FIR stopband of its extracted tap currents).
+That suspect was wrong. Removing every coupling of the drain tracks but to vdd left nine tenths of the loss. The cause was the unequal coupling of each slice's dp and dn gate lines into the switches' common source node, which leaves a charge of one sign at every edge. The isi bench shows it directly, and note 31 has the runs and the layout fix. The DAC's benches simulate the merged extraction again.
