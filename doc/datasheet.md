@@ -54,15 +54,15 @@ The start-up bench ramps the supply from 0 V in 1 us with the clock running and 
 
 ## Drawn array
 
-fts_array is drawn by one Magic Tcl script (`make layout`), from a table of unit positions that the script computes. It is 270.0 um by 107.3 um.
+fts_array is drawn by one Magic Tcl script (`make layout`), from a table of unit positions that the script computes. It is 270.0 um by 108.1 um.
 
 - The 276 unit sources (pfet_01v8, 4 um by 8 um) sit in a grid of 24 by 12 active slots at a pitch of 9.43 um by 5.66 um, with a ring of dummy units on every side (26 by 14 slots in all). The 12 spare active slots are dummies too. Every dummy has its gate, source and drain at vdd.
 - Units pair up through the centre, and the one unpaired unit of an odd tap sits next to the centre opposite its mirror tap, so every tap's centroid lies within half a pitch of the grid's centre (taps 0 and 15 at 0.5 pitch, the others at 0.17 pitch or less).
-- Each unit's drain runs in metal2 over its own unit to its tap's metal3 track in that column. The tracks end on 16 buses below the grid, which feed the row of 16 tap slices (cascode, then the two switches) in tap order. vbc runs above the row and sump and sumn below it, the full length of the row.
+- Each unit's drain runs in metal2 over its own unit to its tap's metal3 track in that column. The tracks end on 16 buses below the grid, which feed the row of 16 tap slices (cascode, then the two switches) in tap order. In each slice node c has a second metal1 bar above the dn gate strip, matching the cascode's drain bar above the dp strip, so the two gate lines couple equally into it (doc/notes/31-switch-gate-coupling.md). vbc runs above the row and sump and sumn below it, the full length of the row.
 - The vdd mesh (metal1 on every column boundary, via stacks in every row and 3 um metal4 straps to a metal4 strap along the top edge) keeps the estimated drop from the pin to the farthest unit at 19.3 uV, against 0.1 mV.
 - Under a linear gradient of 1% per 100 um the FIR stopband stays at 48.39 dB in x and in y, the ideal value.
 
-The drawn array is DRC clean in Magic's full rules and in the kit's KLayout deck, and matches its schematic in LVS (64 devices and 37 ports). Magic's flat extraction holds 1192 MOSFETs, one for each finger, and 6.85 pF of wiring capacitance. python/furtapstim/merge.py merges each tap's parallel devices into one device of the summed width, drops the 88 shorted dummies and keeps all 577 capacitors, which gives the schematic's 64 MOSFETs. The array's own configuration (signoff/fts_array.toml) judges the FIR stopband of the 16 tap currents of the extraction at every corner. A planted fault that moves one tap-7 unit's drain onto the track of tap 8 is caught by LVS.
+The drawn array is DRC clean in Magic's full rules and in the kit's KLayout deck, and matches its schematic in LVS (64 devices and 37 ports). Magic's flat extraction holds 1192 MOSFETs, one for each finger, and 6.90 pF of wiring capacitance. python/furtapstim/merge.py merges each tap's parallel devices into one device of the summed width, drops the 88 shorted dummies and keeps all 577 capacitors, which gives the schematic's 64 MOSFETs. The array's own configuration (signoff/fts_array.toml) judges the FIR stopband of the 16 tap currents of the extraction at every corner. A planted fault that moves one tap-7 unit's drain onto the track of tap 8 is caught by LVS.
 
 ![Drawn array](fts_array_layout.png)
 
