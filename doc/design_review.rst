@@ -6,8 +6,8 @@ cases through it by hand and reported only faults that they could show. A second
 plan and the specification added S1 to S4. After the first cut, a review of the revised plan, the
 first cut's netlists and results and a trial synthesis of the RTL added R10 to R16. R11, R13 and R14
 concern the model and the logic flow, which are not built yet. The table keeps each case, its severity, what was done
-about it and the test or run that covers it. Runs are named by their bench and corner, and every
-figure in them comes from the schematic.
+about it and the test or run that covers it. Runs are named by their bench and corner. Figures before the CI run of 2026-12-21 on ce6b9db
+come from the array's schematic, later ones from its merged extraction.
 
 .. list-table::
    :header-rows: 1
@@ -133,12 +133,17 @@ figure in them comes from the schematic.
      - The first clean-clone CI run took 72 minutes on 8 cores for 404 CPU-minutes, which cannot
        finish on 2 cores, and a flat extracted array would make every whole-DAC run 45% slower.
      - serious
-     - Transients start from the reset state with shorter windows, the drivers bench steps at
-       10 ps, the ISI method's checks run outside CI, the extracted array is merged to the
-       schematic's 64 devices, longest benches first.
-     - ``.ci/run`` prints its CPU-minutes and wall time, and the README records each bench's runs
-       and longest run. The budget is still missed (run_times in signoff/pending).
-       ``tests/test_merge.py`` for the merging script.
+     - The trim decoder moves from fts_bias into fts_stim, so each of the 63 units keeps one switch
+       and fts_bias drops from 384 to 146 MOSFETs. A 30-cycle tone run at tt took 22.8 s with the
+       old block and 16.3 s with the new unit structure, side by side. Transients start from the
+       reset state, isi runs at reltol 1e-4, the start-up runs hold the stimulus in reset, the
+       drivers bench steps at 10 ps, the ISI method's checks run outside CI, the extracted array is
+       merged to the schematic's 64 devices, longest benches first.
+     - ``.ci/run`` prints its CPU-minutes and wall time (74.7 and 20.2 in the CI run of
+       2026-12-21 on ce6b9db), and the README records each bench's runs and longest run.
+       ``tests/test_merge.py`` for the merging script, ``tests/test_trimlines.py`` and the decoder
+       cases of ``tests/test_stim_rtl.py`` for the trim lines, the reltol row of
+       ``doc/isi_checks.md`` for the isi tolerance.
    * - R13
      - Setup timed at ss_100C_1v60 alone misses PMOS-limited arcs that are slower cold.
      - serious

@@ -18,32 +18,34 @@ furtapstim is an on-die test stimulus DAC for SoCs that carry 12-bit, 100 MHz mo
 
 ## Results
 
-The DAC's figures come from the schematic (kit devices with junction areas and estimated wire loads) in the CI run of 2026-12-21 on a clean clone (`signoff run signoff/furtapstim.toml`). The array's own row comes from its extracted layout in the same run (`signoff run signoff/fts_array.toml`). Noise is a `.noise` estimate. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C).
+All figures come from the CI run of 2026-12-21 on a clean clone of ce6b9db (`.ci/run`, which printed 74.7 CPU-minutes and 20.2 minutes of wall time). The DAC's rows (`signoff run signoff/furtapstim.toml`) simulate fts_bias, fts_drivers and fts_tia from their schematics (kit devices with junction areas and estimated wire loads) and the array from the merged extraction of its layout. The array's own row (`signoff run signoff/fts_array.toml`) is from its extraction alone. Noise is a `.noise` estimate. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C).
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Full-scale error after trim, whole DAC with its logic | +-0.5% | 0.192% (code 27) | 0.199% (code 13) | 0.172% (code 44) | met, schematic |
-| Full-scale error at the middle code | reported | +3.25% | +14.05% | -7.55% | reported |
-| Trim range down, least of 20 mismatch samples | at least 20% | 20.67% | 20.63% | 20.68% | met, schematic |
-| Trim range up, least of 20 mismatch samples | at least 20% | 20.62% | 20.54% | 20.63% | met, schematic |
-| Largest trim step of 20 mismatch samples | at most 0.7% | 0.676% | 0.676% | 0.673% | met, schematic |
-| ISI, 0101 against 0011 | at most 0.02% FS | 0.0027% | 0.0061% | 0.0014% | met, schematic |
-| In-band output noise, 1 kHz to 390 kHz (.noise estimate) | at most 20 uV | 17.2 uV | 17.2 uV | 18.6 uV | met, schematic |
-| TIA differential phase margin | at least 55 deg | 68.7 deg | 69.6 deg | 68.7 deg | met, schematic |
-| CMFB phase margin | at least 50 deg | 87.1 deg | 93.6 deg | 80.3 deg | met, schematic |
-| Start-up common-mode error (zero, outputs high, late inputs) | at most 20 mV | 1.26, 1.26, 1.22 mV | 1.22, 1.22, 1.34 mV | 1.50, 1.50, 1.53 mV | met, schematic |
-| In-band SNDR of the whole DAC, -3 dBFS tone | at least 74 dB | 90.8 dB | | | met, schematic |
-| Power of the analog blocks and drivers | at most 4 mW | 2.56 mW | | | met, schematic |
+| Full-scale error after trim, whole DAC with its logic | +-0.5% | 0.247% (code 27) | 0.257% (code 13) | 0.216% (code 44) | met, extracted array |
+| Full-scale error at the middle code | reported | +3.31% | +14.12% | -7.51% | reported |
+| Trim range down, least of 20 mismatch samples | at least 20% | 20.68% | 20.64% | 20.69% | met, extracted array |
+| Trim range up, least of 20 mismatch samples | at least 20% | 20.64% | 20.57% | 20.66% | met, extracted array |
+| Largest trim step of 20 mismatch samples | at most 0.7% | 0.675% | 0.674% | 0.673% | met, extracted array |
+| ISI, 0101 against 0011 | at most 0.02% FS | 0.0066% | 0.0029% | 0.0080% | met, extracted array |
+| In-band output noise, 1 kHz to 390 kHz (.noise estimate) | at most 20 uV | 17.2 uV | 17.2 uV | 18.6 uV | met, extracted array |
+| TIA differential phase margin | at least 55 deg | 68.6 deg | 69.5 deg | 68.5 deg | met, extracted array |
+| CMFB phase margin | at least 50 deg | 87.0 deg | 93.6 deg | 80.3 deg | met, extracted array |
+| Start-up common-mode error (zero, outputs high, late inputs) | at most 20 mV | 1.22, 1.22, 1.21 mV | 1.15, 1.15, 1.33 mV | 1.47, 1.47, 1.52 mV | met, extracted array |
+| In-band SNDR of the whole DAC, -3 dBFS tone | at least 74 dB | 80.3 dB | | | met, extracted array |
+| Power of the analog blocks and drivers | at most 4 mW | 2.58 mW | | | met, extracted array |
 | FIR stopband of the drawn array's tap currents (own row) | at least 47.4 dB | 48.39 dB | 48.39 dB | 48.39 dB | met, extracted |
 | Model SNDR, agreement, logic bench and flow | see limits | not built | | | pending |
 
-The project's own rows hold the headroom of each block's tightest device (221 mV array, 175 mV bias, 73 mV TIA, all at slow) and the drivers' rise-to-fall skew (1.67 ps at slow against a 4 ps share). In the late start the NMOS gate bus and the TIA's bias are within 0.57% and 0.59% of their final currents 1.5 us after iref at slow. The array's configuration is DRC clean in Magic and KLayout, matches in LVS, and catches its planted layout fault.
+The project's own rows hold the headroom of each block's tightest device (222 mV array, 175 mV bias, 73 mV TIA, all at slow) and the drivers' rise-to-fall skew (1.68 ps at slow against a 4 ps share). In the late start the NMOS gate bus and the TIA's bias are within 0.66% and 0.70% of their final currents 1.5 us after iref at slow. The array's configuration is DRC clean in Magic and KLayout, matches in LVS, and catches its planted layout fault.
 
-Outside CI, the crossings (doc/runs/crossings.md), the 300-sample trim run (doc/runs/trim_mismatch.md) and the checks of the ISI measurement (doc/isi_checks.md) all met their rows.
+On the array's schematic the same tone read 90.8 dB and the ISI 0.0028% at tt (`signoff sim` runs on the work tree before the extraction went in). Runs with parts of the extraction removed trace most of the remaining ISI to the coupling of each drain track to its own tap's dp line (doc/notes/31-switch-gate-coupling.md).
+
+Outside CI, the crossings (doc/runs/crossings.md), the 300-sample trim run (doc/runs/trim_mismatch.md) and the checks of the ISI measurement (doc/isi_checks.md) all met their rows, on the array's schematic.
 
 ![Tone](doc/tone.png)
 
-The DAC's benches do not yet run on the extracted array. With the merged extraction in place the tone run at tt read 56.5 dB, and the cause is open (doc/notes/30-extracted-array-tone.md). That item, the CI run time, and the parts not built yet are listed in [signoff/pending](signoff/pending) with their reasons. CI prints that list.
+The model, the logic bench and reset test, the OpenROAD flow and their faults are not built yet. They are listed in [signoff/pending](signoff/pending), which CI prints.
 
 ## Using it
 
@@ -97,15 +99,17 @@ fts_stim takes clk, rst_n, mode (DC, ramp, sine or pattern), the stimulus settin
 
 ## Bench times
 
-Wall times of each run in the CI run of 2026-12-21 on a clean clone, one run on one core of an 8-core machine that ran every bench side by side. The whole run printed its CPU-minutes and wall time at its end (250.6 CPU-minutes and 59.3 minutes of wall time, against 150 and 30). The aims are 15 minutes for the tone, 6 minutes for any other transient and 150 CPU-minutes for the whole run, so the tone, isi, fullscale and start-up benches miss theirs (run_times in signoff/pending).
+Wall times of each run in the CI run of 2026-12-21 on a clean clone of ce6b9db, one run on one core of an 8-core machine that ran every bench side by side. The whole run took 74.7 CPU-minutes and 20.2 minutes of wall time, against 150 and 30, and the DAC's configuration took 18.3 minutes of it.
 
 | Bench | Runs | Longest run | What one run simulates |
 |---|---|---|---|
-| tone | 1 | 36.7 min | 1140 cycles of the whole DAC with its logic |
-| startup | 3 | 28.3 min | three whole-DAC starts of 3 to 4 us, and two DC points |
-| isi | 3 | 22.3 min | two 77-cycle whole-DAC transients at reltol 1e-5 |
-| fullscale | 3 | 20.3 min | 64 DC points, two static points, two 262-cycle whole-DAC transients |
-| drivers | 3 | 1.8 min | 6 cycles of drivers, array and bias at a 10 ps step |
-| noise, stability, array_dc | 3 each | 0.3 min | `.noise`, AC and DC points |
-| trim | 63 | 0.3 min | bias and array, 64 DC points |
-| fts_array (DRC, LVS, extraction, row, fault) | 1 | about 2 min | the drawn array's configuration |
+| tone | 1 | 13.9 min | 1140 cycles of the whole DAC with its logic |
+| startup | 3 | 7.5 min | three whole-DAC starts of 3 to 4 us with the stimulus in reset, and two DC points |
+| fullscale | 3 | 7.1 min | 64 DC points, two static points, two 262-cycle whole-DAC transients |
+| isi | 3 | 3.8 min | two 77-cycle whole-DAC transients at reltol 1e-4 |
+| drivers | 3 | 0.6 min | 6 cycles of drivers, array and bias at a 10 ps step |
+| noise, stability, array_dc | 3 each | 0.1 min | `.noise`, AC and DC points |
+| trim | 63 | 0.1 min | bias and array, 64 DC points |
+| fts_array (DRC, LVS, extraction, row, fault) | 1 | 1.6 min | the drawn array's configuration |
+
+Most of the cut from the first cut's 404 CPU-minutes came from fts_bias: its trim decoder moved into fts_stim, which took 238 static MOSFETs out of every whole-DAC transient, and each cycle now costs about 30% less. The isi bench runs at reltol 1e-4, which its reltol check holds within 0.52 uV of 1e-5, and the start-up runs keep the stimulus in reset, so the array does not switch.

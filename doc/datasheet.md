@@ -23,24 +23,26 @@ The 16 taps carry 1, 3, 7, 13, 20, 27, 32, 35, 35, 32, 27, 20, 13, 7, 3 and 1 un
 
 ## Results
 
-Schematic of the DAC, CI run of 2026-12-21 on a clean clone (`signoff run signoff/furtapstim.toml`). Noise is a `.noise` estimate. The array's own row is from its extracted layout in the same run (`signoff run signoff/fts_array.toml`).
+CI run of 2026-12-21 on a clean clone of ce6b9db (`signoff run signoff/furtapstim.toml`). The DAC's rows simulate fts_bias, fts_drivers and fts_tia from their schematics and the array from the merged extraction of its layout. Noise is a `.noise` estimate. The array's own row is from its extracted layout in the same run (`signoff run signoff/fts_array.toml`).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Full-scale error after trim | 0.192% (code 27) | 0.199% (code 13) | 0.172% (code 44) | +-0.5% |
-| Full-scale error at the middle code | +3.25% | +14.05% | -7.55% | reported |
-| Trim range down and up, least of 20 samples | 20.67%, 20.62% | 20.63%, 20.54% | 20.68%, 20.63% | 20% |
-| Largest trim step of 20 samples | 0.676% | 0.676% | 0.673% | 0.7% |
+| Full-scale error after trim | 0.247% (code 27) | 0.257% (code 13) | 0.216% (code 44) | +-0.5% |
+| Full-scale error at the middle code | +3.31% | +14.12% | -7.51% | reported |
+| Trim range down and up, least of 20 samples | 20.68%, 20.64% | 20.64%, 20.57% | 20.69%, 20.66% | 20% |
+| Largest trim step of 20 samples | 0.675% | 0.674% | 0.673% | 0.7% |
 | In-band output noise, balanced and near full scale | 17.1, 17.2 uV | 17.0, 17.2 uV | 18.5, 18.6 uV | 20 uV |
-| TIA differential phase margin | 68.7 deg | 69.6 deg | 68.7 deg | 55 deg |
-| CMFB phase margin | 87.1 deg | 93.6 deg | 80.3 deg | 50 deg |
-| ISI, 0101 against 0011 | 0.0027% | 0.0061% | 0.0014% | 0.02% FS |
-| Drivers' rise-to-fall skew | 0.94 ps | 1.67 ps | 0.56 ps | 4 ps share |
-| Start-up common-mode error (zero, outputs high, late inputs) | 1.26, 1.26, 1.22 mV | 1.22, 1.22, 1.34 mV | 1.50, 1.50, 1.53 mV | 20 mV |
-| Bus and ibtia error 1.5 us after a late iref | 0.04%, 0.03% | 0.57%, 0.59% | 1.49%, 1.67% | 1% at slow |
-| In-band SNDR, -3 dBFS tone | 90.8 dB | | | 74 dB |
-| Power, analog blocks and drivers | 2.56 mW | | | 4 mW |
+| TIA differential phase margin | 68.6 deg | 69.5 deg | 68.5 deg | 55 deg |
+| CMFB phase margin | 87.0 deg | 93.6 deg | 80.3 deg | 50 deg |
+| ISI, 0101 against 0011 | 0.0066% | 0.0029% | 0.0080% | 0.02% FS |
+| Drivers' rise-to-fall skew | 0.90 ps | 1.68 ps | 0.57 ps | 4 ps share |
+| Start-up common-mode error (zero, outputs high, late inputs) | 1.22, 1.22, 1.21 mV | 1.15, 1.15, 1.33 mV | 1.47, 1.47, 1.52 mV | 20 mV |
+| Bus and ibtia error 1.5 us after a late iref | 0.03%, 0.03% | 0.66%, 0.70% | 1.49%, 1.68% | 1% at slow |
+| In-band SNDR, -3 dBFS tone | 80.3 dB | | | 74 dB |
+| Power, analog blocks and drivers | 2.58 mW | | | 4 mW |
 | FIR stopband of the extracted array's tap currents | 48.39 dB | 48.39 dB | 48.39 dB | 47.4 dB (own row) |
+
+On the array's schematic, with the same bias block, the tone read 90.8 dB and the ISI 0.0028% at tt (`signoff sim` runs before the extraction went in). The extraction costs 10 dB of SNDR and doubles the ISI through the coupling of the array's gate lines into its switch and drain nodes (doc/notes/31-switch-gate-coupling.md). Both rows keep their margin.
 
 The noise rows give two values because the bench reads a balanced state and a state near full scale. The bias chain adds about 1 uV at full scale through its filter.
 
@@ -66,7 +68,7 @@ The drawn array is DRC clean in Magic's full rules and in the kit's KLayout deck
 
 ![Drawn array](fts_array_layout.png)
 
-The DAC's transistor benches still simulate the array's schematic with its estimated wire loads. With the merged extraction in their place the tone run at tt lost about 34 dB of SNDR, and the cause is not found yet (doc/notes/30-extracted-array-tone.md).
+The DAC's transistor benches simulate this merged extraction. Its first version lost 34 dB of SNDR in the tone because node c coupled more to dp than to dn in every slice. The second c bar fixed that (doc/notes/30-extracted-array-tone.md and 31-switch-gate-coupling.md).
 
 ## Trim
 
