@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 from furtapstim.records import TAP_RESET, read_wrdata
-from furtapstim.trimlines import code_sources, pin_lines
+from furtapstim.trimlines import code_sources, pin_lines, thermometer
 
 ROOT = Path(__file__).resolve().parents[2]
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
@@ -137,8 +137,10 @@ def table(corner, name):
 
 def trim_sources(trim_code):
     """The bias block's trim lines at a code, as the logic would decode it."""
-    if isinstance(trim_code, bool) or not isinstance(trim_code, int) or not 0 <= trim_code <= 63:
-        raise BenchError(f"trim code {trim_code!r} is not an integer from 0 to 63")
+    try:
+        thermometer(trim_code)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
     return f".param tcode = {trim_code}\n" + code_sources()
 
 
