@@ -50,9 +50,9 @@ The noise rows give two values because the bench reads a balanced state and a st
 
 ## Start-up
 
-The NMOS gate bus of the bias block carries about 100 pF of mirror gates, which the 10 uA reference alone charges in several microseconds. A start-up follower (MSN, an lvt NMOS behind 10 kohm of res_high_po) sources about 100 uA into the bus while a sense copy of the bus (MSS, 9 units) carries less than a reference current of about 1 uA, and is cut off once the bus is up. The reference is an NMOS with its gate at vdd through a 4:1 PMOS mirror, whose current spreads by only 1.42 times from ss to ff, so the follower turns off at 0.49 to 0.70 of the final bus current at every corner. With the bus up, the follower's gate sits at 40 to 85 mV and it leaks in the femtoampere range (20 mismatch seeds at ss and ff). The TIA and cascode-bias copies, which set no trim ratio, were shortened from 2/20 to 2/10 units, so they load the bus less. The mirror ratios of the trim are unchanged.
+The NMOS gate bus of the bias block carries about 100 pF of mirror gates, which the 10 uA reference alone charges in several microseconds. A start-up follower (MSN, an lvt NMOS behind 10 kohm of res_high_po) sources about 100 uA into the bus while a sense copy of the bus (MSS, 9 units) carries less than a reference current of about 1 uA, and is cut off once the bus is up. The reference is an NMOS with its gate at vdd through a 4:1 PMOS mirror, whose current spreads by only 1.42 times from ss to ff, so the follower turns off at 0.49 to 0.70 of the final bus current at every corner. With the bus up, the follower's gate sits at 40 to 85 mV and it leaks in the femtoampere range (20 mismatch seeds at ss and ff). These figures come from design runs of the bias block's schematic before its trim decoder moved into fts_stim, which left the start-up devices unchanged, and were not run again. The TIA and cascode-bias copies, which set no trim ratio, were shortened from 2/20 to 2/10 units, so they load the bus less. The mirror ratios of the trim are unchanged.
 
-The start-up bench ramps the supply from 0 V in 1 us with the clock running and settle high, and reads the output common-mode error 2 us after the last input arrives. It starts once from zero, once with both outputs held at the ramping supply through 100 ohm and released at 1 us, and once with iref and vcm arriving 1 us after the supply. In the late start it also reads the NMOS gate bus and the TIA's bias 1.5 us after iref, in percent of the current that each sets.
+The start-up bench ramps the supply from 0 V in 1 us with the clock running, the stimulus held in reset and settle high, and reads the output common-mode error 2 us after the last input arrives. It starts once from zero, once with both outputs held at the ramping supply through 100 ohm and released at 1 us, and once with iref and vcm arriving 1 us after the supply. In the late start it also reads the NMOS gate bus and the TIA's bias 1.5 us after iref, in percent of the current that each sets.
 
 ## Drawn array
 
