@@ -99,7 +99,7 @@ fts_stim takes clk, rst_n, mode (DC, ramp, sine or pattern), the stimulus settin
 
 ## Bench times
 
-Wall times of each run in the CI run of 2026-12-21 on a clean clone of ce6b9db, one run on one core of an 8-core machine that ran every bench side by side. The whole run took 74.7 CPU-minutes and 20.2 minutes of wall time, against 150 and 30, and the DAC's configuration took 18.3 minutes of it.
+Wall times of each run in the CI run of 2026-12-21 on a clean clone of ce6b9db, one run on one core of an 8-core machine that ran every bench side by side. The whole run took 74.7 CPU-minutes and 20.2 minutes of wall time, against 150 and 30, and the DAC's configuration took 18.3 minutes of it. A second clean-clone run on 5b0d1a5, after a refactor of the bench code, gave the same figures in 91.6 CPU-minutes and 22.3 minutes, so the cost moves by about a fifth with the machine's load.
 
 | Bench | Runs | Longest run | What one run simulates |
 |---|---|---|---|
