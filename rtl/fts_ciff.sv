@@ -17,36 +17,48 @@ module fts_ciff (
 
   logic signed [21:0] x1;
   logic signed [22:0] x2;
+  logic signed [24:0] x3_fine;  // x3 with 7 more fractional bits
   logic signed [17:0] x3;
 
   logic signed [31:0] quantizer_in;  // 64 * y
-  logic signed [31:0] x1_sum, x2_sum, x3_sum;
+  logic signed [31:0] x1_up, x1_down, x1_sum;
+  logic signed [37:0] x2_sum, x3_sum;  // 64 times the new state
   logic signed [21:0] x1_next;
   logic signed [22:0] x2_next;
-  logic signed [17:0] x3_next;
+  logic signed [24:0] x3_next;
+
+  assign x3 = x3_fine[24:7];
 
   // QUANTIZER
   assign quantizer_in = A1 * x1 + A2 * x2 + A3 * x3 + INPUT_PATH * sample;
   assign bit_out = ~quantizer_in[31];
 
-  // INTEGRATORS
-  // x3 takes the new x2 so that the resonator poles sit exactly on the unit circle.
-  assign x1_sum = 32'(x1) + INPUT_GAIN * sample + (bit_out ? -FEEDBACK : FEEDBACK);
+  // FIRST INTEGRATOR
+  // Both feedback choices are formed beside the quantizer, so the bit only selects.
+  assign x1_up = 32'(x1) + INPUT_GAIN * sample + FEEDBACK;
+  assign x1_down = 32'(x1) + INPUT_GAIN * sample - FEEDBACK;
+  assign x1_sum = bit_out ? x1_down : x1_up;
   assign x1_next = x1_sum[21:0];
-  assign x2_sum = 32'(x2) + (32'(x1) >>> 1) - ((G1 * x3) >>> 6);
-  assign x2_next = x2_sum[22:0];
-  assign x3_sum = 32'(x3) + (32'(x2_next) >>> 7);
-  assign x3_next = x3_sum[17:0];
+
+  // RESONATOR
+  // x3 accumulates x2_next at x3's fine scale. Its update repeats the terms of
+  // x2_next instead of waiting for them, so each sum is one carry-save tree and
+  // one carry chain. The resonator product is kept at 6 extra fractional bits
+  // and dropped after the chain, which floors the whole sum.
+  assign x2_sum = (38'(x2) <<< 6) + (38'(x1 >>> 1) <<< 6) - G1 * 38'(x3);
+  assign x2_next = x2_sum[28:6];
+  assign x3_sum = (38'(x3_fine) <<< 6) + (38'(x2) <<< 6) + (38'(x1 >>> 1) <<< 6) - G1 * 38'(x3);
+  assign x3_next = x3_sum[30:6];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      x1 <= '0;
-      x2 <= '0;
-      x3 <= '0;
+      x1      <= '0;
+      x2      <= '0;
+      x3_fine <= '0;
     end else begin
-      x1 <= x1_next;
-      x2 <= x2_next;
-      x3 <= x3_next;
+      x1      <= x1_next;
+      x2      <= x2_next;
+      x3_fine <= x3_next;
     end
   end
 

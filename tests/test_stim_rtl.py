@@ -45,8 +45,8 @@ module tb;
   // OVERFLOW AND UNKNOWN MONITORS
   always @(posedge clk) if (rst_n) begin
     if (dut.modulator.x1_sum != 32'(dut.modulator.x1_next)) overflows++;
-    if (dut.modulator.x2_sum != 32'(dut.modulator.x2_next)) overflows++;
-    if (dut.modulator.x3_sum != 32'(dut.modulator.x3_next)) overflows++;
+    if ((dut.modulator.x2_sum >>> 6) != 38'(dut.modulator.x2_next)) overflows++;
+    if ((dut.modulator.x3_sum >>> 6) != 38'(dut.modulator.x3_next)) overflows++;
   end
 
   initial begin

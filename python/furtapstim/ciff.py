@@ -17,8 +17,8 @@ INPUT_GAIN = 3
 FEEDFORWARD_INPUT = 384  # 64 * 6, the direct u path in units of 1/64
 COEFFICIENT_BITS = 6
 C1_SHIFT = 1
-C2_SHIFT = 7
-STATE_BITS = (22, 23, 18)  # x1, x2, x3, two's complement
+C2_SHIFT = 7  # also the extra fractional bits that x3 carries
+STATE_BITS = (22, 23, 25)  # x1, x2, x3 at its fine scale, two's complement
 
 # Coefficients in units of 1/64, checked against quantize(loop_products(*design())) by the tests
 A1, A2, A3 = 67, 29, 453
@@ -197,12 +197,16 @@ def simulate(stimulus, cycles, trace_states=False):
 
     phase = 0
     magnitude = 0
-    negative = 0
+    product_low = product_high = 0
+    scaled = 0
+    negative = [0, 0, 0]
     ramp = -(1 << 15)
     rising = 1
     sample = 0
-    x1 = x2 = x3 = 0
+    x1 = x2 = x3_fine = 0
     pattern_index = 3
+    amplitude_low = stimulus.sine_amplitude & 0xFF
+    amplitude_high = stimulus.sine_amplitude >> 8
 
     if trace_states:
         def wrap(value, _bits):
@@ -216,11 +220,14 @@ def simulate(stimulus, cycles, trace_states=False):
     for n in range(cycles):
         # modulator on the current registers
         u = sample
+        x3 = x3_fine >> C2_SHIFT
         y = A1 * x1 + A2 * x2 + A3 * x3 + FEEDFORWARD_INPUT * u
         bit = 1 if y >= 0 else 0
         x1_next = wrap(x1 + INPUT_GAIN * u - (FEEDBACK if bit else -FEEDBACK), STATE_BITS[0])
-        x2_next = wrap(x2 + (x1 >> C1_SHIFT) - ((G1 * x3) >> COEFFICIENT_BITS), STATE_BITS[1])
-        x3_next = wrap(x3 + (x2_next >> C2_SHIFT), STATE_BITS[2])
+        # the resonator product floors together with the rest of the sum
+        resonator = (((x2 + (x1 >> C1_SHIFT)) << COEFFICIENT_BITS) - G1 * x3) >> COEFFICIENT_BITS
+        x2_next = wrap(resonator, STATE_BITS[1])
+        x3_next = wrap(x3_fine + resonator, STATE_BITS[2])
 
         # sources
         quadrant = phase >> (PHASE_BITS - 2)
@@ -228,8 +235,11 @@ def simulate(stimulus, cycles, trace_states=False):
         if quadrant & 1:
             index = index_mask - index
         magnitude_next = table[index]
-        negative_next = quadrant >> 1
         phase_next = (phase + stimulus.sine_step) & phase_mask
+        product_low_next = magnitude * amplitude_low
+        product_high_next = magnitude * amplitude_high
+        scaled_next = (product_low + (product_high << 8)) >> 16
+        negative_next = [quadrant >> 1] + negative[:2]
 
         if rising:
             ramp_next = ramp + stimulus.ramp_step
@@ -247,8 +257,7 @@ def simulate(stimulus, cycles, trace_states=False):
         elif mode == 1:
             sample_next = ramp
         elif mode == 2:
-            scaled = (magnitude * stimulus.sine_amplitude) >> 16
-            sample_next = -scaled if negative else scaled
+            sample_next = -scaled if negative[2] else scaled
         else:
             sample_next = 0
 
@@ -259,10 +268,11 @@ def simulate(stimulus, cycles, trace_states=False):
             bits[n] = bit
         pattern_index = (pattern_index - 1) & 3
 
-        x1, x2, x3 = x1_next, x2_next, x3_next
+        x1, x2, x3_fine = x1_next, x2_next, x3_next
         if trace_states:
-            states[n] = (x1, x2, x3)
-        phase, magnitude, negative = phase_next, magnitude_next, negative_next
+            states[n] = (x1, x2, x3_fine)
+        phase, magnitude = phase_next, magnitude_next
+        product_low, product_high, scaled, negative = product_low_next, product_high_next, scaled_next, negative_next
         ramp, rising, sample = ramp_next, rising_next, sample_next
 
     if trace_states:
