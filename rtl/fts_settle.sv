@@ -9,6 +9,7 @@ module fts_settle #(
 );
 
   localparam int WIDTH = $clog2(SETTLE_CYCLES + 1);
+  localparam logic [WIDTH-1:0] LAST = WIDTH'(SETTLE_CYCLES - 1);
 
   logic [5:0]       trim_meta, trim_sync, trim_last;
   logic [1:0]       primed;
@@ -40,7 +41,7 @@ module fts_settle #(
         settle <= 1'b1;
       end else if (settle) begin
         count  <= count + 1'b1;
-        settle <= (int'(count) + 1 < SETTLE_CYCLES);
+        settle <= (count != LAST);
       end
     end
   end
