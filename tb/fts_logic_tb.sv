@@ -172,6 +172,7 @@ module fts_logic_tb;
     level_expected = FULL_SCALE * code / 32768.0 * span;
     level_measured = sum / LEVEL_CYCLES;
     tolerance = 8.0 * span / LEVEL_CYCLES;
+    $display("level_%s: model mean %.6f V, code asks for %.6f V", run_name, level_measured, level_expected);
     check({"level_", run_name}, level_measured - level_expected <= tolerance
                                 && level_expected - level_measured <= tolerance,
           $sformatf("model mean %.6f V, code asks for %.6f V, tolerance %.6f V", level_measured, level_expected,

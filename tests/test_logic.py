@@ -218,6 +218,14 @@ def test_bench_passes_on_the_design(tmp_path):
     assert logic.logic_bench(tmp_path) == (0, [])
 
 
+def test_level_check_catches_a_factor_of_two(tmp_path, monkeypatch):
+    require_icarus()
+    span = vectors.model_span(CASES / vectors.MODEL_FILE)
+    monkeypatch.setattr(logic.vectors, "model_span", lambda path: 2 * span)
+    failures, failed = logic.logic_bench(tmp_path)
+    assert sorted(line.split(":")[0] for line in failed) == ["FAIL level_dc_negative", "FAIL level_dc_positive"]
+
+
 def test_bench_catches_the_planted_fault(tmp_path):
     require_icarus()
     project = tmp_path / "project"
