@@ -1,0 +1,52 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
+import numpy as np  # noqa: E402
+
+from furtapstim import blocks, model  # noqa: E402
+from furtapstim.bench import Corner  # noqa: E402
+from furtapstim.weights import stopband_db  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+IMAGES = ROOT / "build" / "model"
+FULL_SCALE_VPP = 1.0
+PATTERN_CYCLES = 400
+
+
+def pattern_isi_pct(parameters, folder):
+    """The model's own 0101 against 0011 figure, for comparison with the isi bench."""
+    means = []
+    for name, bits in (("p0101", (0, 1, 0, 1)), ("p0011", (0, 0, 1, 1))):
+        stream = np.resize(bits, PATTERN_CYCLES + 15)
+        words = [sum(int(stream[n + 15 - k]) << k for k in range(16)) for n in range(PATTERN_CYCLES)]
+        quiet = dict(parameters, noise_inband=1e-30)
+        _, vmean = model.play(IMAGES / "play.vvp", quiet, words, folder / name)
+        means.append(vmean[PATTERN_CYCLES // 2:].mean())
+    return 100 * abs(means[0] - means[1]) / FULL_SCALE_VPP
+
+
+def main():
+    corner = Corner()
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    parameters, residual, net = blocks.simulate(corner)
+    model.write_parameters(parameters, corner.folder / "model.params")
+
+    vout, _ = model.tone(IMAGES / "tone.vvp", parameters, corner.folder / "tone", seed=seed)
+    weights = np.asarray(parameters["tap_on"]) + np.asarray(parameters["tap_off"])
+
+    print(f"sndr_db = {model.sndr_db(vout):.2f}")
+    print(f"stopband_db = {stopband_db(weights):.2f}")
+    print(f"isi_pct = {pattern_isi_pct(parameters, corner.folder):.5f}")
+    print(f"transresistance_ohm = {parameters['transresistance']:.2f}")
+    print(f"pole_mhz = {parameters['poles'][0] / 1e6:.3f}")
+    print(f"second_pole_mhz = {parameters['poles'][1] / 1e6:.2f}")
+    print(f"pole_fit_rms = {residual:.4f}")
+    print(f"net_charge_fc = {net * 1e15:.3f}")
+    print(f"noise_uv = {parameters['noise_inband'] * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    main()
