@@ -8,20 +8,22 @@ from furtapstim.records import TAP_RESET
 STEPS = np.array([2, 6, 14, 26, 40, 54, 64, 70, 70, 64, 54, 40, 26, 14, 6, 2]) * 1e-6
 
 
-def test_every_tap_rises_and_falls_once_one_edge_a_cycle():
+def test_every_tap_has_one_windowed_edge_alone_in_its_cycle():
     edges = blocks.edges()
-    assert len({cycle for cycle, _, _ in edges}) == len(edges) == 2 * blocks.TAPS
-    for tap in range(blocks.TAPS):
-        kinds = [rising for _, k, rising in edges if k == tap]
-        assert sorted(kinds) == [False, True]
-        # a tap that resets high falls first
-        assert kinds[0] == (not (TAP_RESET >> tap) & 1)
+    assert len({cycle for cycle, _, _ in edges}) == len(edges) == blocks.TAPS
+    assert sorted(tap for _, tap, _ in edges) == list(range(blocks.TAPS))
+    for _, tap, rising in edges:
+        # a tap that resets high falls
+        assert rising == (not (TAP_RESET >> tap) & 1)
+    # the patterns toggle every tap in the same cycle
+    later = [edge for edge in blocks.all_edges() if edge[0] >= blocks.FAST_CYCLES[0]]
+    assert len(later) == blocks.TAPS * (len(blocks.FAST_CYCLES) + len(blocks.SLOW_CYCLES))
 
 
 def test_tap_schedule_starts_at_reset_level():
     assert blocks.tap_pwl(0).startswith("pwl(0 {vdd * 1}")
     assert blocks.tap_pwl(1).startswith("pwl(0 {vdd * 0}")
-    assert blocks.tap_pwl(1).count("{vdd") == 1 + 2 * len(blocks.toggles(1)) == 19
+    assert blocks.tap_pwl(1).count("{vdd") == 1 + 2 * len(blocks.toggles(1)) == 17
 
 
 def test_unknown_part_fails():
@@ -116,18 +118,19 @@ def test_edge_charges_known_answer():
     planted_rise = np.zeros(16)
     planted_fall = np.zeros(16)
     planted_rise[3] = 300e-18
-    planted_fall[9] = -200e-18
-    rise, fall = blocks.edge_charges(*synthetic_record(delay_rise, delay_fall, planted_rise, planted_fall), STEPS)
+    planted_fall[8] = -200e-18
+    planted_rise[9] = -200e-18
+    charges, rising = blocks.edge_charges(*synthetic_record(delay_rise, delay_fall, planted_rise, planted_fall), STEPS)
     # a late rise loses charge, a late fall keeps its current longer
-    assert np.allclose(rise, -STEPS * delay_rise + planted_rise, atol=2e-18)
-    assert np.allclose(fall, STEPS * delay_fall + planted_fall, atol=2e-18)
-    assert rise[3] - (-STEPS[3] * 20e-12) == pytest.approx(300e-18, abs=2e-18)
-    assert fall[3] == pytest.approx(STEPS[3] * 35e-12, abs=2e-18)
+    expected = np.where(rising, -STEPS * delay_rise + planted_rise, STEPS * delay_fall + planted_fall)
+    assert np.allclose(charges, expected, atol=2e-18)
+    assert rising[3] and charges[3] == pytest.approx(-STEPS[3] * 20e-12 + 300e-18, abs=2e-18)
+    assert not rising[8] and charges[8] == pytest.approx(STEPS[8] * 35e-12 - 200e-18, abs=2e-18)
 
 
 def test_edge_charges_truncated_record_fails():
     time, current = synthetic_record(np.zeros(16), np.zeros(16), np.zeros(16), np.zeros(16))
-    keep = time < (blocks.FIRST_EDGE_CYCLE + 2 * blocks.TAPS - 1) * blocks.PERIOD
+    keep = time < (blocks.FIRST_EDGE_CYCLE + blocks.TAPS - 1) * blocks.PERIOD
     with pytest.raises(blocks.BlockError):
         blocks.edge_charges(time[keep], current[keep], STEPS)
     with pytest.raises(blocks.BlockError):
@@ -162,8 +165,10 @@ def test_pattern_net_charge_short_record_fails():
         blocks.pattern_net_charge(time[keep], current[keep])
 
 
-def test_shared_falls_split_the_net_by_current():
-    rise = -STEPS * 600e-12
-    fall = blocks.shared_falls(rise, STEPS, -1e-15)
+def test_split_charges_keep_the_measured_edge_and_share_the_net():
+    rising = np.arange(16) % 2 == 1
+    measured = np.where(rising, -1, 1) * STEPS * 600e-12
+    rise, fall = blocks.split_charges(measured, rising, STEPS, -1e-15)
+    assert np.allclose(np.where(rising, rise, fall), measured, rtol=1e-12)
     assert (rise + fall).sum() == pytest.approx(-1e-15, rel=1e-12)
     assert (rise + fall)[7] / (rise + fall)[0] == pytest.approx(STEPS[7] / STEPS[0])

@@ -14,7 +14,7 @@ WINDOW_LEAD = 2.5e-9         # charge window opens this long before the switchin
 FIRST_EDGE_CYCLE = 1
 # Then every tap toggles at once: each cycle (pattern 0101) and every other cycle
 # (pattern 0011). Each pattern's mean is taken over its last period.
-FAST_CYCLES = tuple(range(FIRST_EDGE_CYCLE + 2 * TAPS, FIRST_EDGE_CYCLE + 2 * TAPS + 4))
+FAST_CYCLES = tuple(range(FIRST_EDGE_CYCLE + TAPS, FIRST_EDGE_CYCLE + TAPS + 4))
 SLOW_CYCLES = tuple(range(FAST_CYCLES[-1] + 1, FAST_CYCLES[-1] + 7, 2))
 FAST_WINDOW = (FAST_CYCLES[-2], 2)      # first cycle and length
 SLOW_WINDOW = (SLOW_CYCLES[-2], 4)
@@ -32,15 +32,15 @@ class BlockError(RuntimeError):
 
 
 # EDGE SCHEDULE
-# Tap k toggles once at cycle 1 + k and back at cycle 17 + k, so every cycle holds
-# exactly one switching edge and every tap makes one rise and one fall. The window
-# of one edge resolves its charge to about 1 fC, while a tap's rise and fall cancel
-# to about 0.1 fC, so the sum over all taps of that net charge is taken instead from
-# two patterns of equal density that differ only in their rate of pulses.
+# Tap k toggles at cycle 1 + k, alone in its cycle, and its charge is taken over
+# that cycle. A window resolves one edge to about 1 fC, while a tap's rise and fall
+# cancel to a few tenths of a femtocoulomb, so their sum over all taps is taken
+# from two patterns of equal density that differ only in their rate of pulses. It
+# is shared among the taps by current, which gives each tap's other edge.
 
 
 def edge_cycles(tap):
-    return FIRST_EDGE_CYCLE + tap, FIRST_EDGE_CYCLE + TAPS + tap
+    return (FIRST_EDGE_CYCLE + tap,)
 
 
 def toggles(tap):
@@ -285,12 +285,12 @@ def fit_poles(frequency, response, top=AC_FIT_TOP):
 
 
 def edge_charges(time, current, steps):
-    """Excess charge of every edge against a step at the falling clock edge.
+    """Excess charge of each tap's windowed edge against a step at the falling clock edge.
 
     current is the differential current from the array into the summing nodes and
     steps[k] the DC change of tap k from off to on. Each window runs from 2.5 ns
     before its edge to 2.5 ns before the next, and the level before it is the
-    baseline, so a slow common drift counts against the edge that follows it.
+    baseline. Returns the charges and whether each edge was a rise.
     """
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
@@ -298,7 +298,7 @@ def edge_charges(time, current, steps):
         raise BlockError("the edge record must be two equal vectors of at least 100 points")
     if np.any(np.diff(time) <= 0):
         raise BlockError("the edge record's time does not increase")
-    last = (FIRST_EDGE_CYCLE + 2 * TAPS - 1) * PERIOD + CLOCK_FALL + PERIOD - WINDOW_LEAD
+    last = edges()[-1][0] * PERIOD + CLOCK_FALL + PERIOD - WINDOW_LEAD
     if time[-1] < last:
         raise BlockError(f"the edge record ends at {time[-1]:.4g} s, before the last window closes at {last:.4g} s")
 
@@ -311,18 +311,14 @@ def edge_charges(time, current, steps):
         values = np.concatenate([[level(start)], current[inside], [level(stop)]])
         return float(np.trapezoid(values, points))
 
-    rise, fall = np.zeros(TAPS), np.zeros(TAPS)
-    for cycle, tap, rising in edges():
+    charges, rising = np.zeros(TAPS), np.zeros(TAPS, dtype=bool)
+    for cycle, tap, rises in edges():
         edge = cycle * PERIOD + CLOCK_FALL
         start, stop = edge - WINDOW_LEAD, edge + PERIOD - WINDOW_LEAD
-        before = level(start)
-        step = steps[tap] if rising else -steps[tap]
-        charge = area(start, stop) - before * (stop - start) - step * (stop - edge)
-        if rising:
-            rise[tap] = charge
-        else:
-            fall[tap] = charge
-    return rise, fall
+        step = steps[tap] if rises else -steps[tap]
+        charges[tap] = area(start, stop) - level(start) * (stop - start) - step * (stop - edge)
+        rising[tap] = rises
+    return charges, rising
 
 
 def pattern_net_charge(time, current):
@@ -346,10 +342,13 @@ def pattern_net_charge(time, current):
     return 4 * PERIOD * (means[0] - means[1])
 
 
-def shared_falls(rise, steps, net):
-    """Fall charges that give each tap a share of the net charge in proportion to its current."""
+def split_charges(measured, rising, steps, net):
+    """Rise and fall charges of every tap: the measured edge, and the other edge from the tap's share of the net."""
     steps = np.asarray(steps, dtype=float)
-    return net * steps / steps.sum() - np.asarray(rise, dtype=float)
+    share = net * steps / steps.sum()
+    measured = np.asarray(measured, dtype=float)
+    rise = np.where(rising, measured, share - measured)
+    return rise, share - rise
 
 
 # PARAMETERS
@@ -370,9 +369,9 @@ def parameters(folder, noise_inband):
 
     edge = read_wrdata(folder / "model_edges.txt")
     current = edge["i(vsp)"] - edge["i(vsn)"]
-    rise, _ = edge_charges(edge["time"], current, on + off)
+    measured, rising = edge_charges(edge["time"], current, on + off)
     net = pattern_net_charge(edge["time"], current)
-    fall = shared_falls(rise, on + off, net)
+    rise, fall = split_charges(measured, rising, on + off, net)
 
     if not noise_inband > 0:
         raise BlockError(f"in-band noise {noise_inband} is not positive")
