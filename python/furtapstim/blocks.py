@@ -157,14 +157,14 @@ option reltol=1e-3
 
 * CLOSED-LOOP TRANSIMPEDANCE
 op
-ac dec 20 10k 1g
+ac dec 20 10k 100meg
 let zr = real(v(outp) - v(outn))
 let zi = imag(v(outp) - v(outn))
 wrdata model_ac.txt zr zi
 
 * IN-BAND OUTPUT NOISE, BALANCED TAPS
 * The integrated plot is the current one after the analysis.
-noise v(outp, outn) iacp dec 40 {BAND_LOW:g} {BAND_EDGE:g} 1
+noise v(outp, outn) iacp dec 20 {BAND_LOW:g} {BAND_EDGE:g} 1
 echo "block_noise_inband = $&onoise_total"
 .endc"""
 
