@@ -1,0 +1,30 @@
+FTS_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+export DESIGN_NAME     = fts_stim
+export DESIGN_NICKNAME = fts_stim
+export PLATFORM        = sky130hd
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(addprefix $(FTS_ROOT)/rtl/, \
+                         fts_stim.sv fts_stim_source.sv fts_sine_rom.sv fts_ciff.sv fts_settle.sv)
+export SDC_FILE      = $(FTS_ROOT)/flow/constraint.sdc
+
+# CORNERS
+# Repair runs against the cold slow library, where the CIFF loop is slowest,
+# and the cold fast one for hold. flow/sta.tcl then times all four.
+PDK_ROOT ?= /opt/pdk
+KIT_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.05
+
+# CLOCK TREE
+# Leaf clusters stay within the SDC's fanout limit of 16.
+export CTS_CLUSTER_SIZE = 12
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+export TNS_END_PERCENT  = 100
