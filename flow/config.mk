@@ -11,12 +11,12 @@ export SDC_FILE      = $(FTS_ROOT)/flow/constraint.sdc
 
 # CORNERS
 # Repair runs against the cold slow library, where the CIFF loop is slowest,
-# and the cold fast one for hold. flow/sta.tcl then times all four.
+# and the hot fast one, where hold was tightest. flow/sta.tcl times all four.
 PDK_ROOT ?= /opt/pdk
 KIT_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
-export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.05
 
