@@ -26,16 +26,18 @@ set_load 0.005 $bias_outputs
 set_max_fanout 16 [current_design]
 
 # STATIC SETTINGS
-# mode, dc_level, ramp_step, sine_step, sine_amplitude and pattern are held
-# while a stimulus runs and change only between runs. They get one period from
-# the pin to any register, and no hold check because they never move near an edge.
-set_max_delay $period -ignore_clock_latency -from $config_ports
+# mode, dc_level, ramp_step, sine_step, sine_amplitude and pattern are held for
+# a whole run, which starts with a reset and 2**14 cycles of settle. They are
+# bounded at four periods from the pin to any register, and have no hold check
+# because they never move near an edge.
+set_max_delay [expr {4 * $period}] -ignore_clock_latency -from $config_ports
 set_false_path -hold -from $config_ports
 
 # ASYNCHRONOUS INPUTS
 # trim is asynchronous and enters the clock domain through the two-flop chain
 # in fts_settle, and rst_n is asynchronous. Both keep a one-period bound
-# (recovery for rst_n) and no hold or removal check.
+# (recovery for rst_n) and no hold or removal check. The bound also covers
+# trim_on, a combinational decode of trim to a static analog bias.
 set_max_delay $period -ignore_clock_latency -from [concat $trim_ports $reset_port]
 set_false_path -hold -from [concat $trim_ports $reset_port]
 
@@ -47,7 +49,3 @@ set_false_path -hold -from [concat $trim_ports $reset_port]
 set_output_delay -max [expr {$period / 2 + 0.5}] -clock clk $dac_outputs
 set_output_delay -min -0.1 -clock clk $dac_outputs
 
-# TRIM DECODE
-# trim_on is a combinational decode of trim to a static analog bias. It only
-# needs to settle within a period, well inside the settle pulse after a change.
-set_max_delay $period -from $trim_ports -to $bias_outputs

@@ -6,10 +6,15 @@ import klayout.lay as lay
 
 PROPERTIES = Path("sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
-# Routing and vias only, so that the picture shows the wiring over the rows
-# and stays small as a PNG.
-SHOWN_LAYERS = {(67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44),
-                (70, 20), (70, 44), (71, 20), (71, 44), (72, 20)}
+# Metal only, each in one solid colour, so that the wiring over the rows reads
+# at a small size and the PNG stays small.
+METALS = {
+    (68, 20): 0x3050e0,  # met1
+    (69, 20): 0xd040c0,  # met2
+    (70, 20): 0x20a050,  # met3
+    (71, 20): 0xe08020,  # met4
+    (72, 20): 0xc03030,  # met5
+}
 
 
 def main(argv):
@@ -33,19 +38,23 @@ def main(argv):
     layers = view.begin_layers()
     while not layers.at_end():
         node = layers.current()
-        visible = (node.source_layer, node.source_datatype) in SHOWN_LAYERS
-        node.visible = visible
-        shown += visible
+        colour = METALS.get((node.source_layer, node.source_datatype))
+        node.visible = colour is not None
+        if colour is not None:
+            node.fill_color = colour
+            node.frame_color = colour
+            node.dither_pattern = 0
+            shown += 1
         layers.next()
-    if shown == 0:
-        print("error: no routing layer found in the layer properties", file=sys.stderr)
+    if shown != len(METALS):
+        print("error: the layer properties lack a metal layer", file=sys.stderr)
         return 1
 
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image(str(png), 800, 800)
+    view.save_image(str(png), 640, 640)
     print(f"wrote {png}")
     return 0
 
