@@ -149,6 +149,9 @@ def figures(work):
             paths.append(worst_of(group_paths))
             limits += sum(limit_violations(section(found, "limits", str(report)), str(report)).values())
 
+    # Violations are the router's DRC markers, the nets that break the antenna
+    # rule, and the pins over a slew, capacitance or fanout limit at each of the
+    # four libraries, so a pin over its fanout counts four times.
     setup = worst_of([path for path in paths if path.check == "setup"])
     hold = worst_of([path for path in paths if path.check == "hold"])
     result = {
