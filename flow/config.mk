@@ -9,13 +9,6 @@ export VERILOG_FILES = $(addprefix $(FTS_ROOT)/rtl/, \
                          fts_stim.sv fts_stim_source.sv fts_sine_rom.sv fts_ciff.sv fts_settle.sv)
 export SDC_FILE      = $(FTS_ROOT)/flow/constraint.sdc
 
-# ADDERS
-# Without these, yosys maps every adder to a ripple chain (about 17 ns for the
-# 24-bit phase sum at ss_n40C_1v60). Wrapped operators start as Han-Carlson
-# trees, and the floorplan swaps the architecture of each critical one.
-export SWAP_ARITH_OPERATORS  = 1
-export OPENROAD_HIERARCHICAL = 1
-
 # CORNERS
 # Repair runs against the cold slow library, where the CIFF loop is slowest,
 # and the hot fast one, where hold was tightest. flow/sta.tcl times all four.

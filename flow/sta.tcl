@@ -17,7 +17,29 @@ set_propagated_clock [all_clocks]
 foreach library $libraries {
   read_spef -corner $library $results/6_final.spef
 }
-report_parasitic_annotation
+
+# ANNOTATION
+# Drivers of the wide adders' unused outputs have no net, so only a driver
+# that has a load and no parasitics fails the run.
+set annotation [file join $out annotation.txt]
+report_parasitic_annotation -report_unannotated > $annotation
+set stream [open $annotation]
+gets $stream
+set bare 0
+while { [gets $stream line] >= 0 } {
+  set pin [get_pins -quiet [string trim $line]]
+  if { $pin eq "" } {
+    continue
+  }
+  set net [get_nets -quiet -of_objects $pin]
+  if { $net ne "" && [llength [get_pins -quiet -of_objects $net -filter "direction == input"]] > 0 } {
+    incr bare
+  }
+}
+close $stream
+if { $bare > 0 } {
+  error "$bare loaded drivers have no parasitics, see $annotation"
+}
 
 # ANTENNAS
 check_antennas
