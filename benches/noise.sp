@@ -67,6 +67,11 @@ setplot noise2
 let out_uv = onoise_total * 1e6
 echo "out_uv = $&out_uv"
 print all > noise_balanced.txt
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_balanced_spectrum.txt onoise_spectrum
+setplot noise2
 alter vtap1 dc = 0
 alter vtap6 dc = 0
 alter vtap8 dc = $&vdd_value

@@ -132,8 +132,8 @@ def fit_record(samples, bits, weights, skip=0):
     return fit_records([(samples, bits)], weights, skip)
 
 
-def inband_sndr_db(fit, tone_bin=1, band_bins=BAND_BINS):
-    """In-band SNDR of a coherent record against the fit, once its gain and delay are refined in band.
+def tone_error(fit, tone_bin=1):
+    """Spectrum of the record and its error against the fit, once gain and delay are taken again at the tone.
 
     The least-squares fit weighs every frequency alike, so the out-of-band quantization noise sets
     its pole and delay. A gain and a delay taken again at the tone, where a linear error is no
@@ -141,8 +141,6 @@ def inband_sndr_db(fit, tone_bin=1, band_bins=BAND_BINS):
     """
     record = fit.record
     size = len(record)
-    if size < 4 * band_bins or not 0 < tone_bin <= band_bins:
-        raise RecordError("record too short for its band, or the tone lies outside it")
     spectrum = np.fft.rfft(record)
     model = np.fft.rfft(fit.model - fit.offset)
     if abs(model[tone_bin]) == 0:
@@ -152,7 +150,14 @@ def inband_sndr_db(fit, tone_bin=1, band_bins=BAND_BINS):
     bins = np.arange(len(model))
     refined = np.abs(ratio) * model * np.exp(-2j * math.pi * bins * delay / size)
     refined[0] = spectrum[0]
-    error = spectrum - refined
+    return spectrum, spectrum - refined
+
+
+def inband_sndr_db(fit, tone_bin=1, band_bins=BAND_BINS):
+    """In-band SNDR of a coherent record against the fit (see tone_error)."""
+    if len(fit.record) < 4 * band_bins or not 0 < tone_bin <= band_bins:
+        raise RecordError("record too short for its band, or the tone lies outside it")
+    spectrum, error = tone_error(fit, tone_bin)
     signal = 2 * abs(spectrum[tone_bin]) ** 2
     noise = 2 * np.sum(np.abs(error[1: band_bins + 1]) ** 2)
     return 10 * math.log10(signal / max(noise, 1e-300 * signal))

@@ -7,6 +7,7 @@ import numpy as np
 from furtapstim import model
 from furtapstim.agreement import mean_difference_pct
 from furtapstim.fit import FULL_SCALE_VPP, RecordError, inband_sndr_db
+from furtapstim.fit import tone_error as fit_tone_error
 from furtapstim.model import ModelError
 from furtapstim.records import PERIOD, cycle_samples, read_wrdata
 from furtapstim.show import main as tone_plot, pyplot, tone_fit
@@ -44,17 +45,8 @@ def dbfs(spectrum, window_sum):
 
 
 def tone_error(fit, tone_bin=1):
-    """Spectrum of the transistors' record less the fit, with gain and delay taken again at the tone.
-
-    This is the error that inband_sndr_db counts in the band. It is zero at the tone.
-    """
-    size = len(fit.record)
-    spectrum = np.fft.rfft(fit.record)
-    ideal = np.fft.rfft(fit.model - fit.offset)
-    ratio = spectrum[tone_bin] / ideal[tone_bin]
-    delay = -np.angle(ratio) / (2 * np.pi * tone_bin / size)
-    refined = np.abs(ratio) * ideal * np.exp(-2j * np.pi * np.arange(len(ideal)) * delay / size)
-    error = spectrum - refined
+    """The error that inband_sndr_db counts in the band, with the DC and tone lines left out."""
+    _, error = fit_tone_error(fit, tone_bin)
     error[[0, tone_bin]] = np.nan
     return error
 

@@ -54,7 +54,7 @@ def main(arguments):
     spectrum.axvline(0.3906, color="grey", lw=0.8, ls="--")
     spectrum.set_xlabel("frequency (MHz)")
     spectrum.set_ylabel("dBV")
-    spectrum.set_title(f"-3 dBFS tone, schematic at tt: in-band SNDR {sndr:.1f} dB", fontsize=9)
+    spectrum.set_title(f"-3 dBFS tone at tt, transistors with the extracted array: in-band SNDR {sndr:.1f} dB", fontsize=9)
     spectrum.legend(loc="lower left", fontsize=8)
     figure.tight_layout()
     picture.parent.mkdir(parents=True, exist_ok=True)
