@@ -66,6 +66,8 @@ Sweeps that are too long for CI are make targets whose results are written to do
 | `make trim-mismatch` | the trim bench with 300 mismatch samples at each corner | doc/runs/trim_mismatch.md |
 | `make isi-checks` | the checks of the ISI measurement (null, reltol, half scale) at tt | doc/isi_checks.md |
 | `make layout-plot` | the picture of the drawn array | doc/fts_array_layout.png |
+| `make flow`, `make flow-plot` | the stock OpenROAD flow of fts_stim by itself, and the picture of its routed design | build/flow, doc/fts_stim_routed.png |
+| `make plots` | the datasheet's curves from the last `signoff run` | doc/*.png |
 
 ## Ports
 
@@ -90,7 +92,10 @@ fts_stim takes clk, rst_n, mode (DC, ramp, sine or pattern), the stimulus settin
 | spice/ | fts_dac, the macro that joins them |
 | layout/ | fts_array.tcl, the Magic script that draws the unit array, and its plot script |
 | rtl/ | fts_stim and its modules |
-| python/furtapstim/ | tap weights, modulator reference, fits, extraction merging and other measurements |
+| model/ | fts_dac_model, the real-number model, and its two tops (a recorded tap stream, and a tone from fts_stim) |
+| tb/ | the logic bench and the reset test in Icarus |
+| flow/ | the stock OpenROAD flow of fts_stim on sky130hd, its timing script and its picture |
+| python/furtapstim/ | tap weights, modulator reference, fits, extraction merging, the model's block simulations, the flow's report reading and other measurements |
 | benches/ | ngspice decks and command benches |
 | signoff/ | configurations of the DAC and of the drawn array, the copies of the locked limits, pending list |
 | sweeps/ | configurations of the runs outside CI |

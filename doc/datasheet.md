@@ -8,6 +8,39 @@ After reset fts_stim holds `settle` high for 2^14 cycles (164 us at 100 MHz). Wh
 
 A full-scale code drives the modulator with u = +-0.75, and the mean differential output is u times I_tot times R_f. The trim scales I_tot in 63 equal steps. The tap register resets to 0x5555, which puts half of the units on each side, so the output starts at mid-scale.
 
+## Ports
+
+fts_dac, the analog macro:
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V analog supply of the macro and its drivers |
+| iref | in | 10 uA reference current, pushed into the pin |
+| trim_on[62:0] | in | full-scale trim lines from fts_stim, unit k on while line k is high |
+| settle | in | bypasses the bias filter while high (from fts_stim) |
+| clk | in | 100 MHz clock; the switches move on its falling edge |
+| tap[15:0] | in | tap register of fts_stim, tap[0] newest |
+| vcm | in | output common-mode reference, 0.9 V |
+| outp, outn | out | differential output, 1.0 Vpp at full scale into 10 pF each |
+
+fts_stim, the stimulus logic (rtl/fts_stim.sv):
+
+| Port | Direction | Function |
+|---|---|---|
+| clk, rst_n | in | 100 MHz clock, asynchronous active-low reset |
+| mode[1:0] | in | 0 DC, 1 triangle ramp, 2 sine, 3 four-bit pattern |
+| dc_level[15:0] | in | signed DC code, u = 0.75 * dc_level / 2^15 |
+| ramp_step[15:0] | in | ramp increment a cycle |
+| sine_step[23:0] | in | sine frequency, fs * sine_step / 2^24 |
+| sine_amplitude[15:0] | in | sine amplitude, 2^16 is full scale (46396 for -3 dBFS) |
+| pattern[3:0] | in | bit pattern repeated into the tap register, pattern[3] first |
+| trim[5:0] | in | full-scale trim code, asynchronous |
+| tap[15:0] | out | tap register, reset to 0x5555 |
+| settle | out | high for 2^14 cycles after reset and after every trim change |
+| trim_on[62:0] | out | thermometer decode of trim, by gates alone |
+
+The settings are static during a run. The trim pins pass a two-flop synchroniser before the change detector that restarts settle, while trim_on follows them directly, so the bias holds its code from power-up.
+
 ## Tap weights
 
 The 16 taps carry 1, 3, 7, 13, 20, 27, 32, 35, 35, 32, 27, 20, 13, 7, 3 and 1 units of about 1 uA (276 units in all). Their ideal response is 48.4 dB down everywhere above 20 MHz (`python3 -m furtapstim.weights`).
@@ -47,6 +80,29 @@ On the array's schematic, with the same bias block, the tone read 90.8 dB and th
 The noise rows give two values because the bench reads a balanced state and a state near full scale. The bias chain adds about 1 uV at full scale through its filter.
 
 ![Tone at tt](tone.png)
+
+## Model
+
+fts_dac_model (model/fts_dac_model.sv) is a cycle-based real-number model of the array and the TIA. On every rising clock edge it takes the tap word that was held during the cycle and forms:
+
+- the differential current, with tap_on[k] into sump for every tap at 1 and tap_off[k] into sumn for every tap at 0;
+- the charge of every edge, charge_rise[k] for each tap that went from 0 to 1 and charge_fall[k] for each that went from 1 to 0, spread over the period;
+- the TIA's transresistance times two real poles, run as an exact zero-order-hold filter of the cycle's current, with the output at the end of the cycle and its mean over the cycle;
+- a seeded Gaussian noise sample of sqrt(128) times the in-band rms, because a white sequence at 100 MHz puts only 1/128 of its power below 390.625 kHz.
+
+The parameters come from block simulations at the corner and seed (python/furtapstim/blocks.py), in two ngspice runs of bias, array and TIA with a 0 V ammeter on each summing node:
+
+| Parameter | Block simulation |
+|---|---|
+| tap_on, tap_off | DC sweep of the reset pattern and its 16 single flips, switch gates driven at the rails, reltol 1e-6 |
+| transresistance, offset | straight line through the differential output of the 17 DC points |
+| poles | fit of two real poles to the closed-loop transimpedance from 10 kHz to 10 MHz (AC) |
+| noise_inband | `.noise` of the differential output from 1 kHz to 390.625 kHz with balanced taps (an estimate) |
+| charge_rise, charge_fall | 28-cycle transient with the drivers and kit buffers: one edge of each tap alone in its cycle, then all taps toggling every cycle and every other cycle |
+
+A single edge's window resolves its charge to about 1 fC, while a tap's rise and fall cancel to a few tenths of a femtocoulomb. The model therefore keeps each tap's windowed edge as measured and takes the sum over all taps of the rise-plus-fall charge from the two toggle patterns, which have equal density and differ only in their rate of pulses. That sum is shared among the taps by current, which gives each tap's other edge. The checks of this method are recorded in doc/runs/model_checks.md. The model sees only the charge that enters the summing nodes: at tt without mismatch its own 0101 against 0011 figure is 0.0024% against the isi bench's 0.0066% on transistors, and at fast 0.0074% against 0.0080%.
+
+The model bench (benches/model.py) runs the block simulations and then the model for 2^16 cycles of a -3 dBFS tone at fs/1024 from fts_stim in Icarus, and prints the in-band SNDR, the FIR stopband of the measured tap currents and the model's parameters. The agree bench (benches/agree.py) runs the whole transistor DAC with a ramp from fts_stim in d_cosim, passes its recorded tap stream through the model with parameters from its own block simulations, and compares the mean outputs over 200 cycles after 60 cycles of settling.
 
 ## Start-up
 
