@@ -5,32 +5,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from furtapstim import blocks, model  # noqa: E402
 from furtapstim.agreement import mean_difference_pct, tap_words  # noqa: E402
-from furtapstim.bench import Corner, dac_deck, run  # noqa: E402
-from furtapstim.records import cycle_samples, with_reset_history  # noqa: E402
+from furtapstim.bench import Corner, stream_record  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PLAY = ROOT / "build" / "model" / "play.vvp"
 # The run starts from the reset state, as fullscale's do, and the mean is taken
 # over 200 cycles once the step from mid-scale to the ramp has settled.
 RESET_CYCLE, SKIP, MEASURED = 1, 60, 200
-STOP_US = (RESET_CYCLE + SKIP + MEASURED + 1) * 0.01 + 0.005
-
-
-def transistor_record(corner):
-    body = f"""* RAMP AT TRIM CODE {blocks.TRIM_CODE}
-.control
-save v(outp) v(outn) v(tap0)
-tran 5n {STOP_US:.3f}u
-linearize v(outp) v(outn) v(tap0)
-set wr_singlescale
-set wr_vecnames
-wrdata ramp.txt v(outp) v(outn) v(tap0)
-.endc"""
-    deck = dac_deck(corner, "agree: ramp from the stimulus logic", "ramp", body, trim_code=blocks.TRIM_CODE,
-                    reset_state=True)
-    run(corner, "ramp", deck, minutes=30)
-    samples, bits = cycle_samples(corner.folder / "ramp.txt", corner.vdd)
-    return samples[RESET_CYCLE:], with_reset_history(bits[RESET_CYCLE:])
 
 
 def main():
@@ -38,7 +19,8 @@ def main():
     parameters, _, _ = blocks.simulate(corner)
     model.write_parameters(parameters, corner.folder / "model.params")
 
-    samples, stream = transistor_record(corner)
+    samples, stream = stream_record(corner, "agree: ramp from the stimulus logic", "ramp", blocks.TRIM_CODE,
+                                    RESET_CYCLE + SKIP + MEASURED)
     words = tap_words(stream)
     vout, _ = model.play(PLAY, parameters, words, corner.folder / "model")
 

@@ -5,9 +5,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
-from furtapstim.bench import BenchError, Corner, dac_deck, run, static_full_scale, table  # noqa: E402
+from furtapstim.bench import BenchError, Corner, run, static_full_scale, stream_record, table  # noqa: E402
 from furtapstim.fit import FULL_SCALE_U, FULL_SCALE_VPP, fit_records  # noqa: E402
-from furtapstim.records import cycle_samples, with_reset_history  # noqa: E402
 from furtapstim.trimlines import pin_lines, sweep_sources  # noqa: E402
 from furtapstim.weights import WEIGHTS  # noqa: E402
 
@@ -16,7 +15,6 @@ MID = 31
 # skips 60 cycles, because the single pole does not follow the first step from mid-scale
 # exactly: a skip of 30 moved the gain by 0.02% and the pole by 5%.
 RESET_CYCLE, SKIP, MEASURED = 1, 60, 200     # cycles
-STOP_US = (RESET_CYCLE + SKIP + MEASURED + 1) * 0.01 + 0.005
 
 
 def code_currents(corner):
@@ -61,19 +59,7 @@ wrdata codes.txt total
 
 
 def record(corner, image, trim_code):
-    body = f"""* {image.upper()} AT TRIM CODE {trim_code}
-.control
-save v(outp) v(outn) v(tap0)
-tran 5n {STOP_US:.3f}u
-linearize v(outp) v(outn) v(tap0)
-set wr_singlescale
-set wr_vecnames
-wrdata {image}.txt v(outp) v(outn) v(tap0)
-.endc"""
-    run(corner, image, dac_deck(corner, f"fullscale: {image}", image, body, trim_code=trim_code, reset_state=True),
-        minutes=30)
-    samples, bits = cycle_samples(corner.folder / f"{image}.txt", corner.vdd)
-    return samples[RESET_CYCLE:], with_reset_history(bits[RESET_CYCLE:], len(WEIGHTS))
+    return stream_record(corner, f"fullscale: {image}", image, trim_code, RESET_CYCLE + SKIP + MEASURED)
 
 
 def main():

@@ -1,10 +1,9 @@
-import os
 import sys
 from pathlib import Path
 
-import klayout.lay as lay
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
 
-PROPERTIES = Path("sky130A/libs.tech/klayout/tech/sky130A.lyp")
+from plot import open_view, save  # noqa: E402
 
 # Metal only, each in one solid colour, so that the wiring over the rows reads
 # at a small size and the PNG stays small.
@@ -18,21 +17,9 @@ METALS = {
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: plot.py GDS PNG", file=sys.stderr)
-        return 2
-    gds, png = Path(argv[1]), Path(argv[2])
-    if not gds.is_file():
-        print(f"error: no {gds}; run make flow first", file=sys.stderr)
+    view = open_view(argv, "flow")
+    if view is None:
         return 1
-    if "PDK_ROOT" not in os.environ:
-        print("error: PDK_ROOT is not set", file=sys.stderr)
-        return 1
-
-    view = lay.LayoutView()
-    view.load_layout(str(gds), 0)
-    view.load_layer_props(str(Path(os.environ["PDK_ROOT"]) / PROPERTIES))
-    view.max_hier()
 
     shown = 0
     layers = view.begin_layers()
@@ -50,13 +37,7 @@ def main(argv):
         print("error: the layer properties lack a metal layer", file=sys.stderr)
         return 1
 
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.zoom_fit()
-    view.save_image(str(png), 640, 640)
-    print(f"wrote {png}")
-    return 0
+    return save(view, Path(argv[2]), 640, 640)
 
 
 if __name__ == "__main__":

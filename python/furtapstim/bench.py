@@ -4,7 +4,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from furtapstim.records import TAP_RESET, read_wrdata
+from furtapstim.records import TAP_RESET, cycle_samples, read_wrdata, with_reset_history
 from furtapstim.trimlines import code_sources, pin_lines, thermometer
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -187,3 +187,24 @@ echo "static_low = $&low"
                        taps="tapsrc", sources="vtap tapsrc 0 {vdd}")
     values = echoed(run(corner, f"static_{trim_code}", deck), "static_", ("high", "low"))
     return (values["high"] - values["low"]) / 2
+
+
+def stream_record(corner, title, image, trim_code, cycles, name=None):
+    """Whole DAC from the reset state for a number of cycles: the output and the tap[0] stream of each cycle.
+
+    The first cycle holds the reset value, and the stream is led by the bits that left it there.
+    """
+    name = name or image
+    stop_us = (cycles + 1) * 0.01 + 0.005
+    body = f"""* {image.upper()} AT TRIM CODE {trim_code}
+.control
+save v(outp) v(outn) v(tap0)
+tran 5n {stop_us:.3f}u
+linearize v(outp) v(outn) v(tap0)
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(outp) v(outn) v(tap0)
+.endc"""
+    run(corner, name, dac_deck(corner, title, image, body, trim_code=trim_code, reset_state=True), minutes=30)
+    samples, bits = cycle_samples(corner.folder / f"{name}.txt", corner.vdd)
+    return samples[1:], with_reset_history(bits[1:])
