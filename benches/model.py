@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 import numpy as np  # noqa: E402
 
-from furtapstim import blocks, model  # noqa: E402
+from furtapstim import blocks, ciff, model  # noqa: E402
 from furtapstim.bench import Corner  # noqa: E402
 from furtapstim.weights import stopband_db  # noqa: E402
 
@@ -14,6 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 IMAGES = ROOT / "build" / "model"
 FULL_SCALE_VPP = 1.0
 PATTERN_CYCLES = 400
+# The tone's stream comes from the modulator's reference, which the logic bench
+# holds bit for bit against the RTL; it costs a tenth of running fts_stim in Icarus.
+TONE = ciff.Stimulus(mode="sine", sine_step=16384, sine_amplitude=ciff.sine_amplitude_code(-3.0))  # fs/1024
+LEAD_CYCLES = 2048
 
 
 def pattern_isi_pct(parameters, folder):
@@ -34,7 +38,8 @@ def main():
     parameters, residual, net = blocks.simulate(corner)
     model.write_parameters(parameters, corner.folder / "model.params")
 
-    vout, _ = model.tone(IMAGES / "tone.vvp", parameters, corner.folder / "tone", seed=seed)
+    words = ciff.taps(ciff.simulate(TONE, LEAD_CYCLES + model.RECORD))[LEAD_CYCLES:]
+    vout, _ = model.play(IMAGES / "play.vvp", parameters, words, corner.folder / "tone", seed=seed)
     weights = np.asarray(parameters["tap_on"]) + np.asarray(parameters["tap_off"])
 
     print(f"sndr_db = {model.sndr_db(vout):.2f}")
