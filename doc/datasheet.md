@@ -102,7 +102,7 @@ The parameters come from block simulations at the corner and seed (python/furtap
 
 A single edge's window resolves its charge to about 1 fC, while a tap's rise and fall cancel to a few tenths of a femtocoulomb. The model therefore keeps each tap's windowed edge as measured and takes the sum over all taps of the rise-plus-fall charge from the two toggle patterns, which have equal density and differ only in their rate of pulses. That sum is shared among the taps by current, which gives each tap's other edge. The checks of this method are recorded in doc/runs/model_checks.md. The model sees only the charge that enters the summing nodes: at tt without mismatch its own 0101 against 0011 figure is 0.0024% against the isi bench's 0.0066% on transistors, and at fast 0.0074% against 0.0080%.
 
-The model bench (benches/model.py) runs the block simulations and then the model for 2^16 cycles of a -3 dBFS tone at fs/1024 from fts_stim in Icarus, and prints the in-band SNDR, the FIR stopband of the measured tap currents and the model's parameters. The agree bench (benches/agree.py) runs the whole transistor DAC with a ramp from fts_stim in d_cosim, passes its recorded tap stream through the model with parameters from its own block simulations, and compares the mean outputs over 200 cycles after 60 cycles of settling.
+The model bench (benches/model.py) runs the block simulations and then the model in Icarus for 2^16 cycles of a -3 dBFS tone at fs/1024, whose tap stream comes from the modulator's numpy reference (the logic bench holds it bit for bit against fts_stim), and prints the in-band SNDR, the FIR stopband of the measured tap currents and the model's parameters. The agree bench (benches/agree.py) runs the whole transistor DAC with a ramp from fts_stim in d_cosim, passes its recorded tap stream through the model with parameters from its own block simulations, and compares the mean outputs over 200 cycles after 60 cycles of settling.
 
 ## Start-up
 
