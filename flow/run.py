@@ -36,6 +36,10 @@ def main():
     env.setdefault("PDK_ROOT", "/opt/pdk")
     env["FLOW_HOME"] = str(flow_home)
 
+    # Idle OpenMP threads would otherwise spin through the single-threaded
+    # steps, timing repair above all, and count as CPU time.
+    env["OMP_WAIT_POLICY"] = "PASSIVE"
+
     # FLOW
     # MAKEFLAGS from an outer make would hand its job slots to the flow.
     env.pop("MAKEFLAGS", None)
