@@ -28,3 +28,12 @@ export CTS_CLUSTER_SIZE = 12
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.45
 export TNS_END_PERCENT  = 100
+
+# GLOBAL ROUTE
+# Timing is repaired after CTS, hold included, on the placed design. A second
+# pass on the global routes gains nothing here.
+export SKIP_INCREMENTAL_REPAIR = 1
+
+# REPORTS
+# flow/sta.tcl times the routed design, so the per-stage metrics are not needed.
+export SKIP_REPORT_METRICS = 1
