@@ -24,6 +24,7 @@ BAND_EDGE = 390625.0
 # The closed loop has a complex pair near 25 MHz that two real poles cannot
 # follow, so the fit stops at 10 MHz, where the RC pole and the pair's delay show.
 AC_FIT_TOP = 10e6
+# The tap pins change while the latches are shut, so their edges need no kit buffer.
 TAP_DRIVE_OHMS = 50
 
 
@@ -174,8 +175,7 @@ def _edges(dps, dns):
     taps = []
     for k in range(TAPS):
         taps += [f"vtap{k} tsrc{k} 0 {tap_pwl(k)}",
-                 f"rtsrc{k} tsrc{k} tin{k} {TAP_DRIVE_OHMS}",
-                 f"xtbuf{k} tin{k} 0 0 vdig vdig tap{k} sky130_fd_sc_hd__buf_2",
+                 f"rtsrc{k} tsrc{k} tap{k} {TAP_DRIVE_OHMS}",
                  f"cwtap{k} tap{k} 0 10f"]
     return f"""
 * DRIVERS, CLOCK AND TAP PINS
