@@ -98,7 +98,7 @@ The parameters come from block simulations at the corner and seed (python/furtap
 | transresistance, offset | straight line through the differential output of the 17 DC points |
 | poles | fit of two real poles to the closed-loop transimpedance from 10 kHz to 10 MHz (AC) |
 | noise_inband | `.noise` of the differential output from 1 kHz to 390.625 kHz with balanced taps (an estimate) |
-| charge_rise, charge_fall | 28-cycle transient with the drivers and kit buffers: one edge of each tap alone in its cycle, then all taps toggling every cycle and every other cycle |
+| charge_rise, charge_fall | 28-cycle transient with the drivers, the clock through a kit buffer and the tap pins through 50 ohm: one edge of each tap alone in its cycle, then all taps toggling every cycle and every other cycle |
 
 A single edge's window resolves its charge to about 1 fC, while a tap's rise and fall cancel to a few tenths of a femtocoulomb. The model therefore keeps each tap's windowed edge as measured and takes the sum over all taps of the rise-plus-fall charge from the two toggle patterns, which have equal density and differ only in their rate of pulses. That sum is shared among the taps by current, which gives each tap's other edge. The checks of this method are recorded in doc/runs/model_checks.md. The model sees only the charge that enters the summing nodes: at tt without mismatch its own 0101 against 0011 figure is 0.0024% against the isi bench's 0.0066% on transistors, and at fast 0.0074% against 0.0080%.
 

@@ -13,7 +13,7 @@ The edge transient (python/furtapstim/blocks.py) runs at the default reltol of 1
 | reltol 1e-4, step limit 0.2 ns | 0.380 fC | 73 s |
 | reltol 1e-5, step limit 0.2 ns | 0.384 fC | |
 
-The runs at 1e-4 and 1e-5 used an earlier schedule with both edges of every tap windowed before the same patterns. The bench's settings are within 2% of the tightest run.
+The runs at 1e-4 and 1e-5 used an earlier schedule with both edges of every tap windowed before the same patterns. The bench's settings are within 2% of the tightest run. The tap pins were then driven through 50 ohm instead of kit buffers, because they change while the latches are shut: the net charge read 0.426 fC, and the whole model run (`benches/model.py` by hand, tt, seed 1) took 20.7 s of CPU time instead of 33.5 s.
 
 A single edge's window resolves that edge to about 1 fC. The sum of the windowed rise and fall of one tap, which should be the net, moved by up to 0.4 fC between tolerances and by several femtocoulombs with mismatch, so the bench takes only the summed net from the patterns and shares it among the taps by current (doc/notes/34-mismatch-isi.md).
 
