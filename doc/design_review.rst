@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it. They worked concrete
 cases through it by hand and reported only faults that they could show. A second reading of the
 plan and the specification added S1 to S4. After the first cut, a review of the revised plan, the
-first cut's netlists and results and a trial synthesis of the RTL added R10 to R16. R11, R13 and R14
-concern the model and the logic flow, which are not built yet. The table keeps each case, its severity, what was done
+first cut's netlists and results and a trial synthesis of the RTL added R10 to R17. R11, R13, R14 and R17
+concern the model and the logic flow. The table keeps each case, its severity, what was done
 about it and the test or run that covers it. Runs are named by their bench and corner. Figures before the CI run of 2026-12-21 on ce6b9db
 come from the array's schematic, later ones from its merged extraction.
 
@@ -128,7 +128,11 @@ come from the array's schematic, later ones from its merged extraction.
        CPU-minutes. One tap's charge scaled to all taps is wrong by up to tenfold.
      - serious
      - Charges for each tap from a short transient at default tolerances, one model run under 30 s.
-     - Not built yet (``fts_dac_model`` in signoff/pending).
+       A window of one edge resolves about 1 fC, coarser than a tap's net charge, so each tap keeps
+       one measured edge and the summed net charge comes from two toggle patterns (doc/runs/model_checks.md).
+     - Bench ``model``, 20 seeds at each corner. One run took 20.7 CPU-seconds by hand at tt; the
+       README records the CI run's times. ``tests/test_blocks.py`` and the planted charges of
+       ``tests/test_model.py``.
    * - R12
      - The first clean-clone CI run took 72 minutes on 8 cores for 404 CPU-minutes, which cannot
        finish on 2 cores, and a flat extracted array would make every whole-DAC run 45% slower.
@@ -148,12 +152,14 @@ come from the array's schematic, later ones from its merged extraction.
      - Setup timed at ss_100C_1v60 alone misses PMOS-limited arcs that are slower cold.
      - serious
      - Setup at ss_100C_1v60 and ss_n40C_1v60, hold at ff_n40C_1v95 and ff_100C_1v95, 5% derate.
-     - Not built yet (flow rows in signoff/pending).
+     - Bench ``flow`` (flow/sta.tcl at the four libraries). Setup is not met at ss_n40C_1v60
+       after three attempts (doc/notes/35-flow-setup.md, in signoff/pending).
    * - R14
      - Model noise with the in-band rms in each sample puts only 1/128 of it in band.
      - serious for the model
      - Each sample carries sqrt(128) times the in-band rms.
-     - Not built yet (``fts_dac_model`` in signoff/pending).
+     - ``tests/test_model.py``: a noise-only run of 2^16 samples reads its in-band rms within 10% of
+       the figure given.
    * - R15
      - The stability bench stood ideal current sources and 2 pF in for the array, so the drawn
        array's capacitance never reached the phase margins.
@@ -167,3 +173,12 @@ come from the array's schematic, later ones from its merged extraction.
      - minor
      - The planted layout fault ties one unit's drain to the neighbouring tap's track.
      - The ``[[fault]]`` of ``signoff/fts_array.toml``, caught by LVS.
+   * - R17
+     - The resonator adds x2_next into x3_next in one cycle, so x3 to x3 holds two carry chains in
+       series: 19.6 ns at ss_n40C_1v60 in a trial synthesis, against 9.5 ns.
+     - serious
+     - One carry-save sum and one carry chain between registers in the loop, the numpy reference
+       changed to match bit for bit, the sources pipelined.
+     - ``tests/test_ciff.py`` (NTF, stability, SQNR), the logic bench's bit-exact vectors, and bench
+       ``flow``, where the stock flow's ripple adders still miss setup at ss_n40C_1v60
+       (doc/notes/35-flow-setup.md).
