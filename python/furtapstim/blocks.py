@@ -9,7 +9,10 @@ TAPS = 16
 PERIOD = 10e-9
 TRIM_CODE = 31
 CLOCK_FALL = 7.55e-9         # the switches move on the falling clock edge, mid-edge
-TAP_CHANGE = 2.7e-9          # tap pins change just after the rising edge, as from the logic
+# The tap pins change in the middle of the clock's high phase, while the driver
+# latches are shut. Just after the rising edge, as from the logic, they raced the
+# clock buffer at slow and passed through the still transparent latches.
+TAP_CHANGE = 5.0e-9
 WINDOW_LEAD = 2.5e-9         # charge window opens this long before the switching edge
 FIRST_EDGE_CYCLE = 1
 # Then every tap toggles at once: each cycle (pattern 0101) and every other cycle
