@@ -10,7 +10,7 @@ all: tools netlists cosim
 
 # TOOLS
 # CI and a fresh clone install the Python packages by `make setup`; the rest come with the machine.
-TOOLS           = xschem ngspice iverilog vvp signoff $(PYTHON)
+TOOLS           = xschem ngspice iverilog vvp openroad yosys signoff $(PYTHON)
 PYTHON_PACKAGES = numpy pytest matplotlib
 
 setup:

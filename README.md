@@ -18,7 +18,7 @@ furtapstim is an on-die test stimulus DAC for SoCs that carry 12-bit, 100 MHz mo
 
 ## Results
 
-All figures come from the CI run of 2026-12-21 on a clean clone of ce6b9db (`.ci/run`, which printed 74.7 CPU-minutes and 20.2 minutes of wall time). The DAC's rows (`signoff run signoff/furtapstim.toml`) simulate fts_bias, fts_drivers and fts_tia from their schematics (kit devices with junction areas and estimated wire loads) and the array from the merged extraction of its layout. The array's own row (`signoff run signoff/fts_array.toml`) is from its extraction alone. Noise is a `.noise` estimate. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C).
+All figures come from the CI run of 2026-12-21 on a clean clone of fdeca99 (`.ci/run`, which printed 165.8 CPU-minutes and 33.2 minutes of wall time, over the 150 and 30 that CI must keep; see below). The DAC's rows (`signoff run signoff/furtapstim.toml`) simulate fts_bias, fts_drivers and fts_tia from their schematics (kit devices with junction areas and estimated wire loads) and the array from the merged extraction of its layout. The model's rows come from fts_dac_model with parameters from block simulations of those same netlists at each corner and mismatch seed. The array's own row (`signoff run signoff/fts_array.toml`) is from its extraction alone. Noise is a `.noise` estimate. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). The last line of the DAC's run is SIGNOFF OPEN: the two rows that fail are on the pending list.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -32,20 +32,31 @@ All figures come from the CI run of 2026-12-21 on a clean clone of ce6b9db (`.ci
 | TIA differential phase margin | at least 55 deg | 68.6 deg | 69.5 deg | 68.5 deg | met, extracted array |
 | CMFB phase margin | at least 50 deg | 87.0 deg | 93.6 deg | 80.3 deg | met, extracted array |
 | Start-up common-mode error (zero, outputs high, late inputs) | at most 20 mV | 1.22, 1.22, 1.21 mV | 1.15, 1.15, 1.33 mV | 1.47, 1.47, 1.52 mV | met, extracted array |
-| In-band SNDR of the whole DAC, -3 dBFS tone | at least 74 dB | 80.3 dB | | | met, extracted array |
+| In-band SNDR of the whole DAC, -3 dBFS tone | at least 74 dB | 79.7 dB | | | met, extracted array |
 | Power of the analog blocks and drivers | at most 4 mW | 2.58 mW | | | met, extracted array |
+| SNDR, -3 dBFS tone, worst of 20 mismatch seeds | at least 74 dB | 68.3 dB | 66.2 dB | 70.8 dB | not met, model (pending) |
+| SNDR stretch, worst of 20 seeds | at least 80 dB | 68.3 dB | 66.2 dB | 70.8 dB | stretch, model |
+| FIR stopband of the measured tap currents, worst of 20 seeds | at least 50 dB | 47.02 dB | 46.99 dB | 47.13 dB | stretch, model |
+| Model against transistors, mean over a 200-cycle ramp | at most 0.5% FS | 0.094% | 0.141% | 0.055% | met, model and extracted array |
+| Logic bench failures | 0 | 0 | | | met, Icarus |
+| Unknown outputs after reset | 0 | 0 | | | met, Icarus |
+| Violations of the routed fts_stim | 0 | 0 | | | met, OpenROAD |
+| Setup slack, worst of ss_100C_1v60 and ss_n40C_1v60, 5% derate | at least 0 | -13.95 ns | | | not met (pending) |
+| Hold slack, worst of ff_n40C_1v95 and ff_100C_1v95, 5% derate | at least 0 | 0.14 ns | | | met, OpenROAD |
 | FIR stopband of the drawn array's tap currents (own row) | at least 47.4 dB | 48.39 dB | 48.39 dB | 48.39 dB | met, extracted |
-| Model SNDR, agreement, logic bench and flow | see limits | not built | | | pending |
 
-The project's own rows hold the headroom of each block's tightest device (222 mV array, 175 mV bias, 73 mV TIA, all at slow) and the drivers' rise-to-fall skew (1.68 ps at slow against a 4 ps share). In the late start the NMOS gate bus and the TIA's bias are within 0.66% and 0.70% of their final currents 1.5 us after iref at slow. The array's configuration is DRC clean in Magic and KLayout, matches in LVS, and catches its planted layout fault.
+The project's own rows hold the headroom of each block's tightest device (222 mV array, 175 mV bias, 73 mV TIA, all at slow) and the drivers' rise-to-fall skew (1.68 ps at slow against a 4 ps share). The array's configuration is DRC clean in Magic and KLayout, matches in LVS, and catches its planted layout fault. The three planted faults of the DAC's configuration (the TIA's Miller capacitors, the TIA's first-stage loads, a shift in the modulator) are all caught.
 
-On the array's schematic the same tone read 90.8 dB and the ISI 0.0028% at tt (`signoff sim` runs on the work tree before the extraction went in). Runs with parts of the extraction removed trace most of the remaining ISI to the coupling of each drain track to its own tap's dp line (doc/notes/31-switch-gate-coupling.md).
+Two rows are not met, each after three recorded attempts:
 
-Outside CI, the crossings (doc/runs/crossings.md), the 300-sample trim run (doc/runs/trim_mismatch.md) and the checks of the ISI measurement (doc/isi_checks.md) all met their rows, on the array's schematic.
+- **Model SNDR under mismatch.** Threshold mismatch between the two switches of a tap moves their common node c at every edge, so each pulse leaves a net charge of 2 C_c dV_c whatever its direction. Without mismatch the model reads 82.5 dB at tt, and with it 66 to 84 dB. The isi bench on transistors with 6 mismatch samples confirms the effect (0.0031 to 0.0262% FS against 0.0066% without mismatch). Driver edges, switch width and the switch's body tie were tried (doc/notes/34-mismatch-isi.md). Constant-rate switching would remove it and was not attempted.
+- **Setup slack of fts_stim at ss_n40C_1v60.** The stock flow maps every adder to a ripple chain of full adders of 1.0 to 1.35 ns each at that library. Prefix adders with a quantizer on truncated states reached -1.07 ns (and +0.30 ns at ss_100C_1v60) but were not merged, because their flow and simulation cost would take CI further past its budget (doc/notes/35-flow-setup.md).
+
+On the array's schematic the tone read 90.8 dB and the ISI 0.0028% at tt (`signoff sim` runs before the extraction went in). Outside CI, the crossings (doc/runs/crossings.md), the 300-sample trim run (doc/runs/trim_mismatch.md) and the checks of the ISI measurement (doc/isi_checks.md) all met their rows, on the array's schematic, and the checks of the model's block simulations are in doc/runs/model_checks.md. The datasheet (doc/datasheet.md) has the ports, the operation, the model and every row with its source.
 
 ![Tone](doc/tone.png)
 
-The model, the logic bench and reset test, the OpenROAD flow and their faults are not built yet. They are listed in [signoff/pending](signoff/pending), which CI prints.
+![Model tone](doc/tone_model.png)
 
 ## Using it
 
@@ -54,9 +65,9 @@ Two commands, from a clone:
 | Command | What it does |
 |---|---|
 | `make demo` | installs the Python packages (`make setup`), builds the netlists, the drawn array and its extraction and the stimulus images, runs the whole DAC with its logic at typical for a -3 dBFS tone, prints SNDR and power, and writes `build/demo/tone.png`; the tone run takes about 12 minutes on one core and says so before it starts |
-| `make test` | installs the Python packages, builds everything and runs the unit tests of the measurements, the merging script, the modulator reference and the RTL |
+| `make test` | installs the Python packages, builds everything and runs the unit tests of the measurements, the merging script, the modulator reference, the RTL, the model, the logic bench's reading and the flow's report reading |
 
-`make setup` is the one install step, shared with CI: it installs numpy, pytest and matplotlib with pip. The rest must be on the machine: the SKY130 PDK under `PDK_ROOT`, xschem, Magic, ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog, and `signoff`, the sign-off command that the project needs. `make` stops with a clear error when one is missing. CI (`.ci/run`) runs `make test`, then `signoff run` on every configuration in signoff/, and prints the pending list, its CPU-minutes and its wall time. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+`make setup` is the one install step, shared with CI: it installs numpy, pytest and matplotlib with pip. The rest must be on the machine: the SKY130 PDK under `PDK_ROOT`, xschem, Magic, ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow) with its Yosys and OpenROAD, and `signoff`, the sign-off command that the project needs. `make` stops with a clear error when one is missing. CI (`.ci/run`) runs `make test`, then `signoff run` on every configuration in signoff/, and prints the pending list, its CPU-minutes and its wall time. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 Sweeps that are too long for CI are make targets whose results are written to doc/, failures included:
 
@@ -104,17 +115,21 @@ fts_stim takes clk, rst_n, mode (DC, ramp, sine or pattern), the stimulus settin
 
 ## Bench times
 
-Wall times of each run in the CI run of 2026-12-21 on a clean clone of ce6b9db, one run on one core of an 8-core machine that ran every bench side by side. The whole run took 74.7 CPU-minutes and 20.2 minutes of wall time, against 150 and 30, and the DAC's configuration took 18.3 minutes of it. A second clean-clone run on 5b0d1a5, after a refactor of the bench code, gave the same figures in 91.6 CPU-minutes and 22.3 minutes, so the cost moves by about a fifth with the machine's load.
+Wall times of each run in the CI run of 2026-12-21 on a clean clone of fdeca99, one run on one core of an 8-core machine that ran every bench side by side (the flow on two threads). The whole run took 165.8 CPU-minutes and 33.2 minutes of wall time, against the 150 and 30 that CI must keep. The run before it, on 83b33e9 with the same benches (its model transient then had the tap race of doc/notes/36-model-tap-race.md), took 143.1 CPU-minutes and 28.4 minutes. The same runs of the older benches took about 1.45 times as long as in the CI run on ce6b9db (tone 13.9 minutes then, 20.8 now), so the machine's load moves the cost by a fifth or more, and the run is over its budget by about that margin.
 
 | Bench | Runs | Longest run | What one run simulates |
 |---|---|---|---|
-| tone | 1 | 13.9 min | 1140 cycles of the whole DAC with its logic |
-| startup | 3 | 7.5 min | three whole-DAC starts of 3 to 4 us with the stimulus in reset, and two DC points |
-| fullscale | 3 | 7.1 min | 64 DC points, two static points, two 262-cycle whole-DAC transients |
-| isi | 3 | 3.8 min | two 77-cycle whole-DAC transients at reltol 1e-4 |
-| drivers | 3 | 0.6 min | 6 cycles of drivers, array and bias at a 10 ps step |
+| tone | 1 | 20.8 min | 1140 cycles of the whole DAC with its logic |
+| flow | 1 | 12.1 min (19.5 CPU-minutes) | the stock OpenROAD flow of fts_stim and its timing at four libraries |
+| startup | 3 | 11.1 min | three whole-DAC starts of 3 to 4 us with the stimulus in reset, and two DC points |
+| fullscale | 3 | 9.1 min | 64 DC points, two static points, two 262-cycle whole-DAC transients |
+| agree | 3 | 5.8 min | the model's block simulations and a 262-cycle whole-DAC ramp |
+| isi | 3 | 5.1 min | two 77-cycle whole-DAC transients at reltol 1e-4 |
+| drivers | 3 | 1.0 min | 6 cycles of drivers, array and bias at a 10 ps step |
+| model | 60 | 0.6 min (mean 0.47 min) | DC sweep, AC and `.noise` of bias, array and TIA, a 28-cycle edge transient with the drivers, and 2^16 cycles of fts_dac_model |
+| logic | 1 | 0.2 min | the logic bench and the reset test in Icarus |
 | noise, stability, array_dc | 3 each | 0.1 min | `.noise`, AC and DC points |
 | trim | 63 | 0.1 min | bias and array, 64 DC points |
-| fts_array (DRC, LVS, extraction, row, fault) | 1 | 1.6 min | the drawn array's configuration |
+| fts_array (DRC, LVS, extraction, row, fault) | 1 | 1.7 min | the drawn array's configuration |
 
-Most of the cut from the first cut's 404 CPU-minutes came from fts_bias: its trim decoder moved into fts_stim, which took 238 static MOSFETs out of every whole-DAC transient, and each cycle now costs about 30% less. The isi bench runs at reltol 1e-4, which its reltol check holds within 0.52 uV of 1e-5, and the start-up runs keep the stimulus in reset, so the array does not switch.
+The plan gave the model 30 CPU-minutes for its 60 runs, one run under 30 s. Run alone at tt, one run takes 23 CPU-seconds; side by side in CI it took 28 s on average. The flow's share was 10 minutes for logic and flow together: its run spends about 7 CPU-minutes in two pin-access passes that the stock scripts always make. The levers not yet pulled are a cheaper flow (pin access reused across routing), a shorter agree ramp, and fewer parallel jobs, which cost less CPU time on this machine but more wall time.

@@ -56,30 +56,50 @@ The 16 taps carry 1, 3, 7, 13, 20, 27, 32, 35, 35, 32, 27, 20, 13, 7, 3 and 1 un
 
 ## Results
 
-CI run of 2026-12-21 on a clean clone of ce6b9db (`signoff run signoff/furtapstim.toml`). The DAC's rows simulate fts_bias, fts_drivers and fts_tia from their schematics and the array from the merged extraction of its layout. Noise is a `.noise` estimate. The array's own row is from its extracted layout in the same run (`signoff run signoff/fts_array.toml`).
+CI run of 2026-12-21 on a clean clone of fdeca99 (`signoff run signoff/furtapstim.toml` and `signoff run signoff/fts_array.toml`). The transistor rows simulate fts_bias, fts_drivers and fts_tia from their schematics and the array from the merged extraction of its layout ("extracted" below). The model rows use fts_dac_model with parameters from block simulations of the same netlists at the same corner and seed ("model"). Noise is a `.noise` estimate. Mismatch rows give the worst of 20 fixed seeds.
 
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| Full-scale error after trim | 0.247% (code 27) | 0.257% (code 13) | 0.216% (code 44) | +-0.5% |
-| Full-scale error at the middle code | +3.31% | +14.12% | -7.51% | reported |
-| Trim range down and up, least of 20 samples | 20.68%, 20.64% | 20.64%, 20.57% | 20.69%, 20.66% | 20% |
-| Largest trim step of 20 samples | 0.675% | 0.674% | 0.673% | 0.7% |
-| In-band output noise, balanced and near full scale | 17.1, 17.2 uV | 17.0, 17.2 uV | 18.5, 18.6 uV | 20 uV |
-| TIA differential phase margin | 68.6 deg | 69.5 deg | 68.5 deg | 55 deg |
-| CMFB phase margin | 87.0 deg | 93.6 deg | 80.3 deg | 50 deg |
-| ISI, 0101 against 0011 | 0.0066% | 0.0029% | 0.0080% | 0.02% FS |
-| Drivers' rise-to-fall skew | 0.90 ps | 1.68 ps | 0.57 ps | 4 ps share |
-| Start-up common-mode error (zero, outputs high, late inputs) | 1.22, 1.22, 1.21 mV | 1.15, 1.15, 1.33 mV | 1.47, 1.47, 1.52 mV | 20 mV |
-| Bus and ibtia error 1.5 us after a late iref | 0.03%, 0.03% | 0.66%, 0.70% | 1.49%, 1.68% | 1% at slow |
-| In-band SNDR, -3 dBFS tone | 80.3 dB | | | 74 dB |
-| Power, analog blocks and drivers | 2.58 mW | | | 4 mW |
-| FIR stopband of the extracted array's tap currents | 48.39 dB | 48.39 dB | 48.39 dB | 47.4 dB (own row) |
+| Figure | Source | tt | slow | fast | Limit |
+|---|---|---|---|---|---|
+| Full-scale error after trim | extracted | 0.247% (code 27) | 0.257% (code 13) | 0.216% (code 44) | +-0.5% |
+| Full-scale error at the middle code | extracted | +3.31% | +14.12% | -7.51% | reported |
+| Trim range down and up, least of 20 samples | extracted | 20.68%, 20.64% | 20.64%, 20.57% | 20.69%, 20.66% | 20% |
+| Largest trim step of 20 samples | extracted | 0.675% | 0.674% | 0.673% | 0.7% |
+| In-band output noise, balanced and near full scale | extracted, .noise | 17.1, 17.2 uV | 17.0, 17.2 uV | 18.5, 18.6 uV | 20 uV |
+| TIA differential phase margin | extracted | 68.6 deg | 69.5 deg | 68.5 deg | 55 deg |
+| CMFB phase margin | extracted | 87.0 deg | 93.6 deg | 80.3 deg | 50 deg |
+| ISI, 0101 against 0011 | extracted | 0.0066% | 0.0029% | 0.0080% | 0.02% FS |
+| Drivers' rise-to-fall skew | schematic | 0.90 ps | 1.68 ps | 0.57 ps | 4 ps share |
+| Start-up common-mode error (zero, outputs high, late inputs) | extracted | 1.22, 1.22, 1.21 mV | 1.15, 1.15, 1.33 mV | 1.47, 1.47, 1.52 mV | 20 mV |
+| In-band SNDR, -3 dBFS tone | extracted | 79.7 dB | | | 74 dB |
+| Power, analog blocks and drivers | extracted | 2.58 mW | | | 4 mW |
+| SNDR, -3 dBFS tone, worst of 20 seeds | model | 68.3 dB | 66.2 dB | 70.8 dB | 74 dB (not met) |
+| FIR stopband of the measured tap currents, worst of 20 seeds | model | 47.02 dB | 46.99 dB | 47.13 dB | 50 dB (stretch) |
+| Mean of model and transistors over a 200-cycle ramp | model and extracted | 0.094% | 0.141% | 0.055% | 0.5% FS |
+| Logic bench failures, unknown outputs after reset | Icarus | 0, 0 | | | 0, 0 |
+| Violations of the routed fts_stim | OpenROAD | 0 | | | 0 |
+| Setup slack, worst of ss_100C_1v60 and ss_n40C_1v60 | OpenROAD, 5% derate | -13.95 ns | | | 0 (not met) |
+| Hold slack, worst of ff_n40C_1v95 and ff_100C_1v95 | OpenROAD, 5% derate | 0.14 ns | | | 0 |
+| FIR stopband of the extracted array's tap currents | extracted | 48.39 dB | 48.39 dB | 48.39 dB | 47.4 dB (own row) |
 
-On the array's schematic, with the same bias block, the tone read 90.8 dB and the ISI 0.0028% at tt (`signoff sim` runs before the extraction went in). The extraction costs 10 dB of SNDR and doubles the ISI through the coupling of the array's gate lines into its switch and drain nodes (doc/notes/31-switch-gate-coupling.md). Both rows keep their margin.
+The model's SNDR without mismatch is 82.5 dB at tt (benches/model.py by hand, seed 1). With mismatch the seeds spread from 68.3 to 83.5 dB at tt, 66.2 to 84.0 dB at slow and 70.8 to 81.8 dB at fast, because the threshold mismatch of each switch pair turns its common node into a source of ISI (doc/notes/34-mismatch-isi.md). The isi bench on transistors with 6 mismatch samples at tt confirms it (0.0031 to 0.0262% FS), although its own row, held without mismatch, is met. The setup slack is set by the stock flow's ripple adders at ss_n40C_1v60 (doc/notes/35-flow-setup.md). Both rows stay open after three recorded attempts.
+
+On the array's schematic, with the same bias block, the tone read 90.8 dB and the ISI 0.0028% at tt (`signoff sim` runs before the extraction went in). The extraction costs 10 dB of SNDR and doubles the ISI through the coupling of the array's gate lines into its switch and drain nodes (doc/notes/31-switch-gate-coupling.md).
 
 The noise rows give two values because the bench reads a balanced state and a state near full scale. The bias chain adds about 1 uV at full scale through its filter.
 
 ![Tone at tt](tone.png)
+
+The model's tone at tt (seed 1) and the transistors' tone, each with its in-band SNDR:
+
+![Model and transistor tone](tone_model.png)
+
+The ramp of the agree bench at tt, model against transistors, with the 200-cycle window that the bench averages:
+
+![Ramp](ramp.png)
+
+The output noise density at tt with balanced taps (a .noise estimate):
+
+![Noise](noise.png)
 
 ## Model
 
@@ -100,7 +120,7 @@ The parameters come from block simulations at the corner and seed (python/furtap
 | noise_inband | `.noise` of the differential output from 1 kHz to 390.625 kHz with balanced taps (an estimate) |
 | charge_rise, charge_fall | 28-cycle transient with the drivers, the clock through a kit buffer and the tap pins through 50 ohm: one edge of each tap alone in its cycle, then all taps toggling every cycle and every other cycle |
 
-A single edge's window resolves its charge to about 1 fC, while a tap's rise and fall cancel to a few tenths of a femtocoulomb. The model therefore keeps each tap's windowed edge as measured and takes the sum over all taps of the rise-plus-fall charge from the two toggle patterns, which have equal density and differ only in their rate of pulses. That sum is shared among the taps by current, which gives each tap's other edge. The checks of this method are recorded in doc/runs/model_checks.md. The model sees only the charge that enters the summing nodes: at tt without mismatch its own 0101 against 0011 figure is 0.0024% against the isi bench's 0.0066% on transistors, and at fast 0.0074% against 0.0080%.
+A single edge's window resolves its charge to about 1 fC, while a tap's rise and fall cancel to a few tenths of a femtocoulomb. The model therefore keeps each tap's windowed edge as measured and takes the sum over all taps of the rise-plus-fall charge from the two toggle patterns, which have equal density and differ only in their rate of pulses. That sum is shared among the taps by current, which gives each tap's other edge. The checks of this method are recorded in doc/runs/model_checks.md. The model sees only the charge that enters the summing nodes: at tt without mismatch its own 0101 against 0011 figure is 0.0026% (seed 1, by hand) against the isi bench's 0.0066% on transistors.
 
 The model bench (benches/model.py) runs the block simulations and then the model in Icarus for 2^16 cycles of a -3 dBFS tone at fs/1024, whose tap stream comes from the modulator's numpy reference (the logic bench holds it bit for bit against fts_stim), and prints the in-band SNDR, the FIR stopband of the measured tap currents and the model's parameters. The agree bench (benches/agree.py) runs the whole transistor DAC with a ramp from fts_stim in d_cosim, passes its recorded tap stream through the model with parameters from its own block simulations, and compares the mean outputs over 200 cycles after 60 cycles of settling.
 

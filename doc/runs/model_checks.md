@@ -19,13 +19,13 @@ A single edge's window resolves that edge to about 1 fC. The sum of the windowed
 
 ## The model's ISI against the isi bench
 
-The model bench prints the model's own 0101 against 0011 figure (`isi_pct`). Without mismatch it read 0.0024% at tt and 0.0074% at fast (seed 1), against the isi bench's 0.0066% and 0.0080% on transistors. At tt the model sees only the charge that enters the summing nodes, from a short transient, and reads low.
+The model bench prints the model's own 0101 against 0011 figure (`isi_pct`). Without mismatch, with kit buffers on the tap pins, it read 0.0024% at tt and 0.0074% at fast (seed 1), against the isi bench's 0.0066% and 0.0080% on transistors. With the bench as it is (tap pins through 50 ohm, changing mid-way through the clock's high phase) it read 0.0026% at tt, and the model's SNDR 82.5 dB. At tt the model sees only the charge that enters the summing nodes, from a short transient, and reads low.
 
 With mismatch the isi bench was run at tt with 6 samples (`signoff sim` of a copy of signoff/furtapstim.toml, `--samples 6`): 0.0069, 0.0031, 0.0042, 0.0049, 0.0119 and 0.0262% FS. The spread confirms the mismatch ISI that the model shows. The isi bench run by hand with seed 19 read 0.0065%. Its deck lists the blocks in another order than the model's decks, so a seed draws other values for each device there.
 
 ## Second circuit fault
 
-tests/faults/tia_load_old_size.patch was applied to a copy. `signoff sim ... noise` gave 19.9 uV at tt, 19.3 uV at slow and 22.3 uV at fast, so the noise row fails at fast. benches/model.py was then run by hand at the fast corner without mismatch (seed 1) on the clean and the patched netlists:
+tests/faults/tia_load_old_size.patch was applied to a copy. The model figures below were taken with kit buffers on the tap pins of the edge transient. `signoff sim ... noise` gave 19.9 uV at tt, 19.3 uV at slow and 22.3 uV at fast, so the noise row fails at fast. benches/model.py was then run by hand at the fast corner without mismatch (seed 1) on the clean and the patched netlists:
 
 | Figure | Clean | With the fault |
 |---|---|---|
