@@ -4,14 +4,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from furtapstim import blocks, model  # noqa: E402
-from furtapstim.agreement import mean_difference_pct, tap_words  # noqa: E402
+from furtapstim.agreement import MEASURED, RESET_CYCLE, SKIP, mean_difference_pct, tap_words  # noqa: E402
 from furtapstim.bench import Corner, stream_record  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PLAY = ROOT / "build" / "model" / "play.vvp"
-# The run starts from the reset state, as fullscale's do, and the mean is taken
-# over 200 cycles once the step from mid-scale to the ramp has settled.
-RESET_CYCLE, SKIP, MEASURED = 1, 60, 200
 
 
 def main():

@@ -7,6 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 import numpy as np  # noqa: E402
 
 from furtapstim import blocks, ciff, model  # noqa: E402
+from furtapstim.agreement import TAPS, tap_words  # noqa: E402
 from furtapstim.bench import Corner  # noqa: E402
 from furtapstim.weights import stopband_db  # noqa: E402
 
@@ -24,8 +25,7 @@ def pattern_isi_pct(parameters, folder):
     """The model's own 0101 against 0011 figure, for comparison with the isi bench."""
     means = []
     for name, bits in (("p0101", (0, 1, 0, 1)), ("p0011", (0, 0, 1, 1))):
-        stream = np.resize(bits, PATTERN_CYCLES + 15)
-        words = [sum(int(stream[n + 15 - k]) << k for k in range(16)) for n in range(PATTERN_CYCLES)]
+        words = tap_words(np.resize(bits, PATTERN_CYCLES + TAPS - 1))
         quiet = dict(parameters, noise_inband=1e-30)
         _, vmean = model.play(IMAGES / "play.vvp", quiet, words, folder / name)
         means.append(vmean[PATTERN_CYCLES // 2:].mean())

@@ -4,6 +4,9 @@ import numpy as np
 from furtapstim.fit import FULL_SCALE_VPP, RecordError
 
 TAPS = 16
+# The agree run starts from the reset state, as fullscale's do, and the mean is taken
+# over 200 cycles once the step from mid-scale to the ramp has settled.
+RESET_CYCLE, SKIP, MEASURED = 1, 60, 200
 
 
 def tap_words(stream, taps=TAPS):

@@ -189,12 +189,11 @@ echo "static_low = $&low"
     return (values["high"] - values["low"]) / 2
 
 
-def stream_record(corner, title, image, trim_code, cycles, name=None):
+def stream_record(corner, title, image, trim_code, cycles):
     """Whole DAC from the reset state for a number of cycles: the output and the tap[0] stream of each cycle.
 
     The first cycle holds the reset value, and the stream is led by the bits that left it there.
     """
-    name = name or image
     stop_us = (cycles + 1) * 0.01 + 0.005
     body = f"""* {image.upper()} AT TRIM CODE {trim_code}
 .control
@@ -203,8 +202,8 @@ tran 5n {stop_us:.3f}u
 linearize v(outp) v(outn) v(tap0)
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(outp) v(outn) v(tap0)
+wrdata {image}.txt v(outp) v(outn) v(tap0)
 .endc"""
-    run(corner, name, dac_deck(corner, title, image, body, trim_code=trim_code, reset_state=True), minutes=30)
-    samples, bits = cycle_samples(corner.folder / f"{name}.txt", corner.vdd)
+    run(corner, image, dac_deck(corner, title, image, body, trim_code=trim_code, reset_state=True), minutes=30)
+    samples, bits = cycle_samples(corner.folder / f"{image}.txt", corner.vdd)
     return samples[1:], with_reset_history(bits[1:])

@@ -1,18 +1,16 @@
-import importlib.util
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from furtapstim import model
-from furtapstim.agreement import mean_difference_pct
+from furtapstim.agreement import MEASURED, RESET_CYCLE, SKIP, mean_difference_pct
 from furtapstim.fit import FULL_SCALE_VPP, RecordError, inband_sndr_db
 from furtapstim.fit import tone_error as fit_tone_error
 from furtapstim.model import ModelError
 from furtapstim.records import PERIOD, cycle_samples, read_wrdata
 from furtapstim.show import main as tone_plot, pyplot, tone_fit
 
-ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ("tt", "slow", "fast")
 VDD = 1.8
 MODEL_RUN = "tt_sample_1"
@@ -25,17 +23,6 @@ def needed(path, bench, corner, hint=""):
     if not path.is_file():
         raise SystemExit(f"error: {path} is missing; run the {bench} bench at {corner} first{hint}")
     return path
-
-
-def agree_window():
-    """RESET_CYCLE, SKIP and MEASURED of the agree bench, from the bench itself."""
-    path = ROOT / "benches" / "agree.py"
-    if not path.is_file():
-        raise SystemExit(f"error: {path} is missing; the ramp plot takes its window from it")
-    spec = importlib.util.spec_from_file_location("agree_bench", path)
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench.RESET_CYCLE, bench.SKIP, bench.MEASURED
 
 
 def dbfs(spectrum, window_sum):
@@ -124,11 +111,10 @@ def ramp_plot(spec, picture, plot):
     folder = spec / "agree" / "tt"
     ramp_path = needed(folder / "ramp.txt", "agree", "tt")
     model_path = needed(folder / "model" / model.OUTPUT_FILE, "agree", "tt")
-    reset_cycle, skip, measured = agree_window()
     samples, _ = cycle_samples(ramp_path, VDD)
-    samples = samples[reset_cycle:]
+    samples = samples[RESET_CYCLE:]
     vout, _ = model.read_output(model_path)
-    difference_pct, _, _ = mean_difference_pct(samples, vout, skip, measured)
+    difference_pct, _, _ = mean_difference_pct(samples, vout, SKIP, MEASURED)
 
     # Cycles count from the one after reset. The model's output at word n is read against
     # the transistors' sample one cycle later, as the bench compares them.
@@ -142,13 +128,13 @@ def ramp_plot(spec, picture, plot):
     levels.plot(cycles[1:], vout[:count - 1], lw=0.9, ls="--", label="fts_dac_model, parameters from block simulations")
     levels.set_ylabel("outp - outn (V)")
     levels.set_title(f"Ramp from the stimulus logic at tt: mean difference {difference_pct:.3f} % of full scale "
-                     f"over {measured} cycles", fontsize=9)
+                     f"over {MEASURED} cycles", fontsize=9)
     errors.plot(cycles[1:], error_pct, lw=0.8, color="C2")
     errors.axhline(0, color="grey", lw=0.6)
     errors.set_ylabel("transistors - model (% FS)")
     errors.set_xlabel("clock cycle after reset")
     for axis in (levels, errors):
-        axis.axvspan(skip, skip + measured - 1, color="grey", alpha=0.15, lw=0)
+        axis.axvspan(SKIP, SKIP + MEASURED - 1, color="grey", alpha=0.15, lw=0)
         axis.grid(True, lw=0.3)
     levels.legend(loc="lower right", fontsize=7, title="averaged window shaded", title_fontsize=7)
     save(figure, picture, plot)
