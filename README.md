@@ -115,7 +115,7 @@ fts_stim takes clk, rst_n, mode (DC, ramp, sine or pattern), the stimulus settin
 
 ## Bench times
 
-Wall times of each run in the CI run of 2026-12-21 on a clean clone of fdeca99, one run on one core of an 8-core machine that ran every bench side by side (the flow on two threads). The whole run took 165.8 CPU-minutes and 33.2 minutes of wall time, against the 150 and 30 that CI must keep. The run before it, on 83b33e9 with the same benches (its model transient then had the tap race of doc/notes/36-model-tap-race.md), took 143.1 CPU-minutes and 28.4 minutes. The same runs of the older benches took about 1.45 times as long as in the CI run on ce6b9db (tone 13.9 minutes then, 20.8 now), so the machine's load moves the cost by a fifth or more, and the run is over its budget by about that margin.
+Wall times of each run in the CI run of 2026-12-21 on a clean clone of fdeca99, one run on one core of an 8-core machine that ran every bench side by side (the flow on two threads). The whole run took 165.8 CPU-minutes and 33.2 minutes of wall time, against the 150 and 30 that CI must keep. The last CI run, on 0a7becc after a cleanup of the bench code, gave every figure the same in 165.4 CPU-minutes and 32.5 minutes of wall time. The run on 83b33e9, with the same benches (its model transient then had the tap race of doc/notes/36-model-tap-race.md), took 143.1 CPU-minutes and 28.4 minutes. The same runs of the older benches took about 1.45 times as long as in the CI run on ce6b9db (tone 13.9 minutes then, 20.8 now), so the machine's load moves the cost by a fifth or more, and the run is over its budget by about that margin.
 
 | Bench | Runs | Longest run | What one run simulates |
 |---|---|---|---|
