@@ -144,7 +144,9 @@ come from the array's schematic, later ones from its merged extraction.
        drivers bench steps at 10 ps, the ISI method's checks run outside CI, the extracted array is
        merged to the schematic's 64 devices, longest benches first.
      - ``.ci/run`` prints its CPU-minutes and wall time (74.7 and 20.2 in the CI run of
-       2026-12-21 on ce6b9db), and the README records each bench's runs and longest run.
+       2026-12-21 on ce6b9db, 108.9 and 16.2 in the one on b33c0ce with the rows longest bench
+       first) and each bench's runs and longest run (``python3 -m furtapstim.runtimes``, tested
+       by ``tests/test_runtimes.py``), which the README records.
        ``tests/test_merge.py`` for the merging script, ``tests/test_trimlines.py`` and the decoder
        cases of ``tests/test_stim_rtl.py`` for the trim lines, the reltol row of
        ``doc/isi_checks.md`` for the isi tolerance.

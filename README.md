@@ -18,7 +18,7 @@ furtapstim is an on-die test stimulus DAC for SoCs that carry 12-bit, 100 MHz mo
 
 ## Results
 
-All figures come from the CI run of 2026-12-21 on a clean clone of fdeca99 (`.ci/run`, which printed 165.8 CPU-minutes and 33.2 minutes of wall time, over the 150 and 30 that CI must keep; see below). The DAC's rows (`signoff run signoff/furtapstim.toml`) simulate fts_bias, fts_drivers and fts_tia from their schematics (kit devices with junction areas and estimated wire loads) and the array from the merged extraction of its layout. The model's rows come from fts_dac_model with parameters from block simulations of those same netlists at each corner and mismatch seed. The array's own row (`signoff run signoff/fts_array.toml`) is from its extraction alone. Noise is a `.noise` estimate. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). The last line of the DAC's run is SIGNOFF OPEN: the two rows that fail are on the pending list.
+All figures come from the CI run of 2026-12-21 on a clean clone of b33c0ce (`.ci/run`, which printed 108.9 CPU-minutes and 16.2 minutes of wall time; see below). Every figure is the same as in the CI runs on fdeca99 and 92eadd7. The DAC's rows (`signoff run signoff/furtapstim.toml`) simulate fts_bias, fts_drivers and fts_tia from their schematics (kit devices with junction areas and estimated wire loads) and the array from the merged extraction of its layout. The model's rows come from fts_dac_model with parameters from block simulations of those same netlists at each corner and mismatch seed. The array's own row (`signoff run signoff/fts_array.toml`) is from its extraction alone. Noise is a `.noise` estimate. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). The last line of the DAC's run is SIGNOFF OPEN: the two rows that fail are on the pending list.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -106,7 +106,7 @@ fts_stim takes clk, rst_n, mode (DC, ramp, sine or pattern), the stimulus settin
 | model/ | fts_dac_model, the real-number model, and its two tops (a recorded tap stream, and a tone from fts_stim) |
 | tb/ | the logic bench and the reset test in Icarus |
 | flow/ | the stock OpenROAD flow of fts_stim on sky130hd, its timing script and its picture |
-| python/furtapstim/ | tap weights, modulator reference, fits, extraction merging, the model's block simulations, the flow's report reading and other measurements |
+| python/furtapstim/ | tap weights, modulator reference, fits, extraction merging, the model's block simulations, the flow's report reading, the bench times of a run and other measurements |
 | benches/ | ngspice decks and command benches |
 | signoff/ | configurations of the DAC and of the drawn array, the copies of the locked limits, pending list |
 | sweeps/ | configurations of the runs outside CI |
@@ -115,21 +115,24 @@ fts_stim takes clk, rst_n, mode (DC, ramp, sine or pattern), the stimulus settin
 
 ## Bench times
 
-Wall times of each run in the CI run of 2026-12-21 on a clean clone of fdeca99, one run on one core of an 8-core machine that ran every bench side by side (the flow on two threads). The whole run took 165.8 CPU-minutes and 33.2 minutes of wall time, against the 150 and 30 that CI must keep. The last CI run, on 0a7becc after a cleanup of the bench code, gave every figure the same in 165.4 CPU-minutes and 32.5 minutes of wall time. The run on 83b33e9, with the same benches (its model transient then had the tap race of doc/notes/36-model-tap-race.md), took 143.1 CPU-minutes and 28.4 minutes. The same runs of the older benches took about 1.45 times as long as in the CI run on ce6b9db (tone 13.9 minutes then, 20.8 now), so the machine's load moves the cost by a fifth or more, and the run is over its budget by about that margin.
+`.ci/run` prints its CPU-minutes and wall time, and after each configuration the wall time of every run from the run folders (`python3 -m furtapstim.runtimes build/signoff/NAME/spec`). The table below is from the CI run of 2026-12-21 on a clean clone of b33c0ce, on an 8-core machine that ran one run a core (the flow on two threads). The whole run took 108.9 CPU-minutes and 16.2 minutes of wall time, against the 150 and 30 that CI must keep. The runs add up to 104.7 minutes, the flow used 13.7 CPU-minutes, and the build and the unit tests took about 2 minutes.
 
-| Bench | Runs | Longest run | What one run simulates |
-|---|---|---|---|
-| tone | 1 | 20.8 min | 1140 cycles of the whole DAC with its logic |
-| flow | 1 | 12.1 min (19.5 CPU-minutes) | the stock OpenROAD flow of fts_stim and its timing at four libraries |
-| startup | 3 | 11.1 min | three whole-DAC starts of 3 to 4 us with the stimulus in reset, and two DC points |
-| fullscale | 3 | 9.1 min | 64 DC points, two static points, two 262-cycle whole-DAC transients |
-| agree | 3 | 5.8 min | the model's block simulations and a 262-cycle whole-DAC ramp |
-| isi | 3 | 5.1 min | two 77-cycle whole-DAC transients at reltol 1e-4 |
-| drivers | 3 | 1.0 min | 6 cycles of drivers, array and bias at a 10 ps step |
-| model | 60 | 0.6 min (mean 0.47 min) | DC sweep, AC and `.noise` of bias, array and TIA, a 28-cycle edge transient with the drivers, and 2^16 cycles of fts_dac_model |
-| logic | 1 | 0.2 min | the logic bench and the reset test in Icarus |
-| noise, stability, array_dc | 3 each | 0.1 min | `.noise`, AC and DC points |
-| trim | 63 | 0.1 min | bias and array, 64 DC points |
-| fts_array (DRC, LVS, extraction, row, fault) | 1 | 1.7 min | the drawn array's configuration |
+| Bench | Runs | Sum of runs | Longest run | What one run simulates |
+|---|---|---|---|---|
+| model | 60 | 22.6 min | 28 s | DC sweep, AC and `.noise` of bias, array and TIA, a 28-cycle edge transient with the drivers, and 2^16 cycles of fts_dac_model |
+| startup | 3 | 18.7 min | 6.4 min | three whole-DAC starts of 3 to 4 us with the stimulus in reset, and two DC points |
+| fullscale | 3 | 16.3 min | 5.9 min | 64 DC points, two static points, two 262-cycle whole-DAC transients |
+| tone | 1 | 13.1 min | 13.1 min | 1140 cycles of the whole DAC with its logic |
+| isi | 3 | 12.3 min | 4.2 min | two 77-cycle whole-DAC transients at reltol 1e-4 |
+| agree | 3 | 9.7 min | 3.6 min | the model's block simulations and a 262-cycle whole-DAC ramp |
+| flow | 1 | 8.5 min (13.7 CPU-minutes) | 8.5 min | the stock OpenROAD flow of fts_stim and its timing at four libraries |
+| trim | 63 | 1.8 min | 2 s | bias and array, 64 DC points |
+| drivers | 3 | 1.2 min | 25 s | 6 cycles of drivers, array and bias at a 10 ps step |
+| noise, logic, stability, array_dc | 10 | 32 s | 10 s | `.noise`, the logic bench and reset test in Icarus, AC and DC points |
+| fts_array | 3 | 31 s | 10 s | the array_fir bench of the drawn array's configuration, whose DRC, LVS, extraction, row and fault took 54 s in all |
 
-The plan gave the model 30 CPU-minutes for its 60 runs, one run under 30 s. Run alone at tt, one run takes 23 CPU-seconds; side by side in CI it took 28 s on average. The flow's share was 10 minutes for logic and flow together: its run spends about 7 CPU-minutes in two pin-access passes that the stock scripts always make. The levers not yet pulled are a cheaper flow (pin access reused across routing), a shorter agree ramp, and fewer parallel jobs, which cost less CPU time on this machine but more wall time.
+The model's 60 runs took 22.6 s on average, against the 30 s that the plan allows a run, and one run at tt alone took 18 s (11 s of it in the edge transient, 4 s in the static run, 2 s in fts_dac_model).
+
+The locked rows now list the longest benches first, and signoff starts the runs in that order, so the tone starts at once and the wall time fell from 19.3 to 16.2 minutes. A clean-clone CI run of 92eadd7 on the same machine, with the rows in their old order, printed 99.4 CPU-minutes and 19.3 minutes of wall time, and every figure of the two runs is the same. The new order runs the heavy whole-DAC transients side by side, and the runs took 14% longer in all (104.7 minutes against 92.1), so the CPU time rose from 99.4 to 108.9 minutes.
+
+92eadd7 printed 165.4 CPU-minutes on the machine of the previous CI runs, and 280.2 on one whose cores were about 1.7 times slower. The plan therefore holds a run to 110 CPU-minutes on a machine that prints 165 for 92eadd7, which is 66 CPU-minutes on this one. That bound is not met yet and stands in signoff/pending as `ci_budget`. The benches are cut together with the return-to-both-on drivers, which change the cost of every whole-DAC transient.

@@ -56,7 +56,7 @@ The 16 taps carry 1, 3, 7, 13, 20, 27, 32, 35, 35, 32, 27, 20, 13, 7, 3 and 1 un
 
 ## Results
 
-CI run of 2026-12-21 on a clean clone of fdeca99 (`signoff run signoff/furtapstim.toml` and `signoff run signoff/fts_array.toml`). The transistor rows simulate fts_bias, fts_drivers and fts_tia from their schematics and the array from the merged extraction of its layout ("extracted" below). The model rows use fts_dac_model with parameters from block simulations of the same netlists at the same corner and seed ("model"). Noise is a `.noise` estimate. Mismatch rows give the worst of 20 fixed seeds.
+CI run of 2026-12-21 on a clean clone of b33c0ce (`signoff run signoff/furtapstim.toml` and `signoff run signoff/fts_array.toml`), whose figures are all the same as those of the CI run on fdeca99. The transistor rows simulate fts_bias, fts_drivers and fts_tia from their schematics and the array from the merged extraction of its layout ("extracted" below). The model rows use fts_dac_model with parameters from block simulations of the same netlists at the same corner and seed ("model"). Noise is a `.noise` estimate. Mismatch rows give the worst of 20 fixed seeds.
 
 | Figure | Source | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
