@@ -40,7 +40,7 @@ def test_longest_run_is_found_in_either_order(tmp_path):
         assert table(bench_runs(tmp_path / root)).splitlines()[2] == f"| model | 2 | 50 s | 30 s ({longest}) |"
 
 
-def test_missing_or_empty_folders_fail(tmp_path, capsys):
+def test_missing_or_empty_folders_fail(tmp_path):
     with pytest.raises(RuntimeReportError, match="not a folder"):
         bench_runs(tmp_path / "absent")
     with pytest.raises(RuntimeReportError, match="holds no bench"):
