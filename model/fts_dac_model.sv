@@ -17,8 +17,10 @@ module fts_dac_model (
   real period;
   real tap_on[TAPS];
   real tap_off[TAPS];
-  real charge_rise[TAPS];
-  real charge_fall[TAPS];
+  real charge_00[TAPS];  // charge of a cycle by the tap's old and new bit
+  real charge_01[TAPS];
+  real charge_10[TAPS];
+  real charge_11[TAPS];
   real transresistance;
   real poles[MAX_POLES];
   int  pole_count;
@@ -31,8 +33,10 @@ module fts_dac_model (
   // Entry {byte, pattern} holds the sum over the eight taps of that byte, so a
   // cycle costs two look-ups per sum instead of a loop over every tap.
   real static_table[512];  // tap current
-  real rise_table[512];    // rise charge over the period
-  real fall_table[512];    // fall charge over the period
+  real table_00[512];      // charges over the period, by old and new bit
+  real table_01[512];
+  real table_10[512];
+  real table_11[512];
 
   // FILTER CONSTANTS AND STATE
   real residue[MAX_POLES];
@@ -88,19 +92,21 @@ module fts_dac_model (
     return index == length;
   endfunction
 
-  localparam int NAMES = 9;
+  localparam int NAMES = 11;
 
   function automatic string name_of(input int number);
     case (number)
       0: return "period";
       1: return "tap_on";
       2: return "tap_off";
-      3: return "charge_rise";
-      4: return "charge_fall";
-      5: return "transresistance";
-      6: return "poles";
-      7: return "offset";
-      8: return "noise_inband";
+      3: return "charge_00";
+      4: return "charge_01";
+      5: return "charge_10";
+      6: return "charge_11";
+      7: return "transresistance";
+      8: return "poles";
+      9: return "offset";
+      10: return "noise_inband";
       default: return "";
     endcase
   endfunction
@@ -108,8 +114,8 @@ module fts_dac_model (
   // zero for poles, which take 1 to MAX_POLES values
   function automatic int count_of(input int number);
     case (number)
-      1, 2, 3, 4: return TAPS;
-      6: return 0;
+      1, 2, 3, 4, 5, 6: return TAPS;
+      8: return 0;
       default: return 1;
     endcase
   endfunction
@@ -140,14 +146,16 @@ module fts_dac_model (
         0: period = values[0];
         1: tap_on[k] = values[k];
         2: tap_off[k] = values[k];
-        3: charge_rise[k] = values[k];
-        4: charge_fall[k] = values[k];
-        5: transresistance = values[0];
-        6: if (k < count) poles[k] = values[k];
-        7: offset = values[0];
-        8: noise_inband = values[0];
+        3: charge_00[k] = values[k];
+        4: charge_01[k] = values[k];
+        5: charge_10[k] = values[k];
+        6: charge_11[k] = values[k];
+        7: transresistance = values[0];
+        8: if (k < count) poles[k] = values[k];
+        9: offset = values[0];
+        10: noise_inband = values[0];
       endcase
-    if (number == 6) pole_count = count;
+    if (number == 8) pole_count = count;
   endtask
 
   task automatic load();
@@ -218,14 +226,18 @@ module fts_dac_model (
     // byte sums of currents and charges
     for (int entry = 0; entry < 512; entry++) begin
       static_table[entry] = 0.0;
-      rise_table[entry] = 0.0;
-      fall_table[entry] = 0.0;
+      table_00[entry] = 0.0;
+      table_01[entry] = 0.0;
+      table_10[entry] = 0.0;
+      table_11[entry] = 0.0;
       for (int position = 0; position < 8; position++) begin
         int k = 8 * (entry / 256) + position;
         if (entry[position]) begin
           static_table[entry] += tap_on[k];
-          rise_table[entry] += charge_rise[k] / period;
-          fall_table[entry] += charge_fall[k] / period;
+          table_00[entry] += charge_00[k] / period;
+          table_01[entry] += charge_01[k] / period;
+          table_10[entry] += charge_10[k] / period;
+          table_11[entry] += charge_11[k] / period;
         end else begin
           static_table[entry] -= tap_off[k];
         end
@@ -271,8 +283,10 @@ module fts_dac_model (
     real sum_state;
     real sum_mean;
     real noise;
+    logic [15:0] stay_low;
     logic [15:0] rises;
     logic [15:0] falls;
+    logic [15:0] stay_high;
 
     if (!loaded) $fatal(1, "clock edge at %t before the model parameters were read", $realtime);
     if ((^tap) === 1'bx) $fatal(1, "tap holds an unknown bit at %t: %b", $realtime, tap);
@@ -281,11 +295,17 @@ module fts_dac_model (
     // TAP CURRENT
     current = static_table[{1'b0, tap[7:0]}] + static_table[{1'b1, tap[15:8]}];
 
-    // EDGE CHARGES
-    rises = tap & ~previous;
-    falls = ~tap & previous;
-    current += rise_table[{1'b0, rises[7:0]}] + rise_table[{1'b1, rises[15:8]}]
-             + fall_table[{1'b0, falls[7:0]}] + fall_table[{1'b1, falls[15:8]}];
+    // CHARGES BY OLD AND NEW BIT
+    // Every tap passes through both-on in every cycle, so a tap that holds its bit
+    // has a charge as well.
+    stay_low = ~previous & ~tap;
+    rises = ~previous & tap;
+    falls = previous & ~tap;
+    stay_high = previous & tap;
+    current += table_00[{1'b0, stay_low[7:0]}] + table_00[{1'b1, stay_low[15:8]}]
+             + table_01[{1'b0, rises[7:0]}] + table_01[{1'b1, rises[15:8]}]
+             + table_10[{1'b0, falls[7:0]}] + table_10[{1'b1, falls[15:8]}]
+             + table_11[{1'b0, stay_high[7:0]}] + table_11[{1'b1, stay_high[15:8]}];
 
     // FILTER
     sum_state = 0.0;

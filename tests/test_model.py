@@ -24,8 +24,10 @@ def parameters(**changes):
         "period": PERIOD,
         "tap_on": TAP_ON,
         "tap_off": TAP_OFF,
-        "charge_rise": [0.0] * 16,
-        "charge_fall": [0.0] * 16,
+        "charge_00": [0.0] * 16,
+        "charge_01": [0.0] * 16,
+        "charge_10": [0.0] * 16,
+        "charge_11": [0.0] * 16,
         "transresistance": 2450.0,
         "poles": [3e6],
         "offset": 2e-3,
@@ -54,10 +56,7 @@ def reference(words, values):
         for k in range(16):
             now, before = word >> k & 1, previous >> k & 1
             current += values["tap_on"][k] if now else -values["tap_off"][k]
-            if now and not before:
-                current += values["charge_rise"][k] / period
-            elif before and not now:
-                current += values["charge_fall"][k] / period
+            current += values[f"charge_{before}{now}"][k] / period
         target = residues * values["transresistance"] * current
         if state is None:
             state = target.copy()
@@ -112,44 +111,87 @@ def test_tap_zero_is_the_newest_bit(images, tmp_path):
     assert last[-1] == pytest.approx(2e-3 + 2450.0 * (TAP_ON[15] - sum(TAP_OFF[:15])), rel=1e-9)
 
 
-# EDGE CHARGES
+# CHARGES
 
 
-@pytest.mark.parametrize("tap, charge", [(5, 3e-15), (11, -1.2e-15)])
-def test_rise_charge_shifts_toggle_mean(images, tmp_path, tap, charge):
+def planted(tap, **charges):
+    """The four charges zero but for tap's."""
+    values = {}
+    for name in ("charge_00", "charge_01", "charge_10", "charge_11"):
+        values[name] = [0.0] * 16
+        values[name][tap] = charges.get(name, 0.0)
+    return values
+
+
+@pytest.mark.parametrize("name, word, tap, charge", [
+    ("charge_11", 0xFFFF, 6, 2.5e-15),
+    ("charge_11", 0x0040, 6, -4e-15),
+    ("charge_00", 0x0000, 13, 3e-15),
+    ("charge_00", 0xDFFF, 13, -1.5e-15),
+])
+def test_held_bit_adds_its_charge_every_cycle(images, tmp_path, name, word, tap, charge):
+    _, plain = play(images, tmp_path, [word] * 200)
+    _, charged = play(images, tmp_path, [word] * 200, seed=2, **planted(tap, **{name: charge}))
+    assert charged - plain == pytest.approx(np.full(200, 2450.0 * charge / PERIOD), rel=1e-9)
+
+
+@pytest.mark.parametrize("name, word", [("charge_11", 0x0000), ("charge_00", 0xFFFF),
+                                        ("charge_01", 0xFFFF), ("charge_10", 0x0000)])
+def test_charge_of_another_state_is_not_taken(images, tmp_path, name, word):
+    _, plain = play(images, tmp_path, [word] * 50)
+    _, charged = play(images, tmp_path, [word] * 50, seed=2, **planted(6, **{name: 3e-15}))
+    assert np.array_equal(charged, plain)
+
+
+@pytest.mark.parametrize("name, tap, charge", [("charge_01", 5, 3e-15), ("charge_01", 11, -1.2e-15),
+                                               ("charge_10", 2, 4e-15), ("charge_10", 9, -2.5e-15)])
+def test_toggle_charge_shifts_toggle_mean(images, tmp_path, name, tap, charge):
     words = [(n % 2) << tap for n in range(1000)]
     _, plain = play(images, tmp_path, words)
-    rise = [0.0] * 16
-    rise[tap] = charge
-    _, charged = play(images, tmp_path, words, seed=2, charge_rise=rise)
-    shift = np.mean(charged[200:]) - np.mean(plain[200:])
-    assert shift == pytest.approx(2450.0 * charge / (2 * PERIOD), rel=1e-6)
-
-
-@pytest.mark.parametrize("tap, charge", [(2, 4e-15), (9, -2.5e-15)])
-def test_fall_charge_shifts_toggle_mean(images, tmp_path, tap, charge):
-    words = [(n % 2) << tap for n in range(1000)]
-    _, plain = play(images, tmp_path, words)
-    fall = [0.0] * 16
-    fall[tap] = charge
-    _, charged = play(images, tmp_path, words, seed=2, charge_fall=fall)
+    _, charged = play(images, tmp_path, words, seed=2, **planted(tap, **{name: charge}))
     shift = np.mean(charged[200:]) - np.mean(plain[200:])
     assert shift == pytest.approx(2450.0 * charge / (2 * PERIOD), rel=1e-6)
 
 
 @pytest.mark.parametrize("rise, fall", [(3e-15, -5e-15), (-5e-15, 3e-15)])
-def test_rising_step_takes_the_rise_charge_in_its_own_cycle(images, tmp_path, rise, fall):
-    # One step from 0 to 1 at cycle 100 on tap 4, so only the rise charge may appear,
+def test_rising_step_takes_its_charge_in_its_own_cycle(images, tmp_path, rise, fall):
+    # One step from 0 to 1 at cycle 100 on tap 4, so only charge_01 may appear,
     # and its area over the record is transresistance * charge / period.
     words = [0x0010 if n >= 100 else 0x0000 for n in range(400)]
     _, plain = play(images, tmp_path, words)
-    rises, falls = [0.0] * 16, [0.0] * 16
-    rises[4], falls[4] = rise, fall
-    _, charged = play(images, tmp_path, words, seed=2, charge_rise=rises, charge_fall=falls)
+    _, charged = play(images, tmp_path, words, seed=2, **planted(4, charge_01=rise, charge_10=fall))
     difference = charged - plain
     assert np.all(difference[:100] == 0)
     assert abs(difference[100]) > 0.5 * abs(difference).max()
     assert np.sum(difference) == pytest.approx(2450.0 * rise / PERIOD, rel=1e-6)
+
+
+def pattern_mean_difference(images, folder, **changes):
+    """Mean output of every tap at 0101 less every tap at 0011."""
+    means = []
+    for name, bits in (("p0101", (0, 1, 0, 1)), ("p0011", (0, 0, 1, 1))):
+        stream = np.resize(bits, 800 + 15)
+        words = [sum(int(stream[n + 15 - k]) << k for k in range(16)) for n in range(800)]
+        _, vmean = model.play(images["play"], parameters(**changes), np.array(words), folder / name)
+        means.append(np.mean(vmean[400:]))
+    return means[0] - means[1]
+
+
+@pytest.mark.parametrize("transition", [1.5e-15, -1.5e-15])
+def test_transition_term_reads_from_0101_against_0011(images, tmp_path, transition):
+    # Q_k(a, b) = c3 a'b' with the sum of the transition terms -2 * sum(c3) planted,
+    # and linear terms beside it, which the two patterns see alike.
+    share = np.array(weights.WEIGHTS, dtype=float) / sum(weights.WEIGHTS)
+    c3 = -transition / 2 * share
+    c1 = 4e-15 * share
+    c2 = -100e-15 * share
+    c0 = 2e-15 * share
+    charges = {f"charge_{a}{b}": list(c0 + c1 * (2 * a - 1) + c2 * (2 * b - 1) + c3 * (2 * a - 1) * (2 * b - 1))
+               for a in (0, 1) for b in (0, 1)}
+    plain = pattern_mean_difference(images, tmp_path / "plain")
+    charged = pattern_mean_difference(images, tmp_path / "charged", **charges)
+    assert abs(plain) < 1e-9
+    assert charged == pytest.approx(2450.0 * transition / (2 * PERIOD), rel=1e-4)
 
 
 # FILTER
@@ -190,9 +232,9 @@ def test_two_pole_step_response(images, tmp_path, poles):
 
 
 def test_tone_image_matches_the_equations(images, tmp_path):
-    rises = [1e-15 * (1 + 0.1 * k) for k in range(16)]
-    falls = [-0.8e-15 * (1 + 0.05 * k) for k in range(16)]
-    values = parameters(poles=[3e6, 150e6], charge_rise=rises, charge_fall=falls)
+    charges = {f"charge_{a}{b}": [(1 + 2 * a + b) * 1e-15 * (1 + 0.1 * k) * (-1) ** (a + k) for k in range(16)]
+               for a in (0, 1) for b in (0, 1)}
+    values = parameters(poles=[3e6, 150e6], **charges)
     vout, vmean = model.tone(images["tone"], values, tmp_path / "tone")
     assert len(vout) == model.RECORD
 
@@ -273,7 +315,7 @@ def test_broken_parameter_file_fails(images, tmp_path, case):
     elif case == "short count":
         lines[index["tap_on"]] = "tap_on " + " ".join(["1e-6"] * 15)
     elif case == "long count":
-        lines[index["charge_fall"]] = "charge_fall " + " ".join(["0"] * 17)
+        lines[index["charge_11"]] = "charge_11 " + " ".join(["0"] * 17)
     elif case == "no poles":
         lines[index["poles"]] = "poles"
     elif case == "four poles":

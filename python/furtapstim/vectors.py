@@ -26,7 +26,7 @@ CASES = {
 }
 
 # IDEAL MODEL
-# Ideal tap weights at the middle trim code, one pole, no edge charge, no noise.
+# Ideal tap weights at the middle trim code, one pole, no charges, no noise.
 UNIT_CURRENT = weights.TOTAL_CURRENT_UA * 1e-6 / sum(weights.WEIGHTS)
 TRANSRESISTANCE = 2500.0
 POLE_HZ = 3e6
@@ -102,12 +102,14 @@ def model_text():
     zeros = " ".join(["0"] * len(weights.WEIGHTS))
     lines = [
         HEADER,
-        "# Ideal fts_dac_model: tap weights at the middle trim code, one pole, no edge charge, no noise.",
+        "# Ideal fts_dac_model: tap weights at the middle trim code, one pole, no charges, no noise.",
         f"period {PERIOD:.6e}",
         f"tap_on {currents}",
         f"tap_off {currents}",
-        f"charge_rise {zeros}",
-        f"charge_fall {zeros}",
+        f"charge_00 {zeros}",
+        f"charge_01 {zeros}",
+        f"charge_10 {zeros}",
+        f"charge_11 {zeros}",
         f"transresistance {TRANSRESISTANCE}",
         f"poles {POLE_HZ:.6e}",
         "offset 0",
