@@ -35,7 +35,7 @@ def pattern_isi_pct(parameters, folder):
 def main():
     corner = Corner()
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    parameters, residual, net = blocks.simulate(corner)
+    parameters, residual, transition = blocks.simulate(corner)
     model.write_parameters(parameters, corner.folder / "model.params")
 
     words = ciff.taps(ciff.simulate(TONE, LEAD_CYCLES + model.RECORD))[LEAD_CYCLES:]
@@ -49,7 +49,7 @@ def main():
     print(f"pole_mhz = {parameters['poles'][0] / 1e6:.3f}")
     print(f"second_pole_mhz = {parameters['poles'][1] / 1e6:.2f}")
     print(f"pole_fit_rms = {residual:.4f}")
-    print(f"net_charge_fc = {net * 1e15:.3f}")
+    print(f"net_charge_fc = {transition * 1e15:.3f}")
     print(f"noise_uv = {parameters['noise_inband'] * 1e6:.2f}")
 
 

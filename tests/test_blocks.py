@@ -8,13 +8,16 @@ from furtapstim.records import TAP_RESET
 STEPS = np.array([2, 6, 14, 26, 40, 54, 64, 70, 70, 64, 54, 40, 26, 14, 6, 2]) * 1e-6
 
 
-def test_every_tap_has_one_windowed_edge_alone_in_its_cycle():
+def test_every_tap_flips_and_flips_back_alone_in_its_cycles():
     edges = blocks.edges()
-    assert len({cycle for cycle, _, _ in edges}) == len(edges) == blocks.TAPS
-    assert sorted(tap for _, tap, _ in edges) == list(range(blocks.TAPS))
-    for _, tap, rising in edges:
-        # a tap that resets high falls
-        assert rising == (not (TAP_RESET >> tap) & 1)
+    assert len({cycle for cycle, _, _ in edges}) == len(edges) == 2 * blocks.TAPS
+    assert sorted(tap for _, tap, _ in edges) == sorted(list(range(blocks.TAPS)) * 2)
+    for cycle, tap, rising in edges:
+        # a tap that resets high falls first
+        first = cycle == blocks.flip_cycles(tap)[0]
+        assert rising == (first != bool((TAP_RESET >> tap) & 1))
+    # the reference cycle holds the reset pattern and precedes every toggle
+    assert blocks.REFERENCE_CYCLE < min(cycle for cycle, _, _ in blocks.all_edges())
     # the patterns toggle every tap in the same cycle
     later = [edge for edge in blocks.all_edges() if edge[0] >= blocks.FAST_CYCLES[0]]
     assert len(later) == blocks.TAPS * (len(blocks.FAST_CYCLES) + len(blocks.SLOW_CYCLES))
@@ -24,6 +27,15 @@ def test_tap_schedule_starts_at_reset_level():
     assert blocks.tap_pwl(0).startswith("pwl(0 {vdd * 1}")
     assert blocks.tap_pwl(1).startswith("pwl(0 {vdd * 0}")
     assert blocks.tap_pwl(1).count("{vdd") == 1 + 2 * len(blocks.toggles(1)) == 17
+
+
+def test_decks_connect_the_pulse_bias():
+    static = blocks.deck("", 1.8, "static")
+    edges = blocks.deck("", 1.8, "edges")
+    for text in (static, edges):
+        assert "+ settle vbp vbc ibtia ibrz fts_bias" in text
+    assert "vibrz ibrz 0 1.2" in static and "fts_drivers" not in static
+    assert "xdrivers vdd 0 clk ibrz tap15 " in edges and "vibrz" not in edges
 
 
 def test_unknown_part_fails():
@@ -94,47 +106,189 @@ def test_fit_poles_bad_records_fail():
         blocks.fit_poles(frequency, np.where(frequency > 1e6, 0, response))
 
 
-def synthetic_record(delay_rise, delay_fall, planted_rise, planted_fall):
-    """Differential current of the edge schedule, each step late by a delay, with a planted charge after it."""
-    time = np.arange(0, blocks.STOP_CYCLES * blocks.PERIOD, 2e-12)
+# SYNTHETIC EDGE RECORDS
+# Each tap's differential current is +on at 1 and -off at 0. At every falling clock
+# edge it holds its old level for a gate delay, is near zero while both switches
+# conduct, and then takes its new level. Q(a, b) against a step at the edge is then
+# the loss of both-on, old level times the delay, and a planted pulse.
+# Every edge lies on the record's 2 ps grid, so the trapezoids are exact.
+ON = STEPS / 2 * (1 + 0.01 * np.arange(16))
+OFF = STEPS / 2 * (1 - 0.015 * np.arange(16))
+TAP_STEPS = ON + OFF
+DELAY = 560e-12 + 2e-12 * np.arange(16)
+BOTH_ON = 0.8e-9 - 6e-12 * np.arange(16)    # pulse and gate rise: about 210 fC of loss in all
+SHARE = TAP_STEPS / TAP_STEPS.sum()
+
+
+def level(tap, bit):
+    return ON[tap] if bit else -OFF[tap]
+
+
+def bits_by_cycle():
+    """Every tap's bit after the falling edge of each cycle of the schedule."""
+    bits = np.array([[(TAP_RESET >> k) & 1 for k in range(16)]] * blocks.STOP_CYCLES)
+    for cycle, tap, _ in blocks.all_edges():
+        bits[cycle:, tap] ^= 1
+    return bits
+
+
+def planted_charges(c0, c1, c2, c3):
+    """Q_k(a, b) = c0 + c1 a' + c2 b' + c3 a'b' as a (16, 2, 2) array."""
+    sign = np.array([-1.0, 1.0])
+    return (c0[:, None, None] + c1[:, None, None] * sign[None, :, None] + c2[:, None, None] * sign[None, None, :]
+            + c3[:, None, None] * sign[None, :, None] * sign[None, None, :])
+
+
+def expected_charges(planted):
+    """Planted charges plus those of the delay and both-on."""
+    total = planted.copy()
+    for k in range(16):
+        for a in (0, 1):
+            for b in (0, 1):
+                total[k, a, b] += level(k, a) * DELAY[k] + (ON[k] - OFF[k]) / 2 * BOTH_ON[k] \
+                    - level(k, b) * (DELAY[k] + BOTH_ON[k])
+    return total
+
+
+def synthetic_record(planted, step=2e-12):
+    time = np.arange(0, blocks.STOP_CYCLES * blocks.PERIOD, step)
+    bits = bits_by_cycle()
     current = np.zeros_like(time)
-    level = np.array([(TAP_RESET >> k) & 1 for k in range(blocks.TAPS)], dtype=float)
-    current += ((2 * level - 1) * STEPS / 2).sum()
-    for cycle, tap, rising in blocks.all_edges():
+    ramp = 4e-12
+    for k in range(16):
+        old = (TAP_RESET >> k) & 1
+        points, values = [0.0], [level(k, old)]
+        for cycle in range(blocks.STOP_CYCLES):
+            new = bits[cycle, k]
+            edge = cycle * blocks.PERIOD + blocks.CLOCK_FALL
+            middle = (ON[k] - OFF[k]) / 2
+            for at, before, after in ((edge + DELAY[k], level(k, old), middle),
+                                      (edge + DELAY[k] + BOTH_ON[k], middle, level(k, new))):
+                points += [at - ramp, at + ramp]
+                values += [before, after]
+            old = new
+        current += np.interp(time, points, values)
+
+    # planted charge of each cycle as a triangle 1 ns after its edge
+    old = np.array([(TAP_RESET >> k) & 1 for k in range(16)])
+    for cycle in range(blocks.STOP_CYCLES):
+        new = bits[cycle]
+        charge = planted[np.arange(16), old, new].sum()
         edge = cycle * blocks.PERIOD + blocks.CLOCK_FALL
-        delay = delay_rise[tap] if rising else delay_fall[tap]
-        step = STEPS[tap] if rising else -STEPS[tap]
-        current += step * np.clip((time - edge - delay) / 10e-12 + 0.5, 0, 1)   # 10 ps linear edge
-        charge = planted_rise[tap] if rising else planted_fall[tap]
-        width = 0.5e-9
-        pulse = np.clip(1 - np.abs(time - edge - 1e-9) / width, 0, None)
-        current += charge * pulse / width
+        current += charge * np.clip(1 - np.abs(time - edge - 1e-9) / 0.5e-9, 0, None) / 0.5e-9
+        old = new
     return time, current
 
 
-def test_edge_charges_known_answer():
-    delay_rise = np.full(16, 20e-12)
-    delay_fall = np.full(16, 35e-12)
-    planted_rise = np.zeros(16)
-    planted_fall = np.zeros(16)
-    planted_rise[3] = 300e-18
-    planted_fall[8] = -200e-18
-    planted_rise[9] = -200e-18
-    charges, rising = blocks.edge_charges(*synthetic_record(delay_rise, delay_fall, planted_rise, planted_fall), STEPS)
-    # a late rise loses charge, a late fall keeps its current longer
-    expected = np.where(rising, -STEPS * delay_rise + planted_rise, STEPS * delay_fall + planted_fall)
-    assert np.allclose(charges, expected, atol=2e-18)
-    assert rising[3] and charges[3] == pytest.approx(-STEPS[3] * 20e-12 + 300e-18, abs=2e-18)
-    assert not rising[8] and charges[8] == pytest.approx(STEPS[8] * 35e-12 - 200e-18, abs=2e-18)
+def realistic_planted(transition, spread=1 + 0.5 * np.sin(3 * np.arange(16))):
+    """Linear terms of a few femtocoulombs and transition terms, unequal from tap to tap, that sum to transition."""
+    c0 = 0.3e-15 * np.cos(np.arange(16))
+    c1 = 2e-15 * SHARE * 16 * (1 + 0.2 * np.sin(np.arange(16)))
+    c2 = -1e-15 * SHARE * 16
+    c3 = -transition / 2 * spread / spread.sum()
+    return planted_charges(c0, c1, c2, c3)
 
 
-def test_edge_charges_truncated_record_fails():
-    time, current = synthetic_record(np.zeros(16), np.zeros(16), np.zeros(16), np.zeros(16))
-    keep = time < (blocks.FIRST_EDGE_CYCLE + blocks.TAPS - 1) * blocks.PERIOD
+def transition_terms(charges):
+    return (charges["charge_01"] + charges["charge_10"] - charges["charge_00"] - charges["charge_11"]) / 2
+
+
+def measured_charges(time, current):
+    reference, flip, back = blocks.charge_differences(time, current, TAP_STEPS)
+    transition = blocks.pattern_transition_charge(time, current)
+    return blocks.split_charges(reference, flip, back, TAP_STEPS, transition), transition
+
+
+def test_synthetic_record_carries_realistic_losses():
+    truth = expected_charges(realistic_planted(1.5e-15))
+    loss = sum(abs(truth[k, 1, 1] - truth[k, 0, 0]) / 2 for k in range(16))
+    assert 150e-15 < loss < 250e-15
+
+
+@pytest.mark.parametrize("transition", [1.5e-15, -1.5e-15])
+def test_transition_charge_known_answer_and_sign(transition):
+    time, current = synthetic_record(realistic_planted(transition))
+    assert blocks.pattern_transition_charge(time, current) == pytest.approx(transition, abs=0.2e-15)
+
+
+def test_transition_charge_of_delays_alone_is_zero():
+    # Delay and both-on make only linear terms, which the two patterns see alike.
+    zero = np.zeros(16)
+    time, current = synthetic_record(planted_charges(zero, zero, zero, zero))
+    assert abs(blocks.pattern_transition_charge(time, current)) < 0.02e-15
+
+
+def test_charge_differences_known_answer():
+    planted = realistic_planted(1.5e-15)
+    truth = expected_charges(planted)
+    reference, flip, back = blocks.charge_differences(*synthetic_record(planted), TAP_STEPS)
+    reset = [(TAP_RESET >> k) & 1 for k in range(16)]
+    held = np.array([truth[k, reset[k], reset[k]] for k in range(16)])
+    assert reference == pytest.approx(held.sum(), abs=0.05e-15)
+    for k, p in enumerate(reset):
+        assert flip[k] == pytest.approx(truth[k, p, 1 - p] - truth[k, p, p], abs=0.05e-15)
+        assert back[k] == pytest.approx(truth[k, 1 - p, p] - truth[k, p, p], abs=0.05e-15)
+    # a large tap's flip carries its loss of both-on and its delay, about 50 fC
+    assert abs(flip[7]) > 40e-15
+
+
+def test_recovered_charges_give_the_model_the_same_cycles():
+    # Only the sums over the taps of the reset pattern's charge and of the transition
+    # term are measured, so the planted ones are shared by current as the split shares
+    # them, and every tap's linear terms are then known.
+    planted = realistic_planted(1.5e-15, SHARE)
+    truth = expected_charges(planted)
+    charges, transition = measured_charges(*synthetic_record(planted))
+    assert transition == pytest.approx(1.5e-15, abs=0.2e-15)
+    four = np.stack([[charges["charge_00"], charges["charge_01"]], [charges["charge_10"], charges["charge_11"]]])
+    four = np.moveaxis(four, 2, 0)
+    for name, part in (("c1", lambda q: q[:, 1, 1] + q[:, 1, 0] - q[:, 0, 1] - q[:, 0, 0]),
+                       ("c2", lambda q: q[:, 1, 1] + q[:, 0, 1] - q[:, 1, 0] - q[:, 0, 0])):
+        assert part(four) == pytest.approx(part(truth), abs=0.1e-15), name
+    reset = [(TAP_RESET >> k) & 1 for k in range(16)]
+    assert sum(four[k, p, p] for k, p in enumerate(reset)) == pytest.approx(
+        sum(truth[k, p, p] for k, p in enumerate(reset)), abs=0.05e-15)
+
+
+def test_transition_terms_sum_to_the_measured_one():
+    rng = np.random.default_rng(5)
+    flip = rng.normal(0, 20e-15, 16)
+    back = rng.normal(0, 20e-15, 16)
+    for transition in (1.37e-15, -0.42e-15):
+        charges = blocks.split_charges(3.1e-15, flip, back, TAP_STEPS, transition)
+        terms = transition_terms(charges)
+        assert terms.sum() == pytest.approx(transition, rel=1e-12, abs=1e-30)
+        assert terms == pytest.approx(transition * SHARE, rel=1e-9, abs=1e-30)
+        reset_high = np.array([(TAP_RESET >> k) & 1 for k in range(16)], dtype=bool)
+        held = np.where(reset_high, charges["charge_11"], charges["charge_00"])
+        assert held.sum() == pytest.approx(3.1e-15, rel=1e-12)
+        away = np.where(reset_high, charges["charge_10"], charges["charge_01"])
+        assert away - held == pytest.approx(flip, rel=1e-9, abs=1e-30)
+
+
+def test_split_charges_refuse_bad_inputs():
     with pytest.raises(blocks.BlockError):
-        blocks.edge_charges(time[keep], current[keep], STEPS)
+        blocks.split_charges(0.0, np.zeros(15), np.zeros(16), STEPS, 0.0)
     with pytest.raises(blocks.BlockError):
-        blocks.edge_charges(time[::-1], current, STEPS)
+        blocks.split_charges(0.0, np.zeros(16), np.zeros(16), -STEPS, 0.0)
+
+
+def test_short_or_garbled_edge_record_fails():
+    zero = np.zeros(16)
+    time, current = synthetic_record(planted_charges(zero, zero, zero, zero), step=10e-12)
+    short = time < blocks.SLOW_WINDOW[0] * blocks.PERIOD
+    late = time > 2 * blocks.PERIOD
+    broken = current.copy()
+    broken[1000] = np.nan
+    cases = [(time[short], current[short]), (time[late], current[late]), (time[::-1], current),
+             (time, current[:-1]), (time[:50], current[:50]), (time, broken)]
+    for case in cases:
+        with pytest.raises(blocks.BlockError):
+            blocks.charge_differences(*case, STEPS)
+        with pytest.raises(blocks.BlockError):
+            blocks.pattern_transition_charge(*case)
+    with pytest.raises(blocks.BlockError):
+        blocks.charge_differences(time, current, STEPS[:15])
 
 
 def test_operating_points_missing_file_or_column_fails(tmp_path):
@@ -144,31 +298,3 @@ def test_operating_points_missing_file_or_column_fails(tmp_path):
     path.write_text("v-sweep vd i(vsp)\n" + "".join(f"{k} 0 1e-4\n" for k in range(17)))
     with pytest.raises(blocks.BlockError):
         blocks.operating_points(path)
-
-
-def test_pattern_net_charge_known_answer_and_sign():
-    delay_rise = np.full(16, 20e-12)
-    delay_fall = np.full(16, 35e-12)
-    planted = np.linspace(-100e-18, 200e-18, 16)
-    time, current = synthetic_record(delay_rise, delay_fall, planted, np.zeros(16))
-    expected = (STEPS * (delay_fall - delay_rise) + planted).sum()
-    assert blocks.pattern_net_charge(time, current) == pytest.approx(expected, abs=5e-18)
-    time, current = synthetic_record(delay_fall, delay_rise, np.zeros(16), planted)
-    assert blocks.pattern_net_charge(time, current) == pytest.approx(-(STEPS * (delay_fall - delay_rise)).sum()
-                                                                    + planted.sum(), abs=5e-18)
-
-
-def test_pattern_net_charge_short_record_fails():
-    time, current = synthetic_record(np.zeros(16), np.zeros(16), np.zeros(16), np.zeros(16))
-    keep = time < blocks.SLOW_WINDOW[0] * blocks.PERIOD
-    with pytest.raises(blocks.BlockError):
-        blocks.pattern_net_charge(time[keep], current[keep])
-
-
-def test_split_charges_keep_the_measured_edge_and_share_the_net():
-    rising = np.arange(16) % 2 == 1
-    measured = np.where(rising, -1, 1) * STEPS * 600e-12
-    rise, fall = blocks.split_charges(measured, rising, STEPS, -1e-15)
-    assert np.allclose(np.where(rising, rise, fall), measured, rtol=1e-12)
-    assert (rise + fall).sum() == pytest.approx(-1e-15, rel=1e-12)
-    assert (rise + fall)[7] / (rise + fall)[0] == pytest.approx(STEPS[7] / STEPS[0])

@@ -8,19 +8,21 @@ from furtapstim.trimlines import code_sources, pin_lines
 TAPS = 16
 PERIOD = 10e-9
 TRIM_CODE = 31
-CLOCK_FALL = 7.55e-9         # the switches move on the falling clock edge, mid-edge
-# The tap pins change in the middle of the clock's high phase, while the driver
-# latches are shut. Just after the rising edge, as from the logic, they raced the
-# clock buffer at slow and passed through the still transparent latches.
-TAP_CHANGE = 5.0e-9
-WINDOW_LEAD = 2.5e-9         # charge window opens this long before the switching edge
-FIRST_EDGE_CYCLE = 1
+CLOCK_FALL = 7.55e-9         # both-on pulse from the falling clock edge, mid-edge
+# The tap pins change with the clock source's rising edge, as from the logic. The
+# driver latches are open only during the both-on pulse, so the pins cannot race the
+# clock buffer, and sharing the clock's breakpoints saves an eighth of the steps.
+TAP_CHANGE = 2.5e-9
+WINDOW_LEAD = 2.5e-9         # charge window opens this long before the falling clock edge
+REFERENCE_CYCLE = 0
+FIRST_FLIP_CYCLE = REFERENCE_CYCLE + 1
 # Then every tap toggles at once: each cycle (pattern 0101) and every other cycle
-# (pattern 0011). Each pattern's mean is taken over its last period.
-FAST_CYCLES = tuple(range(FIRST_EDGE_CYCLE + TAPS, FIRST_EDGE_CYCLE + TAPS + 4))
-SLOW_CYCLES = tuple(range(FAST_CYCLES[-1] + 1, FAST_CYCLES[-1] + 7, 2))
+# (pattern 0011). The fast pattern's mean is taken over its last period, after one
+# that lets it settle. The slow one needs no lead, since the taps are toggling already.
+FAST_CYCLES = tuple(range(FIRST_FLIP_CYCLE + 2 * TAPS, FIRST_FLIP_CYCLE + 2 * TAPS + 4))
+SLOW_CYCLES = (FAST_CYCLES[-1] + 1, FAST_CYCLES[-1] + 3)
 FAST_WINDOW = (FAST_CYCLES[-2], 2)      # first cycle and length
-SLOW_WINDOW = (SLOW_CYCLES[-2], 4)
+SLOW_WINDOW = (SLOW_CYCLES[0], 4)
 STOP_CYCLES = SLOW_WINDOW[0] + SLOW_WINDOW[1] + 1
 BAND_LOW = 1e3
 BAND_EDGE = 390625.0
@@ -36,23 +38,24 @@ class BlockError(RuntimeError):
 
 
 # EDGE SCHEDULE
-# Tap k toggles at cycle 1 + k, alone in its cycle, and its charge is taken over
-# that cycle. A window resolves one edge to about 1 fC, while a tap's rise and fall
-# cancel to a few tenths of a femtocoulomb, so their sum over all taps is taken
-# from two patterns of equal density that differ only in their rate of pulses. It
-# is shared among the taps by current, which gives each tap's other edge.
+# Every tap passes through both-on at every falling clock edge, so each window holds
+# a charge of all 16 taps. The reference cycle holds the reset pattern. Then tap k
+# flips alone at cycle 1 + 2k and flips back in the next cycle, and each of those
+# windows less the reference gives one charge difference of that tap to about 1 fC.
+# The transition term is a few tenths of a femtocoulomb, so its sum over the taps is
+# taken from two patterns of equal density that differ only in their rate of toggles.
 
 
-def edge_cycles(tap):
-    return (FIRST_EDGE_CYCLE + tap,)
+def flip_cycles(tap):
+    return FIRST_FLIP_CYCLE + 2 * tap, FIRST_FLIP_CYCLE + 2 * tap + 1
 
 
 def toggles(tap):
-    return edge_cycles(tap) + FAST_CYCLES + SLOW_CYCLES
+    return flip_cycles(tap) + FAST_CYCLES + SLOW_CYCLES
 
 
 def all_edges():
-    """(cycle, tap, rising) for every switching edge of the transient, in time order."""
+    """(cycle, tap, rising) for every toggle of the transient, in time order."""
     found = []
     for tap in range(TAPS):
         level = (TAP_RESET >> tap) & 1
@@ -63,7 +66,7 @@ def all_edges():
 
 
 def edges():
-    """The edges that have a window of their own, one in each cycle."""
+    """The toggles that have a window of their own, one in each cycle: every tap's flip and flip back."""
     return [edge for edge in all_edges() if edge[0] < FAST_CYCLES[0]]
 
 
@@ -114,7 +117,7 @@ rsettle 0 settle 1k
 * BLOCKS AS IN FTS_DAC, WITH AN AMMETER ON EACH SUMMING NODE
 xbias vdd 0 iref
 {pin_lines()}
-+ settle vbp vbc ibtia fts_bias
++ settle vbp vbc ibtia ibrz fts_bias
 xarray vdd vbp vbc {dps} {dns} asump asumn fts_array
 vsp asump sump 0
 vsn asumn sumn 0
@@ -124,6 +127,7 @@ cw_vbc vbc 0 30f
 cw_sump sump 0 40f
 cw_sumn sumn 0 40f
 cw_ibtia ibtia 0 20f
+cw_ibrz ibrz 0 20f
 cloadp outp 0 10p
 cloadn outn 0 10p
 """
@@ -144,6 +148,10 @@ def _static(vdd):
 * Point 0 of the sweep holds the reset pattern and point k + 1 flips tap k alone.
 vselect select 0 0
 {chr(10).join(gates)}
+
+* PULSE BIAS
+* The drivers' pulse timer is left out with them, so its bias current goes to a source.
+vibrz ibrz 0 1.2
 
 * DIFFERENTIAL TEST CURRENT FOR AC AND NOISE
 iacp 0 sump dc 0 ac 0.5
@@ -182,7 +190,7 @@ def _edges(dps, dns):
                  f"cwtap{k} tap{k} 0 10f"]
     return f"""
 * DRIVERS, CLOCK AND TAP PINS
-xdrivers vdd 0 clk {names} {dps} {dns} fts_drivers
+xdrivers vdd 0 clk ibrz {names} {dps} {dns} fts_drivers
 vclk clksrc 0 pulse(0 {{vdd}} 2.5n 100p 100p 4.9n 10n)
 rclk clksrc clkin 50
 xclkbuf clkin 0 0 vdig vdig clk sky130_fd_sc_hd__buf_4
@@ -286,74 +294,104 @@ def fit_poles(frequency, response, top=AC_FIT_TOP):
     return float(first), float(second), float(residual)
 
 
-# EDGE CHARGES
+# CHARGES
 
 
-def edge_charges(time, current, steps):
-    """Excess charge of each tap's windowed edge against a step at the falling clock edge.
-
-    current is the differential current from the array into the summing nodes and
-    steps[k] the DC change of tap k from off to on. Each window runs from 2.5 ns
-    before its edge to 2.5 ns before the next, and the level before it is the
-    baseline. Returns the charges and whether each edge was a rise.
-    """
+def edge_record(time, current):
+    """The edge transient's time and differential current, checked to cover every window of the schedule."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     if time.ndim != 1 or time.shape != current.shape or time.size < 100:
         raise BlockError("the edge record must be two equal vectors of at least 100 points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise BlockError("the edge record holds NaN or infinity")
     if np.any(np.diff(time) <= 0):
         raise BlockError("the edge record's time does not increase")
-    last = edges()[-1][0] * PERIOD + CLOCK_FALL + PERIOD - WINDOW_LEAD
-    if time[-1] < last:
-        raise BlockError(f"the edge record ends at {time[-1]:.4g} s, before the last window closes at {last:.4g} s")
-
-    def level(at):
-        return float(np.interp(at, time, current))
-
-    def area(start, stop):
-        inside = (time > start) & (time < stop)
-        points = np.concatenate([[start], time[inside], [stop]])
-        values = np.concatenate([[level(start)], current[inside], [level(stop)]])
-        return float(np.trapezoid(values, points))
-
-    charges, rising = np.zeros(TAPS), np.zeros(TAPS, dtype=bool)
-    for cycle, tap, rises in edges():
-        edge = cycle * PERIOD + CLOCK_FALL
-        start, stop = edge - WINDOW_LEAD, edge + PERIOD - WINDOW_LEAD
-        step = steps[tap] if rises else -steps[tap]
-        charges[tap] = area(start, stop) - level(start) * (stop - start) - step * (stop - edge)
-        rising[tap] = rises
-    return charges, rising
+    first = REFERENCE_CYCLE * PERIOD + CLOCK_FALL - WINDOW_LEAD
+    last = (SLOW_WINDOW[0] + SLOW_WINDOW[1]) * PERIOD + CLOCK_FALL - WINDOW_LEAD
+    if time[0] > first or time[-1] < last:
+        raise BlockError(f"the edge record runs from {time[0]:.4g} to {time[-1]:.4g} s, "
+                         f"not over the windows from {first:.4g} to {last:.4g} s")
+    return time, current
 
 
-def pattern_net_charge(time, current):
-    """Sum over all taps of the net charge of a rise and a fall, from the two patterns' means.
+def area(time, current, start, stop):
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]])
+    return float(np.trapezoid(values, points))
 
-    Every tap makes one pulse in two cycles of the fast pattern and one in four of the
-    slow one, at the same density, so the means differ by that sum over four periods.
+
+def window_charge(time, current, cycle, step=0.0):
+    """Excess charge of one cycle's window against its opening level and a step at the falling clock edge."""
+    edge = cycle * PERIOD + CLOCK_FALL
+    start, stop = edge - WINDOW_LEAD, edge + PERIOD - WINDOW_LEAD
+    opening = float(np.interp(start, time, current))
+    return area(time, current, start, stop) - opening * (stop - start) - step * (stop - edge)
+
+
+def charge_differences(time, current, steps):
+    """The reset pattern's charge and, for every tap, its flip and flip back less that charge.
+
+    current is the differential current from the array into the summing nodes and
+    steps[k] the DC change of tap k from 0 to 1.
     """
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
+    time, current = edge_record(time, current)
+    steps = np.asarray(steps, dtype=float)
+    if steps.shape != (TAPS,):
+        raise BlockError(f"the charges need {TAPS} tap steps")
+    reference = window_charge(time, current, REFERENCE_CYCLE)
+    flip, back = np.zeros(TAPS), np.zeros(TAPS)
+    for cycle, tap, rises in edges():
+        difference = window_charge(time, current, cycle, steps[tap] if rises else -steps[tap]) - reference
+        if cycle == flip_cycles(tap)[0]:
+            flip[tap] = difference
+        else:
+            back[tap] = difference
+    return reference, flip, back
+
+
+def pattern_transition_charge(time, current):
+    """Sum over the taps of the transition term, from the means of the two toggle patterns.
+
+    Each tap's mean charge is [Q(0,1) + Q(1,0)] / 2 in the fast pattern and the mean of
+    all four charges in the slow one, at the same density of ones, so the means differ
+    by half the transition term over a period.
+    """
+    time, current = edge_record(time, current)
     means = []
     for first, cycles in (FAST_WINDOW, SLOW_WINDOW):
         start = first * PERIOD + CLOCK_FALL - WINDOW_LEAD
         stop = start + cycles * PERIOD
-        if time.size < 2 or time[0] > start or time[-1] < stop:
-            raise BlockError(f"the edge record does not cover the pattern window {start:.4g} to {stop:.4g} s")
-        inside = (time > start) & (time < stop)
-        points = np.concatenate([[start], time[inside], [stop]])
-        values = np.concatenate([[np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]])
-        means.append(np.trapezoid(values, points) / (stop - start))
-    return 4 * PERIOD * (means[0] - means[1])
+        means.append(area(time, current, start, stop) / (stop - start))
+    return 2 * PERIOD * (means[0] - means[1])
 
 
-def split_charges(measured, rising, steps, net):
-    """Rise and fall charges of every tap: the measured edge, and the other edge from the tap's share of the net."""
+def split_charges(reference, flip, back, steps, transition):
+    """charge_00 to charge_11 of every tap, whose transition terms add up to the measured one.
+
+    The reset pattern's charge and the transition term are shared among the taps by
+    current, and the measured differences set the rest.
+    """
     steps = np.asarray(steps, dtype=float)
-    share = net * steps / steps.sum()
-    measured = np.asarray(measured, dtype=float)
-    rise = np.where(rising, measured, share - measured)
-    return rise, share - rise
+    flip = np.asarray(flip, dtype=float)
+    back = np.asarray(back, dtype=float)
+    if steps.shape != (TAPS,) or flip.shape != (TAPS,) or back.shape != (TAPS,):
+        raise BlockError(f"the charges need {TAPS} steps, flips and flips back")
+    if np.any(steps <= 0):
+        raise BlockError(f"a tap step is not positive: {steps}")
+    share = steps / steps.sum()
+    held = reference * share
+    away = held + flip
+    returned = held + back
+    opposite = held + flip + back - 2 * transition * share
+    reset_high = np.array([(TAP_RESET >> k) & 1 for k in range(TAPS)], dtype=bool)
+    return {
+        "charge_00": np.where(reset_high, opposite, held),
+        "charge_01": np.where(reset_high, returned, away),
+        "charge_10": np.where(reset_high, away, returned),
+        "charge_11": np.where(reset_high, held, opposite),
+    }
 
 
 # PARAMETERS
@@ -373,10 +411,13 @@ def parameters(folder, noise_inband):
                          f"is not the DC figure {transresistance:.5g} ohm")
 
     edge = read_wrdata(folder / "model_edges.txt")
+    missing = [name for name in ("time", "i(vsp)", "i(vsn)") if name not in edge]
+    if missing:
+        raise BlockError(f"{folder / 'model_edges.txt'}: no column {', '.join(missing)}")
     current = edge["i(vsp)"] - edge["i(vsn)"]
-    measured, rising = edge_charges(edge["time"], current, on + off)
-    net = pattern_net_charge(edge["time"], current)
-    rise, fall = split_charges(measured, rising, on + off, net)
+    reference, flip, back = charge_differences(edge["time"], current, on + off)
+    transition = pattern_transition_charge(edge["time"], current)
+    charges = split_charges(reference, flip, back, on + off, transition)
 
     if not noise_inband > 0:
         raise BlockError(f"in-band noise {noise_inband} is not positive")
@@ -384,19 +425,18 @@ def parameters(folder, noise_inband):
         "period": PERIOD,
         "tap_on": on,
         "tap_off": off,
-        "charge_rise": rise,
-        "charge_fall": fall,
+        **charges,
         "transresistance": transresistance,
         "poles": [first, second],
         "offset": offset,
         "noise_inband": noise_inband,
-    }, residual, net
+    }, residual, transition
 
 
 def simulate(corner):
     """Run both block simulations at the corner and seed.
 
-    Returns the parameters, the pole fit's rms error and the summed net charge of the taps.
+    Returns the parameters, the pole fit's rms error and the sum over the taps of the transition term.
     """
     log = run(corner, "model_static", deck(corner.includes, corner.vdd, "static"), minutes=10)
     run(corner, "model_edges", deck(corner.includes, corner.vdd, "edges"), minutes=10)
