@@ -36,7 +36,8 @@ vsump sump 0 0.5
 vsumn sumn 0 0.5
 xbias vdd 0 iref
 {pin_lines()}
-+ settle vbp vbc ibtia fts_bias
++ settle vbp vbc ibtia ibrz fts_bias
+xrzbias ibrz ibrz vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtiabias ibtia ibtia vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xarray vdd vbp vbc
 + {taps} sump sumn fts_array

@@ -35,5 +35,8 @@ T {vbc} 35 14 0 0 0.15 0.15 {}
 B 5 97.5 37.5 102.5 42.5 {name=ibtia dir=inout}
 L 7 100 40 80 40 {}
 T {ibtia} 35 34 0 0 0.15 0.15 {}
+B 5 97.5 57.5 102.5 62.5 {name=ibrz dir=inout}
+L 7 100 60 80 60 {}
+T {ibrz} 35 54 0 0 0.15 0.15 {}
 T {@symname} -40 -50 0 0 0.2 0.2 {}
 T {@name} -40 -70 0 0 0.2 0.2 {}

@@ -4,138 +4,233 @@ K {}
 V {}
 S {}
 E {}
-T {CLOCK INVERTER} -600 -420 0 0 0.3 0.3 {}
-T {one inverter drives the 32 latch clock gates} -600 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -500 -300 0 0 {name=MCKP W=4 L=0.15 nf=2 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -520 -300 0 0 {name=l1 lab=clk}
-C {devices/lab_pin.sym} -480 -330 0 1 {name=l2 lab=vdd}
-C {devices/lab_pin.sym} -480 -300 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} -480 -270 0 1 {name=l4 lab=clkb}
-C {sky130_fd_pr/nfet_01v8.sym} -500 -180 0 0 {name=MCKN W=2 L=0.15 nf=2 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -520 -180 0 0 {name=l5 lab=clk}
-C {devices/lab_pin.sym} -480 -210 0 1 {name=l6 lab=clkb}
-C {devices/lab_pin.sym} -480 -180 0 1 {name=l7 lab=vss}
-C {devices/lab_pin.sym} -480 -150 0 1 {name=l8 lab=vss}
-T {balanced edges, 32 gates of 0.5 um} -440 -240 0 0 0.2 0.2 {}
-C {devices/capa.sym} -400 -120 0 0 {name=Cw_clkb value=20f}
-C {devices/lab_pin.sym} -400 -150 0 0 {name=l9 lab=clkb}
-C {devices/lab_pin.sym} -400 -90 0 0 {name=l10 lab=vss}
-T {est. wire, clock spine over 16 taps} -380 -120 0 0 0.2 0.2 {}
-
+T {RETURN-TO-BOTH-ON PULSE} -1400 -920 0 0 0.3 0.3 {}
+T {rz is high from the falling clock edge until cz, charged by 6 x ibrz, reaches the trip of MTP/MTN} -1400 -890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 -780 0 0 {name=MZD W=2 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1320 -780 0 0 {name=l1 lab=ibrz}
+C {devices/lab_pin.sym} -1280 -810 0 1 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} -1280 -780 0 1 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} -1280 -750 0 1 {name=l4 lab=ibrz}
+T {diode for the 10 uA that fts_bias sinks} -1360 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 -780 0 0 {name=MZM W=16 L=0.5 nf=8 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1120 -780 0 0 {name=l5 lab=ibrz}
+C {devices/lab_pin.sym} -1080 -810 0 1 {name=l6 lab=vdd}
+C {devices/lab_pin.sym} -1080 -780 0 1 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} -1080 -750 0 1 {name=l8 lab=x}
+T {6 copies of MZD, about 60 uA, saturated up to x = 1.2 V at slow} -1160 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -900 -620 0 0 {name=MZR W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -920 -620 0 0 {name=l9 lab=clk}
+C {devices/lab_pin.sym} -880 -650 0 1 {name=l10 lab=x}
+C {devices/lab_pin.sym} -880 -620 0 1 {name=l11 lab=vss}
+C {devices/lab_pin.sym} -880 -590 0 1 {name=l12 lab=vss}
+T {holds cz empty while clk is high, against MZM} -960 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -700 -700 0 0 {name=CZ model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -700 -730 0 0 {name=l13 lab=x}
+C {devices/lab_pin.sym} -700 -670 0 0 {name=l14 lab=vss}
+T {about 32 fF: t_rz follows C/I times a trip that scales with vdd, which offsets the spread of C at slow and fast} -760 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -780 0 0 {name=MTP W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -520 -780 0 0 {name=l15 lab=x}
+C {devices/lab_pin.sym} -480 -810 0 1 {name=l16 lab=vdd}
+C {devices/lab_pin.sym} -480 -780 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} -480 -750 0 1 {name=l18 lab=xb}
+C {sky130_fd_pr/nfet_01v8.sym} -500 -620 0 0 {name=MTN W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -520 -620 0 0 {name=l19 lab=x}
+C {devices/lab_pin.sym} -480 -650 0 1 {name=l20 lab=xb}
+C {devices/lab_pin.sym} -480 -620 0 1 {name=l21 lab=vss}
+C {devices/lab_pin.sym} -480 -590 0 1 {name=l22 lab=vss}
+T {trip near vdd/2} -560 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -780 0 0 {name=MCKP W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -320 -780 0 0 {name=l23 lab=clk}
+C {devices/lab_pin.sym} -280 -810 0 1 {name=l24 lab=vdd}
+C {devices/lab_pin.sym} -280 -780 0 1 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} -280 -750 0 1 {name=l26 lab=clkb}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -620 0 0 {name=MCKN W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -320 -620 0 0 {name=l27 lab=clk}
+C {devices/lab_pin.sym} -280 -650 0 1 {name=l28 lab=clkb}
+C {devices/lab_pin.sym} -280 -620 0 1 {name=l29 lab=vss}
+C {devices/lab_pin.sym} -280 -590 0 1 {name=l30 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -780 0 0 {name=MNP1 W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -120 -780 0 0 {name=l31 lab=clkb}
+C {devices/lab_pin.sym} -80 -810 0 1 {name=l32 lab=vdd}
+C {devices/lab_pin.sym} -80 -780 0 1 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} -80 -750 0 1 {name=l34 lab=rzb}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -780 0 0 {name=MNP2 W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 -780 0 0 {name=l35 lab=xb}
+C {devices/lab_pin.sym} 120 -810 0 1 {name=l36 lab=vdd}
+C {devices/lab_pin.sym} 120 -780 0 1 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} 120 -750 0 1 {name=l38 lab=rzb}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -620 0 0 {name=MNN1 W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -120 -620 0 0 {name=l39 lab=clkb}
+C {devices/lab_pin.sym} -80 -650 0 1 {name=l40 lab=rzb}
+C {devices/lab_pin.sym} -80 -620 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} -80 -590 0 1 {name=l42 lab=nn}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -620 0 0 {name=MNN2 W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 -620 0 0 {name=l43 lab=xb}
+C {devices/lab_pin.sym} 120 -650 0 1 {name=l44 lab=nn}
+C {devices/lab_pin.sym} 120 -620 0 1 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 120 -590 0 1 {name=l46 lab=vss}
+T {NAND: rzb is low while clk is low and x is below the trip} -160 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -780 0 0 {name=MRP W=8 L=0.15 nf=4 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -780 0 0 {name=l47 lab=rzb}
+C {devices/lab_pin.sym} 320 -810 0 1 {name=l48 lab=vdd}
+C {devices/lab_pin.sym} 320 -780 0 1 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 320 -750 0 1 {name=l50 lab=rz}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -620 0 0 {name=MRN W=4 L=0.15 nf=2 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -620 0 0 {name=l51 lab=rzb}
+C {devices/lab_pin.sym} 320 -650 0 1 {name=l52 lab=rz}
+C {devices/lab_pin.sym} 320 -620 0 1 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 320 -590 0 1 {name=l54 lab=vss}
+T {rz drives 32 NOR inputs, about 200 fF} 240 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -780 0 0 {name=MLP W=6 L=0.15 nf=3 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -780 0 0 {name=l55 lab=rzb}
+C {devices/lab_pin.sym} 520 -810 0 1 {name=l56 lab=vdd}
+C {devices/lab_pin.sym} 520 -780 0 1 {name=l57 lab=vdd}
+C {devices/lab_pin.sym} 520 -750 0 1 {name=l58 lab=rzl}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -620 0 0 {name=MLN W=3 L=0.15 nf=2 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -620 0 0 {name=l59 lab=rzb}
+C {devices/lab_pin.sym} 520 -650 0 1 {name=l60 lab=rzl}
+C {devices/lab_pin.sym} 520 -620 0 1 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 520 -590 0 1 {name=l62 lab=vss}
+T {rzl opens the 16 latches, one stage after rz} 440 -540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 700 -700 0 0 {name=Cw_rz value=30f}
+C {devices/lab_pin.sym} 700 -730 0 0 {name=l63 lab=rz}
+C {devices/lab_pin.sym} 700 -670 0 0 {name=l64 lab=vss}
+C {devices/capa.sym} 800 -700 0 0 {name=Cw_rzl value=20f}
+C {devices/lab_pin.sym} 800 -730 0 0 {name=l65 lab=rzl}
+C {devices/lab_pin.sym} 800 -670 0 0 {name=l66 lab=vss}
+C {devices/capa.sym} 900 -700 0 0 {name=Cw_x value=5f}
+C {devices/lab_pin.sym} 900 -730 0 0 {name=l67 lab=x}
+C {devices/lab_pin.sym} 900 -670 0 0 {name=l68 lab=vss}
+T {est. wire: rz and rzl along 16 taps} 680 -620 0 0 0.2 0.2 {}
 T {DATA INVERTER} -100 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MDP[15:0] W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l11 lab=tap[15:0]}
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l12 lab=vdd}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l14 lab=tapb[15:0]}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l69 lab=tap[15:0]}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l70 lab=vdd}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l71 lab=vdd}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l72 lab=tapb[15:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=MDN[15:0] W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 -180 0 0 {name=l15 lab=tap[15:0]}
-C {devices/lab_pin.sym} 20 -210 0 1 {name=l16 lab=tapb[15:0]}
-C {devices/lab_pin.sym} 20 -180 0 1 {name=l17 lab=vss}
-C {devices/lab_pin.sym} 20 -150 0 1 {name=l18 lab=vss}
+C {devices/lab_pin.sym} -20 -180 0 0 {name=l73 lab=tap[15:0]}
+C {devices/lab_pin.sym} 20 -210 0 1 {name=l74 lab=tapb[15:0]}
+C {devices/lab_pin.sym} 20 -180 0 1 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l76 lab=vss}
 T {settles while the latch is shut} 40 -240 0 0 0.2 0.2 {}
-
-T {LATCH, TRANSPARENT WHILE CLK IS LOW} 300 -420 0 0 0.3 0.3 {}
-T {set and reset stacks beat the keeper 4 to 1} 300 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MSD[15:0] W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 -300 0 0 {name=l21 lab=tap[15:0]}
-C {devices/lab_pin.sym} 420 -330 0 1 {name=l22 lab=qb[15:0]}
-C {devices/lab_pin.sym} 420 -300 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 420 -270 0 1 {name=l24 lab=ns[15:0]}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -180 0 0 {name=MSC[15:0] W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 -180 0 0 {name=l25 lab=clkb}
-C {devices/lab_pin.sym} 420 -210 0 1 {name=l26 lab=ns[15:0]}
-C {devices/lab_pin.sym} 420 -180 0 1 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 420 -150 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MRD[15:0] W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 -300 0 0 {name=l31 lab=tapb[15:0]}
-C {devices/lab_pin.sym} 620 -330 0 1 {name=l32 lab=q[15:0]}
-C {devices/lab_pin.sym} 620 -300 0 1 {name=l33 lab=vss}
-C {devices/lab_pin.sym} 620 -270 0 1 {name=l34 lab=nr[15:0]}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -180 0 0 {name=MRC[15:0] W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 -180 0 0 {name=l35 lab=clkb}
-C {devices/lab_pin.sym} 620 -210 0 1 {name=l36 lab=nr[15:0]}
-C {devices/lab_pin.sym} 620 -180 0 1 {name=l37 lab=vss}
-C {devices/lab_pin.sym} 620 -150 0 1 {name=l38 lab=vss}
-
-T {KEEPER} 300 -60 0 0 0.3 0.3 {}
-T {weak, so a set or reset flips it within 40 ps} 300 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 60 0 0 {name=MKP1[15:0] W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 60 0 0 {name=l41 lab=q[15:0]}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l42 lab=vdd}
-C {devices/lab_pin.sym} 420 60 0 1 {name=l43 lab=vdd}
-C {devices/lab_pin.sym} 420 90 0 1 {name=l44 lab=qb[15:0]}
+T {LATCH, TRANSPARENT WHILE RZ IS HIGH} 300 -420 0 0 0.3 0.3 {}
+T {set and reset stacks beat the keeper 4 to 1, and the keeper pull-up sets how fast the other side rises} 300 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MSD[15:0] W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l77 lab=tap[15:0]}
+C {devices/lab_pin.sym} 420 -330 0 1 {name=l78 lab=qb[15:0]}
+C {devices/lab_pin.sym} 420 -300 0 1 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 420 -270 0 1 {name=l80 lab=ns[15:0]}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -180 0 0 {name=MSC[15:0] W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -180 0 0 {name=l81 lab=rzl}
+C {devices/lab_pin.sym} 420 -210 0 1 {name=l82 lab=ns[15:0]}
+C {devices/lab_pin.sym} 420 -180 0 1 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 420 -150 0 1 {name=l84 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MRD[15:0] W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l85 lab=tapb[15:0]}
+C {devices/lab_pin.sym} 620 -330 0 1 {name=l86 lab=q[15:0]}
+C {devices/lab_pin.sym} 620 -300 0 1 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 620 -270 0 1 {name=l88 lab=nr[15:0]}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -180 0 0 {name=MRC[15:0] W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 -180 0 0 {name=l89 lab=rzl}
+C {devices/lab_pin.sym} 620 -210 0 1 {name=l90 lab=nr[15:0]}
+C {devices/lab_pin.sym} 620 -180 0 1 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 620 -150 0 1 {name=l92 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 60 0 0 {name=MKP1[15:0] W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 60 0 0 {name=l93 lab=q[15:0]}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l94 lab=vdd}
+C {devices/lab_pin.sym} 420 60 0 1 {name=l95 lab=vdd}
+C {devices/lab_pin.sym} 420 90 0 1 {name=l96 lab=qb[15:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 400 180 0 0 {name=MKN1[15:0] W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 180 0 0 {name=l45 lab=q[15:0]}
-C {devices/lab_pin.sym} 420 150 0 1 {name=l46 lab=qb[15:0]}
-C {devices/lab_pin.sym} 420 180 0 1 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 420 210 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 60 0 0 {name=MKP2[15:0] W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 60 0 0 {name=l51 lab=qb[15:0]}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l52 lab=vdd}
-C {devices/lab_pin.sym} 620 60 0 1 {name=l53 lab=vdd}
-C {devices/lab_pin.sym} 620 90 0 1 {name=l54 lab=q[15:0]}
+C {devices/lab_pin.sym} 380 180 0 0 {name=l97 lab=q[15:0]}
+C {devices/lab_pin.sym} 420 150 0 1 {name=l98 lab=qb[15:0]}
+C {devices/lab_pin.sym} 420 180 0 1 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 420 210 0 1 {name=l100 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 60 0 0 {name=MKP2[15:0] W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 60 0 0 {name=l101 lab=qb[15:0]}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l102 lab=vdd}
+C {devices/lab_pin.sym} 620 60 0 1 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 620 90 0 1 {name=l104 lab=q[15:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 600 180 0 0 {name=MKN2[15:0] W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 180 0 0 {name=l55 lab=qb[15:0]}
-C {devices/lab_pin.sym} 620 150 0 1 {name=l56 lab=q[15:0]}
-C {devices/lab_pin.sym} 620 180 0 1 {name=l57 lab=vss}
-C {devices/lab_pin.sym} 620 210 0 1 {name=l58 lab=vss}
-
-T {OUTPUT BUFFERS} 800 -420 0 0 0.3 0.3 {}
-T {dp follows qb and dn follows q, so the side being switched on falls first} 800 -390 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 580 180 0 0 {name=l105 lab=qb[15:0]}
+C {devices/lab_pin.sym} 620 150 0 1 {name=l106 lab=q[15:0]}
+C {devices/lab_pin.sym} 620 180 0 1 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 620 210 0 1 {name=l108 lab=vss}
+T {OUTPUT STAGES} 800 -420 0 0 0.3 0.3 {}
+T {pb follows q and nb follows qb, each one inverter after the stack that pulls its input low} 800 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MAP1[15:0] W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 -300 0 0 {name=l61 lab=qb[15:0]}
-C {devices/lab_pin.sym} 920 -330 0 1 {name=l62 lab=vdd}
-C {devices/lab_pin.sym} 920 -300 0 1 {name=l63 lab=vdd}
-C {devices/lab_pin.sym} 920 -270 0 1 {name=l64 lab=pb[15:0]}
+C {devices/lab_pin.sym} 880 -300 0 0 {name=l109 lab=qb[15:0]}
+C {devices/lab_pin.sym} 920 -330 0 1 {name=l110 lab=vdd}
+C {devices/lab_pin.sym} 920 -300 0 1 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 920 -270 0 1 {name=l112 lab=pb[15:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -180 0 0 {name=MAN1[15:0] W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 -180 0 0 {name=l65 lab=qb[15:0]}
-C {devices/lab_pin.sym} 920 -210 0 1 {name=l66 lab=pb[15:0]}
-C {devices/lab_pin.sym} 920 -180 0 1 {name=l67 lab=vss}
-C {devices/lab_pin.sym} 920 -150 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MAP2[15:0] W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 -300 0 0 {name=l71 lab=pb[15:0]}
-C {devices/lab_pin.sym} 1120 -330 0 1 {name=l72 lab=vdd}
-C {devices/lab_pin.sym} 1120 -300 0 1 {name=l73 lab=vdd}
-C {devices/lab_pin.sym} 1120 -270 0 1 {name=l74 lab=dp[15:0]}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -180 0 0 {name=MAN2[15:0] W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 -180 0 0 {name=l75 lab=pb[15:0]}
-C {devices/lab_pin.sym} 1120 -210 0 1 {name=l76 lab=dp[15:0]}
-C {devices/lab_pin.sym} 1120 -180 0 1 {name=l77 lab=vss}
-C {devices/lab_pin.sym} 1120 -150 0 1 {name=l78 lab=vss}
-T {pull-down 2.5x the pull-up, so dp and dn cross low} 1140 -240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 880 -180 0 0 {name=l113 lab=qb[15:0]}
+C {devices/lab_pin.sym} 920 -210 0 1 {name=l114 lab=pb[15:0]}
+C {devices/lab_pin.sym} 920 -180 0 1 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 920 -150 0 1 {name=l116 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 900 60 0 0 {name=MBP1[15:0] W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 60 0 0 {name=l81 lab=q[15:0]}
-C {devices/lab_pin.sym} 920 30 0 1 {name=l82 lab=vdd}
-C {devices/lab_pin.sym} 920 60 0 1 {name=l83 lab=vdd}
-C {devices/lab_pin.sym} 920 90 0 1 {name=l84 lab=nb[15:0]}
+C {devices/lab_pin.sym} 880 60 0 0 {name=l117 lab=q[15:0]}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l118 lab=vdd}
+C {devices/lab_pin.sym} 920 60 0 1 {name=l119 lab=vdd}
+C {devices/lab_pin.sym} 920 90 0 1 {name=l120 lab=nb[15:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 900 180 0 0 {name=MBN1[15:0] W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 180 0 0 {name=l85 lab=q[15:0]}
-C {devices/lab_pin.sym} 920 150 0 1 {name=l86 lab=nb[15:0]}
-C {devices/lab_pin.sym} 920 180 0 1 {name=l87 lab=vss}
-C {devices/lab_pin.sym} 920 210 0 1 {name=l88 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 60 0 0 {name=MBP2[15:0] W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 60 0 0 {name=l91 lab=nb[15:0]}
-C {devices/lab_pin.sym} 1120 30 0 1 {name=l92 lab=vdd}
-C {devices/lab_pin.sym} 1120 60 0 1 {name=l93 lab=vdd}
-C {devices/lab_pin.sym} 1120 90 0 1 {name=l94 lab=dn[15:0]}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 180 0 0 {name=MBN2[15:0] W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 180 0 0 {name=l95 lab=nb[15:0]}
-C {devices/lab_pin.sym} 1120 150 0 1 {name=l96 lab=dn[15:0]}
-C {devices/lab_pin.sym} 1120 180 0 1 {name=l97 lab=vss}
-C {devices/lab_pin.sym} 1120 210 0 1 {name=l98 lab=vss}
-
-C {devices/capa.sym} 1300 -300 0 0 {name=Cw_dp[15:0] value=5f}
-C {devices/lab_pin.sym} 1300 -330 0 0 {name=l101 lab=dp[15:0]}
-C {devices/lab_pin.sym} 1300 -270 0 0 {name=l102 lab=vss}
-C {devices/capa.sym} 1300 60 0 0 {name=Cw_dn[15:0] value=5f}
-C {devices/lab_pin.sym} 1300 30 0 0 {name=l103 lab=dn[15:0]}
-C {devices/lab_pin.sym} 1300 90 0 0 {name=l104 lab=vss}
-T {est. wire to the switch pair} 1320 -300 0 0 0.2 0.2 {}
-
-C {devices/iopin.sym} -700 -600 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -700 -570 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -700 -540 0 0 {name=p3 lab=clk}
-C {devices/ipin.sym} -700 -510 0 0 {name=p4 lab=tap[15:0]}
-C {devices/opin.sym} -600 -540 0 0 {name=p5 lab=dp[15:0]}
-C {devices/opin.sym} -600 -510 0 0 {name=p6 lab=dn[15:0]}
+C {devices/lab_pin.sym} 880 180 0 0 {name=l121 lab=q[15:0]}
+C {devices/lab_pin.sym} 920 150 0 1 {name=l122 lab=nb[15:0]}
+C {devices/lab_pin.sym} 920 180 0 1 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 920 210 0 1 {name=l124 lab=vss}
+T {NOR: rz pulls both gates low, and the gate of the side that the bit turns off rises at its end} 1080 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -360 0 0 {name=MAP2[15:0] W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -360 0 0 {name=l125 lab=pb[15:0]}
+C {devices/lab_pin.sym} 1120 -390 0 1 {name=l126 lab=vdd}
+C {devices/lab_pin.sym} 1120 -360 0 1 {name=l127 lab=vdd}
+C {devices/lab_pin.sym} 1120 -330 0 1 {name=l128 lab=pa[15:0]}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -260 0 0 {name=MAP3[15:0] W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -260 0 0 {name=l129 lab=rz}
+C {devices/lab_pin.sym} 1120 -290 0 1 {name=l130 lab=pa[15:0]}
+C {devices/lab_pin.sym} 1120 -260 0 1 {name=l131 lab=vdd}
+C {devices/lab_pin.sym} 1120 -230 0 1 {name=l132 lab=dp[15:0]}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -140 0 0 {name=MAN2[15:0] W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -140 0 0 {name=l133 lab=pb[15:0]}
+C {devices/lab_pin.sym} 1120 -170 0 1 {name=l134 lab=dp[15:0]}
+C {devices/lab_pin.sym} 1120 -140 0 1 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 1120 -110 0 1 {name=l136 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -140 0 0 {name=MAN3[15:0] W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 -140 0 0 {name=l137 lab=rz}
+C {devices/lab_pin.sym} 1320 -170 0 1 {name=l138 lab=dp[15:0]}
+C {devices/lab_pin.sym} 1320 -140 0 1 {name=l139 lab=vss}
+C {devices/lab_pin.sym} 1320 -110 0 1 {name=l140 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 60 0 0 {name=MBP2[15:0] W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 60 0 0 {name=l141 lab=nb[15:0]}
+C {devices/lab_pin.sym} 1120 30 0 1 {name=l142 lab=vdd}
+C {devices/lab_pin.sym} 1120 60 0 1 {name=l143 lab=vdd}
+C {devices/lab_pin.sym} 1120 90 0 1 {name=l144 lab=na[15:0]}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 160 0 0 {name=MBP3[15:0] W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 160 0 0 {name=l145 lab=rz}
+C {devices/lab_pin.sym} 1120 130 0 1 {name=l146 lab=na[15:0]}
+C {devices/lab_pin.sym} 1120 160 0 1 {name=l147 lab=vdd}
+C {devices/lab_pin.sym} 1120 190 0 1 {name=l148 lab=dn[15:0]}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 280 0 0 {name=MBN2[15:0] W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 280 0 0 {name=l149 lab=nb[15:0]}
+C {devices/lab_pin.sym} 1120 250 0 1 {name=l150 lab=dn[15:0]}
+C {devices/lab_pin.sym} 1120 280 0 1 {name=l151 lab=vss}
+C {devices/lab_pin.sym} 1120 310 0 1 {name=l152 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 280 0 0 {name=MBN3[15:0] W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 280 0 0 {name=l153 lab=rz}
+C {devices/lab_pin.sym} 1320 250 0 1 {name=l154 lab=dn[15:0]}
+C {devices/lab_pin.sym} 1320 280 0 1 {name=l155 lab=vss}
+C {devices/lab_pin.sym} 1320 310 0 1 {name=l156 lab=vss}
+T {series pull-ups twice as wide, so a gate rises as fast as with one 1 um device} 1140 380 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 -300 0 0 {name=Cw_dp[15:0] value=5f}
+C {devices/lab_pin.sym} 1500 -330 0 0 {name=l157 lab=dp[15:0]}
+C {devices/lab_pin.sym} 1500 -270 0 0 {name=l158 lab=vss}
+C {devices/capa.sym} 1500 60 0 0 {name=Cw_dn[15:0] value=5f}
+C {devices/lab_pin.sym} 1500 30 0 0 {name=l159 lab=dn[15:0]}
+C {devices/lab_pin.sym} 1500 90 0 0 {name=l160 lab=vss}
+T {est. wire to the switch pair} 1520 -300 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -1600 -600 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -1600 -570 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -1600 -540 0 0 {name=p3 lab=clk}
+C {devices/ipin.sym} -1600 -510 0 0 {name=p4 lab=ibrz}
+C {devices/ipin.sym} -1600 -480 0 0 {name=p5 lab=tap[15:0]}
+C {devices/opin.sym} -1500 -540 0 0 {name=p6 lab=dp[15:0]}
+C {devices/opin.sym} -1500 -510 0 0 {name=p7 lab=dn[15:0]}
