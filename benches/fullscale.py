@@ -68,17 +68,18 @@ def main():
     current = code_currents(corner)
     static_vpp = 2 * FULL_SCALE_U * static_full_scale(corner, MID)
     full_scale = static_vpp * current / current[MID]
-    middle = (full_scale[31] + full_scale[32]) / 2
     code = int(np.argmin(np.abs(full_scale - FULL_SCALE_VPP)))
     print(f"dc_code = {code}")
-    print(f"pretrim_error_pct = {100 * (middle / FULL_SCALE_VPP - 1):.3f}")
-    print(f"predicted_error_pct = {100 * (full_scale[code] / FULL_SCALE_VPP - 1):.3f}")
+    print(f"static_pretrim_error_pct = {100 * (middle(full_scale) / FULL_SCALE_VPP - 1):.3f}")
 
-    # The DC sweep misses what the running DAC adds (the bias lines once settle has
-    # fallen, the switching), so the code is moved once more by the transient's own gain.
+    # No DC solution sees the return-to-both-on pulse or the bias lines once settle
+    # has fallen, so the sweep is rescaled by the transient's own gain and the code
+    # chosen again.
     fit = fit_records([record(corner, "dcp", code), record(corner, "dcn", code)], WEIGHTS, skip=SKIP)
-    measured = 2 * FULL_SCALE_U * fit.gain
-    better = int(np.argmin(np.abs(full_scale * measured / full_scale[code] - FULL_SCALE_VPP)))
+    clocked = full_scale * 2 * FULL_SCALE_U * fit.gain / full_scale[code]
+    print(f"clocked_ratio = {clocked[code] / full_scale[code]:.5f}")
+    print(f"pretrim_error_pct = {100 * (middle(clocked) / FULL_SCALE_VPP - 1):.3f}")
+    better = int(np.argmin(np.abs(clocked - FULL_SCALE_VPP)))
     if better != code:
         print(f"first_code_error_pct = {fit.gain_error_pct():.3f}")
         code = better
@@ -86,6 +87,11 @@ def main():
     print(f"trim_code = {code}")
     print(f"gain_error_pct = {fit.gain_error_pct():.3f}")
     print(f"fit_pole_ns = {fit.tau * 10:.2f}")
+
+
+def middle(full_scale):
+    """Full scale at the middle of the trim range, the mean of codes 31 and 32."""
+    return (full_scale[31] + full_scale[32]) / 2
 
 
 if __name__ == "__main__":

@@ -52,8 +52,13 @@ def main(check):
     elif check == "reltol":
         print(f"reltol_uv = {mean_difference_uv(pattern_mean(corner, 'p0101', RELTOL / 10), alternate):.2f}")
     elif check == "half":
+        # The drivers lose the pulse's share of the full scale, which no DC solution
+        # sees, so the step is held against the clocked full scale of all ones and zeros.
         three = pattern_mean(corner, "p0111", RELTOL)
-        print(f"half_scale_error_pct = {half_scale_error_pct(three, alternate, static_full_scale(corner)):.4f}")
+        clocked = (pattern_mean(corner, "p1111", RELTOL) - pattern_mean(corner, "p0000", RELTOL)) / 2
+        print(f"half_scale_error_pct = {half_scale_error_pct(three, alternate, clocked):.4f}")
+        print(f"clocked_full_scale_v = {clocked:.6f}")
+        print(f"clocked_ratio = {clocked / static_full_scale(corner):.5f}")
     else:
         raise SystemExit(f"error: unknown check {check!r}")
 

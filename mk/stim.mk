@@ -4,7 +4,7 @@
 STIM_RTL      = rtl/fts_stim_cosim.sv rtl/fts_stim.sv rtl/fts_stim_source.sv \
                 rtl/fts_sine_rom.sv rtl/fts_ciff.sv rtl/fts_settle.sv
 COSIM_SETTLE ?= 8
-COSIM_IMAGES  = dcp dcn mid tone ramp p0101 p0011 p0111 p1010 start
+COSIM_IMAGES  = dcp dcn mid tone ramp p0101 p0011 p0111 p1010 p1111 p0000 start
 
 COSIM_dcp   = -Pfts_stim_cosim.MODE=0 -Pfts_stim_cosim.DC_LEVEL=32767
 COSIM_dcn   = -Pfts_stim_cosim.MODE=0 -Pfts_stim_cosim.DC_LEVEL=-32768
@@ -15,6 +15,8 @@ COSIM_p0101 = -Pfts_stim_cosim.MODE=3 -Pfts_stim_cosim.PATTERN=5
 COSIM_p0011 = -Pfts_stim_cosim.MODE=3 -Pfts_stim_cosim.PATTERN=3
 COSIM_p0111 = -Pfts_stim_cosim.MODE=3 -Pfts_stim_cosim.PATTERN=7
 COSIM_p1010 = -Pfts_stim_cosim.MODE=3 -Pfts_stim_cosim.PATTERN=10
+COSIM_p1111 = -Pfts_stim_cosim.MODE=3 -Pfts_stim_cosim.PATTERN=15
+COSIM_p0000 = -Pfts_stim_cosim.MODE=3 -Pfts_stim_cosim.PATTERN=0
 
 # The start-up bench keeps the product's settle length, so settle stays high.
 COSIM_start = -Pfts_stim_cosim.MODE=0 -Pfts_stim_cosim.DC_LEVEL=0

@@ -193,13 +193,13 @@ def mean_difference_uv(mean_first, mean_second):
 
 
 def half_scale_error_pct(three_quarters, alternate, full_scale):
-    """Step from the 0101 mean to the 0111 mean against half of the static full scale I_tot * R_f, in percent.
+    """Step from the 0101 mean to the 0111 mean against half of the full scale I_tot * R_f, in percent.
 
     Pattern 0111 has a signed mean of one half, 0101 of zero, so the step must be exactly
     half the full scale. A swapped output reads near 200%, a step twice too large 100%.
     """
     if not full_scale > 0:
-        raise RecordError(f"static full scale must be positive, got {full_scale!r}")
+        raise RecordError(f"full scale must be positive, got {full_scale!r}")
     return 100.0 * abs((three_quarters - alternate) / (0.5 * full_scale) - 1.0)
 
 
