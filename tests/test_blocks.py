@@ -23,6 +23,18 @@ def test_every_tap_flips_and_flips_back_alone_in_its_cycles():
     assert len(later) == blocks.TAPS * (len(blocks.FAST_CYCLES) + len(blocks.SLOW_CYCLES))
 
 
+def test_pattern_windows_hold_as_many_pin_changes_as_toggles():
+    # The pin feedthrough of every toggle belongs in the windows' means.
+    for first, length in (blocks.FAST_WINDOW, blocks.SLOW_WINDOW):
+        start = first * blocks.PERIOD + blocks.CLOCK_FALL - blocks.WINDOW_LEAD
+        stop = start + length * blocks.PERIOD
+        for tap in range(blocks.TAPS):
+            cycles = blocks.toggles(tap)
+            switched = [cycle for cycle in cycles if start < cycle * blocks.PERIOD + blocks.CLOCK_FALL < stop]
+            pins = [cycle for cycle in cycles if start < cycle * blocks.PERIOD + blocks.TAP_CHANGE < stop]
+            assert len(switched) == len(pins) > 0
+
+
 def test_tap_schedule_starts_at_reset_level():
     assert blocks.tap_pwl(0).startswith("pwl(0 {vdd * 1}")
     assert blocks.tap_pwl(1).startswith("pwl(0 {vdd * 0}")
@@ -118,6 +130,7 @@ TAP_STEPS = ON + OFF
 DELAY = 560e-12 + 2e-12 * np.arange(16)
 BOTH_ON = 0.8e-9 - 6e-12 * np.arange(16)    # pulse and gate rise: about 210 fC of loss in all
 SHARE = TAP_STEPS / TAP_STEPS.sum()
+CYCLES = int(np.ceil(blocks.STOP_TIME / blocks.PERIOD))
 
 
 def level(tap, bit):
@@ -126,7 +139,7 @@ def level(tap, bit):
 
 def bits_by_cycle():
     """Every tap's bit after the falling edge of each cycle of the schedule."""
-    bits = np.array([[(TAP_RESET >> k) & 1 for k in range(16)]] * blocks.STOP_CYCLES)
+    bits = np.array([[(TAP_RESET >> k) & 1 for k in range(16)]] * CYCLES)
     for cycle, tap, _ in blocks.all_edges():
         bits[cycle:, tap] ^= 1
     return bits
@@ -151,14 +164,14 @@ def expected_charges(planted):
 
 
 def synthetic_record(planted, step=2e-12):
-    time = np.arange(0, blocks.STOP_CYCLES * blocks.PERIOD, step)
+    time = np.arange(0, blocks.STOP_TIME, step)
     bits = bits_by_cycle()
     current = np.zeros_like(time)
     ramp = 4e-12
     for k in range(16):
         old = (TAP_RESET >> k) & 1
         points, values = [0.0], [level(k, old)]
-        for cycle in range(blocks.STOP_CYCLES):
+        for cycle in range(CYCLES):
             new = bits[cycle, k]
             edge = cycle * blocks.PERIOD + blocks.CLOCK_FALL
             middle = (ON[k] - OFF[k]) / 2
@@ -171,7 +184,7 @@ def synthetic_record(planted, step=2e-12):
 
     # planted charge of each cycle as a triangle 1 ns after its edge
     old = np.array([(TAP_RESET >> k) & 1 for k in range(16)])
-    for cycle in range(blocks.STOP_CYCLES):
+    for cycle in range(CYCLES):
         new = bits[cycle]
         charge = planted[np.arange(16), old, new].sum()
         edge = cycle * blocks.PERIOD + blocks.CLOCK_FALL

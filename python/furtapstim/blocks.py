@@ -9,10 +9,11 @@ TAPS = 16
 PERIOD = 10e-9
 TRIM_CODE = 31
 CLOCK_FALL = 7.55e-9         # both-on pulse from the falling clock edge, mid-edge
-# The tap pins change with the clock source's rising edge, as from the logic. The
-# driver latches are open only during the both-on pulse, so the pins cannot race the
-# clock buffer, and sharing the clock's breakpoints saves an eighth of the steps.
-TAP_CHANGE = 2.5e-9
+# The tap pins change in the middle of the clock's high phase, while the driver
+# latches are shut, and after their cycle's window opens. Just after the rising edge,
+# as from the logic, they would race the clock buffer at slow and pass through the
+# still transparent latches.
+TAP_CHANGE = 5.5e-9
 WINDOW_LEAD = 2.5e-9         # charge window opens this long before the falling clock edge
 REFERENCE_CYCLE = 0
 FIRST_FLIP_CYCLE = REFERENCE_CYCLE + 1
@@ -23,7 +24,8 @@ FAST_CYCLES = tuple(range(FIRST_FLIP_CYCLE + 2 * TAPS, FIRST_FLIP_CYCLE + 2 * TA
 SLOW_CYCLES = (FAST_CYCLES[-1] + 1, FAST_CYCLES[-1] + 3)
 FAST_WINDOW = (FAST_CYCLES[-2], 2)      # first cycle and length
 SLOW_WINDOW = (SLOW_CYCLES[0], 4)
-STOP_CYCLES = SLOW_WINDOW[0] + SLOW_WINDOW[1] + 1
+# The run ends just after the last window.
+STOP_TIME = (SLOW_WINDOW[0] + SLOW_WINDOW[1]) * PERIOD + CLOCK_FALL - WINDOW_LEAD + 0.5e-9
 BAND_LOW = 1e3
 BAND_EDGE = 390625.0
 # The closed loop has a complex pair near 25 MHz that two real poles cannot
@@ -199,9 +201,9 @@ cwclk clk 0 30f
 
 .control
 save i(vsp) i(vsn)
-* A 1 ns step limit holds the summed net charge within 2% of a run at reltol 1e-5,
-* where the default limit of 0.2 ns read 30% low and took a third longer.
-tran 0.2n {STOP_CYCLES * PERIOD:.5g} 0 1n
+* Against a run at reltol 1e-5 with a 0.1 ns step limit, the 1 ns limit holds the
+* transition term within 0.02 fC and every charge difference within 0.6 fC.
+tran 0.2n {STOP_TIME:.5g} 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata model_edges.txt i(vsp) i(vsn)
