@@ -202,7 +202,7 @@ cwclk clk 0 30f
 .control
 save i(vsp) i(vsn)
 * Against a run at reltol 1e-5 with a 0.1 ns step limit, the 1 ns limit holds the
-* transition term within 0.02 fC and every charge difference within 0.6 fC.
+* transition term within 0.04 fC and every charge difference within 0.6 fC.
 tran 0.2n {STOP_TIME:.5g} 0 1n
 set wr_singlescale
 set wr_vecnames

@@ -106,7 +106,7 @@ The output noise density at tt with balanced taps (a .noise estimate):
 fts_dac_model (model/fts_dac_model.sv) is a cycle-based real-number model of the array and the TIA. On every rising clock edge it takes the tap word that was held during the cycle and forms:
 
 - the differential current, with tap_on[k] into sump for every tap at 1 and tap_off[k] into sumn for every tap at 0;
-- the charge of every edge, charge_rise[k] for each tap that went from 0 to 1 and charge_fall[k] for each that went from 1 to 0, spread over the period;
+- the charge of every tap in every cycle, spread over the period: charge_00[k], charge_01[k], charge_10[k] or charge_11[k] by the tap's old and new bit, because each tap passes through both-on at every falling clock edge, whether its bit changes or not;
 - the TIA's transresistance times two real poles, run as an exact zero-order-hold filter of the cycle's current, with the output at the end of the cycle and its mean over the cycle;
 - a seeded Gaussian noise sample of sqrt(128) times the in-band rms, because a white sequence at 100 MHz puts only 1/128 of its power below 390.625 kHz.
 
@@ -118,9 +118,9 @@ The parameters come from block simulations at the corner and seed (python/furtap
 | transresistance, offset | straight line through the differential output of the 17 DC points |
 | poles | fit of two real poles to the closed-loop transimpedance from 10 kHz to 10 MHz (AC) |
 | noise_inband | `.noise` of the differential output from 1 kHz to 390.625 kHz with balanced taps (an estimate) |
-| charge_rise, charge_fall | 28-cycle transient with the drivers, the clock through a kit buffer and the tap pins through 50 ohm: one edge of each tap alone in its cycle, then all taps toggling every cycle and every other cycle |
+| charge_00, charge_01, charge_10, charge_11 | 41-cycle transient with the drivers, the clock through a kit buffer and the tap pins through 50 ohm: one cycle of the reset pattern, each tap flipped alone and flipped back, then all taps toggling every cycle and every other cycle |
 
-A single edge's window resolves its charge to about 1 fC, while a tap's rise and fall cancel to a few tenths of a femtocoulomb. The model therefore keeps each tap's windowed edge as measured and takes the sum over all taps of the rise-plus-fall charge from the two toggle patterns, which have equal density and differ only in their rate of pulses. That sum is shared among the taps by current, which gives each tap's other edge. The checks of this method are recorded in doc/runs/model_checks.md. The model sees only the charge that enters the summing nodes: at tt without mismatch its own 0101 against 0011 figure is 0.0026% (seed 1, by hand) against the isi bench's 0.0066% on transistors.
+With a' = 2a - 1 and b' = 2b - 1 for the old bit a and the new bit b, a tap's charge is Q_k(a,b) = c0 + c1 a' + c2 b' + c3 a'b'. The term c2 holds the current lost while both switches conduct, c1 is a one-cycle FIR term, c0 an offset and c3 the transition term, whose sum over the taps, q = -2 sum c3, sets the model's distortion. A window of one cycle resolves one charge difference of a tap to about 1 fC, which is enough for the linear terms: the reset pattern's window gives the sum of the held charges, and each tap's flip and flip back give its c1 and c2. The transition term is about a femtocoulomb, under 1% of the charges it would be formed from, so q is measured directly from the two toggle patterns, which have equal density: over four cycles their charges differ by 2q. The reset pattern's charge and q are shared among the taps by current, and the four charges of each tap are then split so that their transition terms add up to the measured q. The model bench prints q as net_charge_fc. The checks of this method are recorded in doc/runs/model_checks.md. The model sees only the charge that enters the summing nodes: at tt without mismatch its own 0101 against 0011 figure is 0.0084% (seed 1, by hand).
 
 The model bench (benches/model.py) runs the block simulations and then the model in Icarus for 2^16 cycles of a -3 dBFS tone at fs/1024, whose tap stream comes from the modulator's numpy reference (the logic bench holds it bit for bit against fts_stim), and prints the in-band SNDR, the FIR stopband of the measured tap currents and the model's parameters. The agree bench (benches/agree.py) runs the whole transistor DAC with a ramp from fts_stim in d_cosim, passes its recorded tap stream through the model with parameters from its own block simulations, and compares the mean outputs over 200 cycles after 60 cycles of settling.
 

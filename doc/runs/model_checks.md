@@ -2,7 +2,29 @@
 
 These runs check the way the model bench takes its parameters, outside CI. Each was run once, by hand or with `signoff sim`, on the extracted array unless it says otherwise.
 
-## Edge charges
+## Four charges
+
+With return-to-both-on drivers every tap passes through both-on in every cycle, and the edge transient gives the model four charges a tap (python/furtapstim/blocks.py). It was run by hand at tt without mismatch, on the merged extraction of the array with the schematics of bias, drivers and TIA as of 52eeb20, at the bench's settings and at two tighter ones, each in one ngspice process:
+
+| Transient | Points | q | CPU time |
+|---|---|---|---|
+| reltol 1e-3, step limit 1 ns (the bench) | 3091 | -0.669 fC | 23 s |
+| reltol 1e-4, step limit 0.2 ns | 7342 | -0.639 fC | 49 s |
+| reltol 1e-5, step limit 0.1 ns | 15552 | -0.635 fC | 97 s |
+
+The bench reads the transition term q within 0.035 fC of the tightest run, where 0.2 fC must be resolved. Its reference charge is within 0.001 fC, each tap's flip within 0.27 fC and each flip back within 0.57 fC. Seven nanoseconds after a large tap flips back, the differential current is still about 1% of that tap's step away from its DC level, in the tightest run as well, so a window's difference holds part of the tail of the flip before it. That error is linear in the bits and does not reach q.
+
+The schedule was checked on the same kind of run:
+
+- With one lead cycle instead of two before the fast pattern's window, q moved by 0.017 fC, and by 0.08 fC with the drivers of 263778a, so the bench keeps two.
+- The slow pattern follows the fast one without a lead: with the drivers of 263778a, a lead of two cycles moved q by 0.002 fC.
+- The reset pattern's charge from the first cycle after the operating point agreed with the next two cycles within 0.005 fC, with the same drivers.
+- Tap pins changing with the clock's rising edge, to share its breakpoints, raced the latches of 5cef99d, which are transparent while the clock is low: q read +9 fC. Pins ramped across the whole high phase moved q by 0.2 fC, so the pins keep 100 ps edges.
+- A smooth clock source without breakpoints halved the points but resolved the pulse so coarsely that single flips moved by tens of femtocoulombs.
+
+The model bench at tt with its 20 mismatch seeds (`signoff sim signoff/furtapstim.toml model --corner tt -j 2`) read an SNDR of 74.33 to 83.65 dB, q from -1.379 to -0.057 fC and isi_pct from 0.0007 to 0.0175%. The 20 runs took 585 CPU-seconds with signoff's own work, 29 s a run. Run by hand without mismatch it read 78.67 dB, -0.669 fC and 0.0084% in 28 CPU-seconds. The agree bench at tt read 0.075% FS (transistors -371.70 mV, model -370.95 mV); with the four charges set to zero, the same tap stream through the model reads 0.87%, so the row holds only with the loss of both-on in the model.
+
+## Rise and fall charges of the earlier drivers
 
 The edge transient (python/furtapstim/blocks.py) runs at the default reltol of 1e-3 with KLU. The summed net charge of a rise and a fall over all taps, from the two toggle patterns, was compared at tt without mismatch:
 
