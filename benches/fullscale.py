@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
-from furtapstim.bench import BenchError, Corner, run, static_full_scale, stream_record, table  # noqa: E402
+from furtapstim.bench import BenchError, Corner, echoed, run, static_full_scale, stream_record, table, trim_sources  # noqa: E402
 from furtapstim.fit import FULL_SCALE_U, FULL_SCALE_VPP, fit_records  # noqa: E402
 from furtapstim.trimlines import pin_lines, sweep_sources  # noqa: E402
 from furtapstim.weights import WEIGHTS  # noqa: E402
@@ -15,6 +15,11 @@ MID = 31
 # skips 60 cycles, because the single pole does not follow the first step from mid-scale
 # exactly: a skip of 30 moved the gain by 0.02% and the pole by 5%.
 RESET_CYCLE, SKIP, MEASURED = 1, 60, 200     # cycles
+# Clocked ratio: every tap held high, then low, for HALF cycles each, and the
+# mean current taken over the last WINDOW cycles of each half.
+PERIOD = 10e-9
+HALF, WINDOW = 8, 4
+CLOCK_FALL = 7.55e-9
 
 
 def code_currents(corner):
@@ -63,27 +68,96 @@ def record(corner, image, trim_code):
     return stream_record(corner, f"fullscale: {image}", image, trim_code, RESET_CYCLE + SKIP + MEASURED)
 
 
+def clocked_ratio(corner, code):
+    """Mean differential current of the clocked array against its DC value, every tap on one side.
+
+    Bias, drivers and array run with the summing nodes held at the TIA input level,
+    the clock through a kit buffer, and the taps switched in the clock's high phase.
+    """
+    dps = " ".join(f"dp{k}" for k in range(15, -1, -1))
+    dns = " ".join(f"dn{k}" for k in range(15, -1, -1))
+    names = " ".join(f"tap{k}" for k in range(15, -1, -1))
+    flip = HALF * PERIOD + 5e-9
+    taps = "\n".join(f"rtap{k} tapsrc tap{k} 50" for k in range(16))
+    windows = []
+    for name, start in (("high", HALF - WINDOW), ("low", 2 * HALF - WINDOW)):
+        begin = start * PERIOD + CLOCK_FALL - 2.5e-9
+        for side in ("p", "n"):
+            windows.append(f"meas tran {name}_{side} avg i(vs{side}) from={begin:.5g} to={begin + WINDOW * PERIOD:.5g}")
+    deck = f"""fullscale: clocked against static array current at code {code}
+{corner.includes}
+.option klu
+vdd vdd 0 {{vdd}}
+vdig vdig 0 {{vdd}}
+iref vdd irefin 10u
+rref vdd irefin 10meg
+rirf irefin iref 1k
+rsettle 0 settle 1k
+{trim_sources(code)}
+vtap tapsrc 0 dc {{vdd}} pwl(0 {{vdd}} {flip:.5g} {{vdd}} {flip + 100e-12:.5g} 0)
+{taps}
+vclk clksrc 0 pulse(0 {{vdd}} 2.5n 100p 100p 4.9n 10n)
+rclk clksrc clkin 50
+xclkbuf clkin 0 0 vdig vdig clk sky130_fd_sc_hd__buf_4
+cwclk clk 0 30f
+xbias vdd 0 iref
+{pin_lines()}
++ settle vbp vbc ibtia ibrz fts_bias
+xtiabias ibtia ibtia vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrivers vdd 0 clk ibrz {names} {dps} {dns} fts_drivers
+xarray vdd vbp vbc {dps} {dns} asump asumn fts_array
+vsp asump sump 0
+vsn asumn sumn 0
+vsump sump 0 0.5
+vsumn sumn 0 0.5
+.control
+op
+let static_high = i(vsp) - i(vsn)
+set first = "$&static_high"
+alter vtap dc = 0
+op
+let static_low = i(vsp) - i(vsn)
+set second = "$&static_low"
+tran 0.2n {(2 * HALF + 1) * PERIOD:.5g} 0 1n
+{chr(10).join(windows)}
+let static_high = $first
+let static_low = $second
+let ratio = ((high_p - high_n) - (low_p - low_n)) / (static_high - static_low)
+echo "clock_ratio = $&ratio"
+.endc
+.end
+"""
+    ratio = echoed(run(corner, f"clocked_{code}", deck), "clock_", ["ratio"])["ratio"]
+    if not 0.8 < ratio < 1.05:
+        raise BenchError(f"clocked ratio {ratio:.5f} at code {code} is outside 0.8 to 1.05")
+    return ratio
+
+
 def main():
     corner = Corner()
     current = code_currents(corner)
     static_vpp = 2 * FULL_SCALE_U * static_full_scale(corner, MID)
     full_scale = static_vpp * current / current[MID]
-    code = int(np.argmin(np.abs(full_scale - FULL_SCALE_VPP)))
-    print(f"dc_code = {code}")
     print(f"static_pretrim_error_pct = {100 * (middle(full_scale) / FULL_SCALE_VPP - 1):.3f}")
 
-    # No DC solution sees the return-to-both-on pulse or the bias lines once settle
-    # has fallen, so the sweep is rescaled by the transient's own gain and the code
-    # chosen again.
+    # No DC solution sees the return-to-both-on pulse, so the sweep is rescaled by the
+    # clocked ratio of a short transient before the code is chosen.
+    ratio = clocked_ratio(corner, MID)
+    clocked = full_scale * ratio
+    code = int(np.argmin(np.abs(clocked - FULL_SCALE_VPP)))
+    print(f"clocked_ratio = {ratio:.5f}")
+    print(f"predicted_error_pct = {100 * (clocked[code] / FULL_SCALE_VPP - 1):.3f}")
+
+    # The whole DAC adds what the short run leaves out (the TIA, the bias lines once
+    # settle has fallen), so a code that its transient shows to be off is moved once more.
     fit = fit_records([record(corner, "dcp", code), record(corner, "dcn", code)], WEIGHTS, skip=SKIP)
-    clocked = full_scale * 2 * FULL_SCALE_U * fit.gain / full_scale[code]
-    print(f"clocked_ratio = {clocked[code] / full_scale[code]:.5f}")
-    print(f"pretrim_error_pct = {100 * (middle(clocked) / FULL_SCALE_VPP - 1):.3f}")
-    better = int(np.argmin(np.abs(clocked - FULL_SCALE_VPP)))
+    measured = full_scale * 2 * FULL_SCALE_U * fit.gain / full_scale[code]
+    better = int(np.argmin(np.abs(measured - FULL_SCALE_VPP)))
     if better != code:
         print(f"first_code_error_pct = {fit.gain_error_pct():.3f}")
         code = better
         fit = fit_records([record(corner, "dcp", code), record(corner, "dcn", code)], WEIGHTS, skip=SKIP)
+    print(f"pretrim_error_pct = {100 * (middle(measured) / FULL_SCALE_VPP - 1):.3f}")
     print(f"trim_code = {code}")
     print(f"gain_error_pct = {fit.gain_error_pct():.3f}")
     print(f"fit_pole_ns = {fit.tau * 10:.2f}")
