@@ -44,7 +44,7 @@ class BlockError(RuntimeError):
 # a charge of all 16 taps. The reference cycle holds the reset pattern. Then tap k
 # flips alone at cycle 1 + 2k and flips back in the next cycle, and each of those
 # windows less the reference gives one charge difference of that tap to about 1 fC.
-# The transition term is a few tenths of a femtocoulomb, so its sum over the taps is
+# The transition term is about a femtocoulomb, so its sum over the taps is
 # taken from two patterns of equal density that differ only in their rate of toggles.
 
 
