@@ -55,7 +55,7 @@ xarray vdd vbp vbc dp15 dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2
 
 .option klu
 .control
-save v(clk) v(xdrivers.rz) v(dp0) v(dn0) v(dp1) v(dn1) v(dp2) v(dn2) v(dp3) v(dn3) v(dp4) v(dn4) v(dp5) v(dn5)
+save v(clk) v(xdrivers.rz) v(xdrivers.clkl) v(dp0) v(dn0) v(dp1) v(dn1) v(dp2) v(dn2) v(dp3) v(dn3) v(dp4) v(dn4) v(dp5) v(dn5)
 + v(dp6) v(dn6) v(dp7) v(dn7) v(dp8) v(dn8) v(dp9) v(dn9) v(dp10) v(dn10) v(dp11) v(dn11)
 + v(dp12) v(dn12) v(dp13) v(dn13) v(dp14) v(dn14) v(dp15) v(dn15)
 save v(xdrivers.pb[0]) v(xdrivers.pb[1]) v(xdrivers.pb[2]) v(xdrivers.pb[3]) v(xdrivers.pb[4]) v(xdrivers.pb[5])
@@ -134,6 +134,12 @@ let start_worst = min(start_worst, min(min(move_a1, move_a2) - rz_up_a, min(move
 let end_worst = min(end_worst, min(rz_down_a - max(set_a1, set_a2), rz_down_b - max(set_b1, set_b2)))
 end
 
+* LATCHES SHUT AFTER A RISING EDGE
+* The tap register's outputs move after this edge, and must not reach an open latch.
+let td_rise = 51.5n
+meas tran clk_up when v(clk)=$&half rise=1 td=$&td_rise
+meas tran latch_shut when v(xdrivers.clkl)=$&low fall=1 td=$&td_rise
+
 * FIGURES
 let t_rz = 1e9 * max(rz_down_a - rz_up_a, rz_down_b - rz_up_b)
 let t_rz_least = 1e9 * min(rz_down_a - rz_up_a, rz_down_b - rz_up_b)
@@ -147,6 +153,8 @@ let end_margin = 1e12 * end_worst
 echo "end_margin_ps = $&end_margin"
 let skew = 1e12 * skew_worst
 echo "skew_ps = $&skew"
+let shut = 1e12 * (latch_shut - clk_up)
+echo "latch_shut_ps = $&shut"
 let delay_ps = 1e12 * delay
 echo "switch_delay_ps = $&delay_ps"
 .endc

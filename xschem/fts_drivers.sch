@@ -91,151 +91,161 @@ C {devices/lab_pin.sym} 480 -620 0 0 {name=l59 lab=clkb}
 C {devices/lab_pin.sym} 520 -650 0 1 {name=l60 lab=clkd}
 C {devices/lab_pin.sym} 520 -620 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 520 -590 0 1 {name=l62 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -780 0 0 {name=MLP W=6 L=0.15 nf=3 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 680 -780 0 0 {name=l63 lab=clkd}
-C {devices/lab_pin.sym} 720 -810 0 1 {name=l64 lab=vdd}
-C {devices/lab_pin.sym} 720 -780 0 1 {name=l65 lab=vdd}
-C {devices/lab_pin.sym} 720 -750 0 1 {name=l66 lab=clkl}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -620 0 0 {name=MLN W=3 L=0.15 nf=2 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 680 -620 0 0 {name=l67 lab=clkd}
-C {devices/lab_pin.sym} 720 -650 0 1 {name=l68 lab=clkl}
-C {devices/lab_pin.sym} 720 -620 0 1 {name=l69 lab=vss}
-C {devices/lab_pin.sym} 720 -590 0 1 {name=l70 lab=vss}
-T {clkl opens the 16 latches while clk is low, two stages after clkb like rz, so the pulse is up before a latch output moves} 440 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -860 0 0 {name=MLP1 W=16 L=0.15 nf=8 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 -860 0 0 {name=l63 lab=clk}
+C {devices/lab_pin.sym} 720 -890 0 1 {name=l64 lab=vdd}
+C {devices/lab_pin.sym} 720 -860 0 1 {name=l65 lab=vdd}
+C {devices/lab_pin.sym} 720 -830 0 1 {name=l66 lab=ln}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -760 0 0 {name=MLP2 W=16 L=0.15 nf=8 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 -760 0 0 {name=l67 lab=clkd}
+C {devices/lab_pin.sym} 720 -790 0 1 {name=l68 lab=ln}
+C {devices/lab_pin.sym} 720 -760 0 1 {name=l69 lab=vdd}
+C {devices/lab_pin.sym} 720 -730 0 1 {name=l70 lab=clkl}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -620 0 0 {name=MLN1 W=6 L=0.15 nf=3 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 -620 0 0 {name=l71 lab=clk}
+C {devices/lab_pin.sym} 720 -650 0 1 {name=l72 lab=clkl}
+C {devices/lab_pin.sym} 720 -620 0 1 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 720 -590 0 1 {name=l74 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -620 0 0 {name=MLN2 W=3 L=0.15 nf=2 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 -620 0 0 {name=l75 lab=clkd}
+C {devices/lab_pin.sym} 820 -650 0 1 {name=l76 lab=clkl}
+C {devices/lab_pin.sym} 820 -620 0 1 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 820 -590 0 1 {name=l78 lab=vss}
+T {NOR: clkl opens the 16 latches two stages after clkb, like rz, so the pulse is up before a latch output moves, and shuts them straight from clk, before the tap register's outputs can arrive} 440 -540 0 0 0.2 0.2 {}
 C {devices/capa.sym} 900 -700 0 0 {name=Cw_rz value=30f}
-C {devices/lab_pin.sym} 900 -730 0 0 {name=l71 lab=rz}
-C {devices/lab_pin.sym} 900 -670 0 0 {name=l72 lab=vss}
+C {devices/lab_pin.sym} 900 -730 0 0 {name=l79 lab=rz}
+C {devices/lab_pin.sym} 900 -670 0 0 {name=l80 lab=vss}
 C {devices/capa.sym} 1000 -700 0 0 {name=Cw_clkl value=20f}
-C {devices/lab_pin.sym} 1000 -730 0 0 {name=l73 lab=clkl}
-C {devices/lab_pin.sym} 1000 -670 0 0 {name=l74 lab=vss}
+C {devices/lab_pin.sym} 1000 -730 0 0 {name=l81 lab=clkl}
+C {devices/lab_pin.sym} 1000 -670 0 0 {name=l82 lab=vss}
 C {devices/capa.sym} 1100 -700 0 0 {name=Cw_x value=5f}
-C {devices/lab_pin.sym} 1100 -730 0 0 {name=l75 lab=x}
-C {devices/lab_pin.sym} 1100 -670 0 0 {name=l76 lab=vss}
+C {devices/lab_pin.sym} 1100 -730 0 0 {name=l83 lab=x}
+C {devices/lab_pin.sym} 1100 -670 0 0 {name=l84 lab=vss}
 T {est. wire: rz and clkl along 16 taps} 880 -620 0 0 0.2 0.2 {}
 T {DATA INVERTER} -100 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MDP[15:0] W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l77 lab=tap[15:0]}
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l78 lab=vdd}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l79 lab=vdd}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l80 lab=tapb[15:0]}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l85 lab=tap[15:0]}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l86 lab=vdd}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l87 lab=vdd}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l88 lab=tapb[15:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=MDN[15:0] W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 -180 0 0 {name=l81 lab=tap[15:0]}
-C {devices/lab_pin.sym} 20 -210 0 1 {name=l82 lab=tapb[15:0]}
-C {devices/lab_pin.sym} 20 -180 0 1 {name=l83 lab=vss}
-C {devices/lab_pin.sym} 20 -150 0 1 {name=l84 lab=vss}
+C {devices/lab_pin.sym} -20 -180 0 0 {name=l89 lab=tap[15:0]}
+C {devices/lab_pin.sym} 20 -210 0 1 {name=l90 lab=tapb[15:0]}
+C {devices/lab_pin.sym} 20 -180 0 1 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l92 lab=vss}
 T {settles while the latch is shut} 40 -240 0 0 0.2 0.2 {}
 T {LATCH, TRANSPARENT WHILE CLK IS LOW} 300 -420 0 0 0.3 0.3 {}
 T {set and reset stacks beat the keeper 4 to 1, and the keeper pull-up sets how fast the other side rises} 300 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MSD[15:0] W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 -300 0 0 {name=l85 lab=tap[15:0]}
-C {devices/lab_pin.sym} 420 -330 0 1 {name=l86 lab=qb[15:0]}
-C {devices/lab_pin.sym} 420 -300 0 1 {name=l87 lab=vss}
-C {devices/lab_pin.sym} 420 -270 0 1 {name=l88 lab=ns[15:0]}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l93 lab=tap[15:0]}
+C {devices/lab_pin.sym} 420 -330 0 1 {name=l94 lab=qb[15:0]}
+C {devices/lab_pin.sym} 420 -300 0 1 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 420 -270 0 1 {name=l96 lab=ns[15:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -180 0 0 {name=MSC[15:0] W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 -180 0 0 {name=l89 lab=clkl}
-C {devices/lab_pin.sym} 420 -210 0 1 {name=l90 lab=ns[15:0]}
-C {devices/lab_pin.sym} 420 -180 0 1 {name=l91 lab=vss}
-C {devices/lab_pin.sym} 420 -150 0 1 {name=l92 lab=vss}
+C {devices/lab_pin.sym} 380 -180 0 0 {name=l97 lab=clkl}
+C {devices/lab_pin.sym} 420 -210 0 1 {name=l98 lab=ns[15:0]}
+C {devices/lab_pin.sym} 420 -180 0 1 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 420 -150 0 1 {name=l100 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MRD[15:0] W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 -300 0 0 {name=l93 lab=tapb[15:0]}
-C {devices/lab_pin.sym} 620 -330 0 1 {name=l94 lab=q[15:0]}
-C {devices/lab_pin.sym} 620 -300 0 1 {name=l95 lab=vss}
-C {devices/lab_pin.sym} 620 -270 0 1 {name=l96 lab=nr[15:0]}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l101 lab=tapb[15:0]}
+C {devices/lab_pin.sym} 620 -330 0 1 {name=l102 lab=q[15:0]}
+C {devices/lab_pin.sym} 620 -300 0 1 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 620 -270 0 1 {name=l104 lab=nr[15:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -180 0 0 {name=MRC[15:0] W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 -180 0 0 {name=l97 lab=clkl}
-C {devices/lab_pin.sym} 620 -210 0 1 {name=l98 lab=nr[15:0]}
-C {devices/lab_pin.sym} 620 -180 0 1 {name=l99 lab=vss}
-C {devices/lab_pin.sym} 620 -150 0 1 {name=l100 lab=vss}
+C {devices/lab_pin.sym} 580 -180 0 0 {name=l105 lab=clkl}
+C {devices/lab_pin.sym} 620 -210 0 1 {name=l106 lab=nr[15:0]}
+C {devices/lab_pin.sym} 620 -180 0 1 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 620 -150 0 1 {name=l108 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 60 0 0 {name=MKP1[15:0] W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 60 0 0 {name=l101 lab=q[15:0]}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l102 lab=vdd}
-C {devices/lab_pin.sym} 420 60 0 1 {name=l103 lab=vdd}
-C {devices/lab_pin.sym} 420 90 0 1 {name=l104 lab=qb[15:0]}
+C {devices/lab_pin.sym} 380 60 0 0 {name=l109 lab=q[15:0]}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l110 lab=vdd}
+C {devices/lab_pin.sym} 420 60 0 1 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 420 90 0 1 {name=l112 lab=qb[15:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 400 180 0 0 {name=MKN1[15:0] W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 180 0 0 {name=l105 lab=q[15:0]}
-C {devices/lab_pin.sym} 420 150 0 1 {name=l106 lab=qb[15:0]}
-C {devices/lab_pin.sym} 420 180 0 1 {name=l107 lab=vss}
-C {devices/lab_pin.sym} 420 210 0 1 {name=l108 lab=vss}
+C {devices/lab_pin.sym} 380 180 0 0 {name=l113 lab=q[15:0]}
+C {devices/lab_pin.sym} 420 150 0 1 {name=l114 lab=qb[15:0]}
+C {devices/lab_pin.sym} 420 180 0 1 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 420 210 0 1 {name=l116 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 60 0 0 {name=MKP2[15:0] W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 60 0 0 {name=l109 lab=qb[15:0]}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l110 lab=vdd}
-C {devices/lab_pin.sym} 620 60 0 1 {name=l111 lab=vdd}
-C {devices/lab_pin.sym} 620 90 0 1 {name=l112 lab=q[15:0]}
+C {devices/lab_pin.sym} 580 60 0 0 {name=l117 lab=qb[15:0]}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l118 lab=vdd}
+C {devices/lab_pin.sym} 620 60 0 1 {name=l119 lab=vdd}
+C {devices/lab_pin.sym} 620 90 0 1 {name=l120 lab=q[15:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 600 180 0 0 {name=MKN2[15:0] W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 180 0 0 {name=l113 lab=qb[15:0]}
-C {devices/lab_pin.sym} 620 150 0 1 {name=l114 lab=q[15:0]}
-C {devices/lab_pin.sym} 620 180 0 1 {name=l115 lab=vss}
-C {devices/lab_pin.sym} 620 210 0 1 {name=l116 lab=vss}
+C {devices/lab_pin.sym} 580 180 0 0 {name=l121 lab=qb[15:0]}
+C {devices/lab_pin.sym} 620 150 0 1 {name=l122 lab=q[15:0]}
+C {devices/lab_pin.sym} 620 180 0 1 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 620 210 0 1 {name=l124 lab=vss}
 T {OUTPUT STAGES} 800 -420 0 0 0.3 0.3 {}
 T {pb follows q and nb follows qb, each one inverter after the stack that pulls its input low} 800 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MAP1[15:0] W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 -300 0 0 {name=l117 lab=qb[15:0]}
-C {devices/lab_pin.sym} 920 -330 0 1 {name=l118 lab=vdd}
-C {devices/lab_pin.sym} 920 -300 0 1 {name=l119 lab=vdd}
-C {devices/lab_pin.sym} 920 -270 0 1 {name=l120 lab=pb[15:0]}
+C {devices/lab_pin.sym} 880 -300 0 0 {name=l125 lab=qb[15:0]}
+C {devices/lab_pin.sym} 920 -330 0 1 {name=l126 lab=vdd}
+C {devices/lab_pin.sym} 920 -300 0 1 {name=l127 lab=vdd}
+C {devices/lab_pin.sym} 920 -270 0 1 {name=l128 lab=pb[15:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -180 0 0 {name=MAN1[15:0] W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 -180 0 0 {name=l121 lab=qb[15:0]}
-C {devices/lab_pin.sym} 920 -210 0 1 {name=l122 lab=pb[15:0]}
-C {devices/lab_pin.sym} 920 -180 0 1 {name=l123 lab=vss}
-C {devices/lab_pin.sym} 920 -150 0 1 {name=l124 lab=vss}
+C {devices/lab_pin.sym} 880 -180 0 0 {name=l129 lab=qb[15:0]}
+C {devices/lab_pin.sym} 920 -210 0 1 {name=l130 lab=pb[15:0]}
+C {devices/lab_pin.sym} 920 -180 0 1 {name=l131 lab=vss}
+C {devices/lab_pin.sym} 920 -150 0 1 {name=l132 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 900 60 0 0 {name=MBP1[15:0] W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 60 0 0 {name=l125 lab=q[15:0]}
-C {devices/lab_pin.sym} 920 30 0 1 {name=l126 lab=vdd}
-C {devices/lab_pin.sym} 920 60 0 1 {name=l127 lab=vdd}
-C {devices/lab_pin.sym} 920 90 0 1 {name=l128 lab=nb[15:0]}
+C {devices/lab_pin.sym} 880 60 0 0 {name=l133 lab=q[15:0]}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l134 lab=vdd}
+C {devices/lab_pin.sym} 920 60 0 1 {name=l135 lab=vdd}
+C {devices/lab_pin.sym} 920 90 0 1 {name=l136 lab=nb[15:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 900 180 0 0 {name=MBN1[15:0] W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 180 0 0 {name=l129 lab=q[15:0]}
-C {devices/lab_pin.sym} 920 150 0 1 {name=l130 lab=nb[15:0]}
-C {devices/lab_pin.sym} 920 180 0 1 {name=l131 lab=vss}
-C {devices/lab_pin.sym} 920 210 0 1 {name=l132 lab=vss}
+C {devices/lab_pin.sym} 880 180 0 0 {name=l137 lab=q[15:0]}
+C {devices/lab_pin.sym} 920 150 0 1 {name=l138 lab=nb[15:0]}
+C {devices/lab_pin.sym} 920 180 0 1 {name=l139 lab=vss}
+C {devices/lab_pin.sym} 920 210 0 1 {name=l140 lab=vss}
 T {NOR: rz pulls both gates low, and the gate of the side that the bit turns off rises at its end} 1080 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -360 0 0 {name=MAP2[15:0] W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 -360 0 0 {name=l133 lab=pb[15:0]}
-C {devices/lab_pin.sym} 1120 -390 0 1 {name=l134 lab=vdd}
-C {devices/lab_pin.sym} 1120 -360 0 1 {name=l135 lab=vdd}
-C {devices/lab_pin.sym} 1120 -330 0 1 {name=l136 lab=pa[15:0]}
+C {devices/lab_pin.sym} 1080 -360 0 0 {name=l141 lab=pb[15:0]}
+C {devices/lab_pin.sym} 1120 -390 0 1 {name=l142 lab=vdd}
+C {devices/lab_pin.sym} 1120 -360 0 1 {name=l143 lab=vdd}
+C {devices/lab_pin.sym} 1120 -330 0 1 {name=l144 lab=pa[15:0]}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -260 0 0 {name=MAP3[15:0] W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 -260 0 0 {name=l137 lab=rz}
-C {devices/lab_pin.sym} 1120 -290 0 1 {name=l138 lab=pa[15:0]}
-C {devices/lab_pin.sym} 1120 -260 0 1 {name=l139 lab=vdd}
-C {devices/lab_pin.sym} 1120 -230 0 1 {name=l140 lab=dp[15:0]}
+C {devices/lab_pin.sym} 1080 -260 0 0 {name=l145 lab=rz}
+C {devices/lab_pin.sym} 1120 -290 0 1 {name=l146 lab=pa[15:0]}
+C {devices/lab_pin.sym} 1120 -260 0 1 {name=l147 lab=vdd}
+C {devices/lab_pin.sym} 1120 -230 0 1 {name=l148 lab=dp[15:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -140 0 0 {name=MAN2[15:0] W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 -140 0 0 {name=l141 lab=pb[15:0]}
-C {devices/lab_pin.sym} 1120 -170 0 1 {name=l142 lab=dp[15:0]}
-C {devices/lab_pin.sym} 1120 -140 0 1 {name=l143 lab=vss}
-C {devices/lab_pin.sym} 1120 -110 0 1 {name=l144 lab=vss}
+C {devices/lab_pin.sym} 1080 -140 0 0 {name=l149 lab=pb[15:0]}
+C {devices/lab_pin.sym} 1120 -170 0 1 {name=l150 lab=dp[15:0]}
+C {devices/lab_pin.sym} 1120 -140 0 1 {name=l151 lab=vss}
+C {devices/lab_pin.sym} 1120 -110 0 1 {name=l152 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -140 0 0 {name=MAN3[15:0] W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 -140 0 0 {name=l145 lab=rz}
-C {devices/lab_pin.sym} 1320 -170 0 1 {name=l146 lab=dp[15:0]}
-C {devices/lab_pin.sym} 1320 -140 0 1 {name=l147 lab=vss}
-C {devices/lab_pin.sym} 1320 -110 0 1 {name=l148 lab=vss}
+C {devices/lab_pin.sym} 1280 -140 0 0 {name=l153 lab=rz}
+C {devices/lab_pin.sym} 1320 -170 0 1 {name=l154 lab=dp[15:0]}
+C {devices/lab_pin.sym} 1320 -140 0 1 {name=l155 lab=vss}
+C {devices/lab_pin.sym} 1320 -110 0 1 {name=l156 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 60 0 0 {name=MBP2[15:0] W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 60 0 0 {name=l149 lab=nb[15:0]}
-C {devices/lab_pin.sym} 1120 30 0 1 {name=l150 lab=vdd}
-C {devices/lab_pin.sym} 1120 60 0 1 {name=l151 lab=vdd}
-C {devices/lab_pin.sym} 1120 90 0 1 {name=l152 lab=na[15:0]}
+C {devices/lab_pin.sym} 1080 60 0 0 {name=l157 lab=nb[15:0]}
+C {devices/lab_pin.sym} 1120 30 0 1 {name=l158 lab=vdd}
+C {devices/lab_pin.sym} 1120 60 0 1 {name=l159 lab=vdd}
+C {devices/lab_pin.sym} 1120 90 0 1 {name=l160 lab=na[15:0]}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 160 0 0 {name=MBP3[15:0] W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 160 0 0 {name=l153 lab=rz}
-C {devices/lab_pin.sym} 1120 130 0 1 {name=l154 lab=na[15:0]}
-C {devices/lab_pin.sym} 1120 160 0 1 {name=l155 lab=vdd}
-C {devices/lab_pin.sym} 1120 190 0 1 {name=l156 lab=dn[15:0]}
+C {devices/lab_pin.sym} 1080 160 0 0 {name=l161 lab=rz}
+C {devices/lab_pin.sym} 1120 130 0 1 {name=l162 lab=na[15:0]}
+C {devices/lab_pin.sym} 1120 160 0 1 {name=l163 lab=vdd}
+C {devices/lab_pin.sym} 1120 190 0 1 {name=l164 lab=dn[15:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 280 0 0 {name=MBN2[15:0] W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 280 0 0 {name=l157 lab=nb[15:0]}
-C {devices/lab_pin.sym} 1120 250 0 1 {name=l158 lab=dn[15:0]}
-C {devices/lab_pin.sym} 1120 280 0 1 {name=l159 lab=vss}
-C {devices/lab_pin.sym} 1120 310 0 1 {name=l160 lab=vss}
+C {devices/lab_pin.sym} 1080 280 0 0 {name=l165 lab=nb[15:0]}
+C {devices/lab_pin.sym} 1120 250 0 1 {name=l166 lab=dn[15:0]}
+C {devices/lab_pin.sym} 1120 280 0 1 {name=l167 lab=vss}
+C {devices/lab_pin.sym} 1120 310 0 1 {name=l168 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 280 0 0 {name=MBN3[15:0] W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 280 0 0 {name=l161 lab=rz}
-C {devices/lab_pin.sym} 1320 250 0 1 {name=l162 lab=dn[15:0]}
-C {devices/lab_pin.sym} 1320 280 0 1 {name=l163 lab=vss}
-C {devices/lab_pin.sym} 1320 310 0 1 {name=l164 lab=vss}
+C {devices/lab_pin.sym} 1280 280 0 0 {name=l169 lab=rz}
+C {devices/lab_pin.sym} 1320 250 0 1 {name=l170 lab=dn[15:0]}
+C {devices/lab_pin.sym} 1320 280 0 1 {name=l171 lab=vss}
+C {devices/lab_pin.sym} 1320 310 0 1 {name=l172 lab=vss}
 T {series pull-ups twice as wide, so a gate rises as fast as with one 1 um device} 1140 380 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1500 -300 0 0 {name=Cw_dp[15:0] value=5f}
-C {devices/lab_pin.sym} 1500 -330 0 0 {name=l165 lab=dp[15:0]}
-C {devices/lab_pin.sym} 1500 -270 0 0 {name=l166 lab=vss}
+C {devices/lab_pin.sym} 1500 -330 0 0 {name=l173 lab=dp[15:0]}
+C {devices/lab_pin.sym} 1500 -270 0 0 {name=l174 lab=vss}
 C {devices/capa.sym} 1500 60 0 0 {name=Cw_dn[15:0] value=5f}
-C {devices/lab_pin.sym} 1500 30 0 0 {name=l167 lab=dn[15:0]}
-C {devices/lab_pin.sym} 1500 90 0 0 {name=l168 lab=vss}
+C {devices/lab_pin.sym} 1500 30 0 0 {name=l175 lab=dn[15:0]}
+C {devices/lab_pin.sym} 1500 90 0 0 {name=l176 lab=vss}
 T {est. wire to the switch pair} 1520 -300 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -1600 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1600 -570 0 0 {name=p2 lab=vss}
