@@ -24,10 +24,10 @@ C {devices/lab_pin.sym} -880 -650 0 1 {name=l10 lab=x}
 C {devices/lab_pin.sym} -880 -620 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} -880 -590 0 1 {name=l12 lab=vss}
 T {holds cz empty while clk is high, against MZM} -960 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -700 -700 0 0 {name=CZ model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -700 -700 0 0 {name=CZ model=cap_mim_m3_1 W=3.7 L=3.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -700 -730 0 0 {name=l13 lab=x}
 C {devices/lab_pin.sym} -700 -670 0 0 {name=l14 lab=vss}
-T {about 32 fF: t_rz follows C/I times a trip that scales with vdd, which offsets the spread of C at slow and fast} -760 -620 0 0 0.2 0.2 {}
+T {about 35 fF: t_rz follows C/I times a trip that scales with vdd, which offsets the spread of C at slow and fast. 0.55 ns at tt leaves the transition term of the worst mismatch seed at slow under 1.5 fC} -760 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -500 -780 0 0 {name=MTP W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -520 -780 0 0 {name=l15 lab=x}
 C {devices/lab_pin.sym} -480 -810 0 1 {name=l16 lab=vdd}
