@@ -1,26 +1,26 @@
 # Sweep crossings
 
-Written by `make crossings` from build/signoff/crossings/spec/values.csv, run of 2026-12-21 on 4b2f2f4, on the schematics of bias, drivers and TIA and the merged extraction of the array.
-The run took 6.3 minutes, 13.4 CPU-minutes.
+Written by `make crossings` from build/signoff/crossings/spec/values.csv, run of 2026-12-21 on cd2d7fa, on the schematics of bias, drivers and TIA and the merged extraction of the array.
+The run took 10.1 minutes, 21.6 CPU-minutes.
 Verdict of `signoff run sweeps/crossings.toml`: SIGNOFF PASS crossings: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
 
 | Row | Unit | slow_cold | fast_hot_low_supply | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|
-| trim_range_down | % | 20.55 | 20.58 | 20.55 | 20.59 |
-| trim_range_up | % | 20.48 | 20.54 | 20.48 | 20.57 |
-| trim_step | % | 0.6531 | 0.6537 | 0.6531 | 0.654 |
-| bias_headroom | mV | 171.1 | 271.4 | 171.1 | 319.1 |
-| array_headroom | mV | 218.6 | 200 | 218.6 | 357.6 |
-| driver_skew | ps | 0.81 | 0.58 | 0.9 | 0.38 |
-| rz_start_margin | ps | 136.8 | 78.06 | 137 | 46.83 |
-| rz_end_margin | ps | 118.2 | 185.3 | 65.13 | 354.8 |
-| rz_length | ns | 0.4301 | 0.394 | 0.3772 | 0.5064 |
-| tia_phase_margin | deg | 66.44 | 70.41 | 64.09 | 74.19 |
-| cmfb_phase_margin | deg | 90.97 | 82.51 | 89.05 | 84.69 |
-| tia_headroom | mV | 71.13 | 93.37 | 70.95 | 86.5 |
-| gain_error | % |  |  | -0.174 | -0.001 |
-| gain_error_pretrim | % |  |  | -12.92 | 23.89 |
+| trim_range_down | % | 20.28 | 20.31 | 20.28 | 20.32 |
+| trim_range_up | % | 20.21 | 20.28 | 20.21 | 20.3 |
+| trim_step | % | 0.6446 | 0.6452 | 0.6446 | 0.6457 |
+| bias_headroom | mV | 169.6 | 269.7 | 169.6 | 321.4 |
+| array_headroom | mV | 216.6 | 199.4 | 216.6 | 355.3 |
+| driver_skew | ps | 0.78 | 0.58 | 0.78 | 0.39 |
+| rz_start_margin | ps | 136.6 | 77.98 | 136.7 | 46.82 |
+| rz_end_margin | ps | 263.7 | 304.9 | 198.8 | 500 |
+| rz_length | ns | 0.5754 | 0.5135 | 0.5106 | 0.6516 |
+| tia_phase_margin | deg | 66.44 | 70.39 | 64.09 | 74.17 |
+| cmfb_phase_margin | deg | 90.9 | 82.44 | 88.99 | 84.62 |
+| tia_headroom | mV | 71.13 | 93.38 | 70.96 | 86.5 |
+| gain_error | % |  |  | -0.192 | -0.16 |
+| gain_error_pretrim | % |  |  | -13.76 | 23.31 |
 
 Netlist: schematic. A cell with a count gives the least and greatest of that many samples.
 
-signoff's netlist column reads schematic because bias, drivers and TIA come from their schematics; every bench that holds the array ran its merged extraction. At the two passive crossings the gain error after trim is -0.174% at ss_low_rc and -0.001% at ff_high_rc, 0.326 and 0.499 points inside ±0.5%. The pre-trim error of the clocked full scale is -12.92% at ss_low_rc (code 54) and +23.89% at ff_high_rc (code 2), 4.08 points inside the trim's reach of -17.0% and 1.91 points inside its reach of +25.8%.
+signoff's netlist column reads schematic because bias, drivers and TIA come from their schematics; every bench that holds the array ran its merged extraction. At the two passive crossings the gain error after trim is -0.192% at ss_low_rc and -0.160% at ff_high_rc, 0.308 and 0.340 points inside ±0.5%. The pre-trim error of the clocked full scale is -13.76% at ss_low_rc (code 56) and +23.31% at ff_high_rc (code 2), 3.24 and 2.49 points inside the trim's reach of -17.0% to +25.8%. With the base of 123 units the trim rows of this run give a reach of -16.81% at ss_low_rc and +25.50% at ff_high_rc, which leaves 3.05 and 2.19 points.
