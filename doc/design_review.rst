@@ -5,7 +5,8 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
 cases through it by hand and reported only faults that they could show. A second reading of the
 plan and the specification added S1 to S4. After the first cut, a review of the revised plan, the
 first cut's netlists and results and a trial synthesis of the RTL added R10 to R17. R11, R13, R14 and R17
-concern the model and the logic flow. The table keeps each case, its severity, what was done
+concern the model and the logic flow. A review of the return to both-on and of the carry-save loop added
+R18 to R21. The table keeps each case, its severity, what was done
 about it and the test or run that covers it. Runs are named by their bench and corner. Figures before the CI run of 2026-12-21 on ce6b9db
 come from the array's schematic, later ones from its merged extraction.
 
@@ -184,3 +185,37 @@ come from the array's schematic, later ones from its merged extraction.
      - ``tests/test_ciff.py`` (NTF, stability, SQNR), the logic bench's bit-exact vectors, and bench
        ``flow``, where the stock flow's ripple adders still miss setup at ss_n40C_1v60
        (doc/notes/35-flow-setup.md).
+   * - R18
+     - A pulse timed by gate delays is about 1.6 times its typical length at ss, 1.62 V and 0 C,
+       and the full scale that it takes moves the low passive crossing to -18.6% of pre-trim error,
+       past the trim's reach of -17.0%.
+     - serious
+     - The pulse is timed by 80 uA (a mirror of ibrz) charging a 35 fF cap_mim_m3_1 capacitor to the
+       trip of an inverter, which follows vdd and offsets the capacitor's spread. The base of the
+       trim is 123 units and MREF 52, which raise the unit current for the pulse's share.
+     - Bench ``drivers`` at every corner prints t_rz and both margins (rows ``rz_length``,
+       ``rz_start_margin``, ``rz_end_margin``). ``make crossings`` (doc/runs/crossings.md) runs
+       fullscale at both passive crossings. doc/notes/37-rz-pulse-spread.md.
+   * - R19
+     - Each tap's charge now holds I_k t_rz, about 200 fC over the taps, so the transition term q
+       that decides the SNDR row is under 1% of the charges it would be formed from.
+     - serious
+     - q is measured directly as the difference of patterns 0101 and 0011, and the four charges of
+       each tap are split to match it.
+     - ``tests/test_blocks.py`` recovers a planted 1.5 fC term within 0.2 fC. The model's
+       transient settings against reltol 1e-5 (doc/runs/model_checks.md). The model's q beside the
+       isi bench under mismatch (``make isi-mismatch``, doc/runs/isi_mismatch.md).
+   * - R20
+     - A carry-save pair shifted right loses its wrap and can flip the sign of a state.
+     - serious
+     - No carry-save pair is shifted right.
+     - Belongs to the carry-save loop, which is not built yet. Its row, flow_setup_slack, stays in
+       signoff/pending.
+   * - R21
+     - No DC solution sees t_rz, so a code chosen from the DC sweep alone is about six steps low, and
+       the half-scale check of the isi bench misses by the loss.
+     - minor
+     - The fullscale bench rescales its DC sweep by the clocked ratio of a short transient of bias,
+       drivers and array, and moves the code once more if the whole DAC's transient shows another
+       closer. The half-scale check holds against the clocked full scale of patterns 1111 and 0000.
+     - Bench ``fullscale`` at every corner. ``make isi-checks`` (doc/isi_checks.md).
