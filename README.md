@@ -8,11 +8,13 @@ furtapstim is an on-die test stimulus DAC for SoCs that carry 12-bit, 100 MHz mo
  trim[5:0] --> thermometer decoder -------------------------------------|-- trim_on[62:0]
  clk -------------------------------------------------------------------|------------+
                                                                        v            v
-                                                   fts_drivers: 16 latch drivers, transparent while clk is low
+                                                   fts_drivers: 16 latch drivers, transparent while clk is low,
+                                                   both switches of every tap on for 0.57 ns at each falling edge
                                                                        | dp[15:0], dn[15:0]
  iref 10 uA --> fts_bias --vbp, vbc (filtered)--> fts_array: 16 taps, 276 units of 1 uA
  trim_on ----->    |                                 | sump          | sumn
  settle ------>    +--ibtia-->  fts_tia: two-stage Miller TIA, CT CMFB, R_f || C_f, R_c to ground
+                   +--ibrz--> fts_drivers (pulse timer)
  vcm ----------------------------> (output common mode)                --> outp, outn, 10 pF each
 ```
 

@@ -49,10 +49,18 @@ The 16 taps carry 1, 3, 7, 13, 20, 27, 32, 35, 35, 32, 27, 20, 13, 7, 3 and 1 un
 
 | Block | Devices | Main choices |
 |---|---|---|
-| fts_bias | 146 MOSFETs | 10 uA reference, 120-unit base and 63 thermometer units of 65 nA, each behind one switch driven by a trim line of fts_stim, cascoded replica for vbp, pseudo-resistor and 22.5 pF filter with settle bypass, 10 uA to the TIA, start-up device on the NMOS gate bus |
+| fts_bias | 147 MOSFETs | 10 uA reference into 52 units, 123-unit base and 63 thermometer units, each behind one switch driven by a trim line of fts_stim, cascoded replica for vbp, pseudo-resistor and 22.5 pF filter with settle bypass, 10 uA to the TIA and 10 uA (ibrz) to the drivers' pulse timer, start-up device on the NMOS gate bus |
 | fts_array | 64 MOSFETs (schematic), 276 unit sources and 88 dummies drawn | pfet_01v8 unit sources 4/8 per unit in a common centroid, one lvt cascode and one lvt switch pair a tap, drawn by layout/fts_array.tcl |
-| fts_drivers | 290 MOSFETs | latch transparent while clk is low with symmetric set and reset stacks, buffers that pull down 2.5 times harder than up, so dp and dn cross low |
+| fts_drivers | 370 MOSFETs, one MIM capacitor | one return-to-both-on pulse timed by 80 uA charging 35 fF, latches transparent while clk is low behind a NOR that shuts them straight from the rising clock, NOR output stages that hold both switch gates low during the pulse |
 | fts_tia | 35 devices | lvt PMOS input pair at 400 uA, NMOS loads 160/2, NMOS common-source second stage, CMFB on the second-stage PMOS loads, 10 pF Miller capacitors, R_f 2.5 kohm and R_c 1.7 kohm of res_high_po, C_f 21 pF |
+
+## Drivers
+
+At every falling clock edge fts_drivers pulls both switch gates of every tap low for t_rz, so both PMOS switches conduct and each carries about half of the tap's current. At the end of the pulse the gate of the side that the new bit turns off rises. Every tap therefore makes the same two moves in every cycle, from its old state to both-on and from both-on to its new state. The charge of each move depends on one bit only, so the switching error becomes gain, offset and a one-cycle FIR term, and the threshold mismatch of a switch pair no longer leaves a charge that follows the stream's edge density.
+
+The pulse starts when clk falls and ends when a 35 fF cap_mim_m3_1 capacitor, charged by 80 uA mirrored from the 10 uA that fts_bias sinks at ibrz, reaches the trip of an inverter. The trip follows vdd, which offsets the capacitor's spread at the slow and fast corners, where high capacitance comes with 1.62 V and low capacitance with 1.98 V. Each tap's latch is transparent while clk is low. It opens two inverter stages after the falling edge, as the pulse rises, and shuts straight from the rising edge, before the tap register's new outputs arrive. Its outputs reach the switch gates through NOR stages whose other input is the pulse.
+
+The pulse takes about 3.6% of the full scale at tt. The unit current is raised for it through the reference mirror and the trim's base, not through R_f, which would add noise. The drivers bench (benches/drivers.sp, every tap toggling every cycle, the array and bias as the load) prints t_rz, the margin by which the pulse is up before any latch output leaves its rail and the margin by which it ends after the last latch output has settled, the least over the taps, and the skew of the switch drive.
 
 ## Results
 
@@ -163,7 +171,7 @@ The DAC's transistor benches simulate this merged extraction. Its first version 
 
 ## Trim
 
-The trim current is 120 base units plus one of 63 thermometer units for each code, each unit behind its own switch on one trim line of fts_stim, against a reference of 153.5 units, so code 0 gives -20.7% and code 63 gives +20.7% of the middle value in steps of 0.65%. The fullscale bench picks the code at each corner from a DC sweep of the array current and one static full-scale point, then moves it by the gain of a transient at that code if that would bring it closer.
+The trim current is 123 base units plus one of 63 thermometer units for each code, each unit behind its own switch on one trim line of fts_stim. The middle value, the mean of codes 31 and 32, is 154.5 units, so code 0 gives -20.4% and code 63 gives +20.4% of the middle value in steps of 0.65%. The drivers' pulse takes about 3.6% of the full scale at tt, which no DC solution sees, so the fullscale bench picks the code at each corner from a DC sweep of the array current and one static full-scale point, scaled by the clocked ratio of a 17-cycle transient of bias, drivers and array with every tap on one side. It then runs the whole DAC at that code and moves the code once more if the measured gain shows another code closer.
 
 ![Trim](trim.png)
 
