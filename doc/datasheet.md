@@ -175,7 +175,7 @@ The trim current is 123 base units plus one of 63 thermometer units for each cod
 
 ![Trim](trim.png)
 
-With 300 mismatch samples at each corner (`make trim-mismatch`, doc/runs/trim_mismatch.md, schematic, trim lines from the code) the range is at least 20.60% down and 20.49% up, and the largest step is 0.679%, against 20% and 0.7%.
+With 300 mismatch samples at each corner (`make trim-mismatch`, doc/runs/trim_mismatch.md, schematic, trim lines from the code) the range is at least 20.19% down and 20.11% up, and the largest step is 0.667%, against 20% and 0.7% (run of 2026-12-21 on 39a4624, with the 123-unit base).
 
 ## Crossings
 
