@@ -21,6 +21,8 @@ def read_figures(table):
 
 
 def main(config, record, jobs="3"):
+    # The commit is read before the run, since the tree may move on while it runs.
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
     started, before = time.time(), os.times()
     done = subprocess.run(["signoff", "sim", config, *BENCHES, "--corner", "tt", "--out", str(OUT), "-j", jobs])
     after = os.times()
@@ -29,7 +31,6 @@ def main(config, record, jobs="3"):
 
     values = read_figures(OUT / "spec" / "values.csv")
     verdict = "met" if done.returncode == 0 and all(row in values for row in ROWS) else "failed"
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
     cells = [datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M"), commit or "unknown",
              *(values.get(row, "none") for row in ROWS), verdict, f"{wall:.1f}", f"{cpu:.1f}"]
     with open(record, "a") as handle:
