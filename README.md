@@ -78,6 +78,7 @@ Sweeps that are too long for CI are make targets whose results are written to do
 | `make crossings` | each block's shortest bench at slow and cold, fast and hot at 1.62 V, and passives against transistors, with fullscale at the two passive crossings | doc/runs/crossings.md |
 | `make trim-mismatch` | the trim bench with 300 mismatch samples at each corner | doc/runs/trim_mismatch.md |
 | `make isi-checks` | the checks of the ISI measurement (null, reltol, half scale) at tt | doc/isi_checks.md |
+| `make isi-mismatch` | the isi bench with 20 mismatch samples at tt and 6 at slow and fast, and the model bench at two seeds of each corner | doc/runs/isi_mismatch.md |
 | `make layout-plot` | the picture of the drawn array | doc/fts_array_layout.png |
 | `make flow`, `make flow-plot` | the stock OpenROAD flow of fts_stim by itself, and the picture of its routed design | build/flow, doc/fts_stim_routed.png |
 | `make plots` | the datasheet's curves from the last `signoff run` | doc/*.png |
