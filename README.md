@@ -20,26 +20,26 @@ furtapstim is an on-die test stimulus DAC for SoCs that carry 12-bit, 100 MHz mo
 
 ## Results
 
-All figures come from the CI run of 2026-12-21 on a clean clone of b33c0ce (`.ci/run`, which printed 108.9 CPU-minutes and 16.2 minutes of wall time; see below). Every figure is the same as in the CI runs on fdeca99 and 92eadd7. The DAC's rows (`signoff run signoff/furtapstim.toml`) simulate fts_bias, fts_drivers and fts_tia from their schematics (kit devices with junction areas and estimated wire loads) and the array from the merged extraction of its layout. The model's rows come from fts_dac_model with parameters from block simulations of those same netlists at each corner and mismatch seed. The array's own row (`signoff run signoff/fts_array.toml`) is from its extraction alone. Noise is a `.noise` estimate. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). The last line of the DAC's run is SIGNOFF OPEN: the two rows that fail are on the pending list.
+All figures come from the CI run of 2026-12-21 on a clean clone of d46e9ae (`.ci/run`, which printed 135.8 CPU-minutes and 19.8 minutes of wall time; see below). The DAC's rows (`signoff run signoff/furtapstim.toml`) simulate fts_bias, fts_drivers and fts_tia from their schematics (kit devices with junction areas and estimated wire loads) and the array from the merged extraction of its layout. The model's rows come from fts_dac_model with parameters from block simulations of those same netlists at each corner and mismatch seed. The array's own row (`signoff run signoff/fts_array.toml`) is from its extraction alone. Noise is a `.noise` estimate. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). The last line of the DAC's run is SIGNOFF OPEN: the two rows that fail are on the pending list.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Full-scale error after trim, whole DAC with its logic | +-0.5% | 0.247% (code 27) | 0.257% (code 13) | 0.216% (code 44) | met, extracted array |
-| Full-scale error at the middle code | reported | +3.31% | +14.12% | -7.51% | reported |
-| Trim range down, least of 20 mismatch samples | at least 20% | 20.68% | 20.64% | 20.69% | met, extracted array |
-| Trim range up, least of 20 mismatch samples | at least 20% | 20.64% | 20.57% | 20.66% | met, extracted array |
-| Largest trim step of 20 mismatch samples | at most 0.7% | 0.675% | 0.674% | 0.673% | met, extracted array |
-| ISI, 0101 against 0011 | at most 0.02% FS | 0.0066% | 0.0029% | 0.0080% | met, extracted array |
-| In-band output noise, 1 kHz to 390 kHz (.noise estimate) | at most 20 uV | 17.2 uV | 17.2 uV | 18.6 uV | met, extracted array |
-| TIA differential phase margin | at least 55 deg | 68.6 deg | 69.5 deg | 68.5 deg | met, extracted array |
-| CMFB phase margin | at least 50 deg | 87.0 deg | 93.6 deg | 80.3 deg | met, extracted array |
-| Start-up common-mode error (zero, outputs high, late inputs) | at most 20 mV | 1.22, 1.22, 1.21 mV | 1.15, 1.15, 1.33 mV | 1.47, 1.47, 1.52 mV | met, extracted array |
-| In-band SNDR of the whole DAC, -3 dBFS tone | at least 74 dB | 79.7 dB | | | met, extracted array |
-| Power of the analog blocks and drivers | at most 4 mW | 2.58 mW | | | met, extracted array |
-| SNDR, -3 dBFS tone, worst of 20 mismatch seeds | at least 74 dB | 68.3 dB | 66.2 dB | 70.8 dB | not met, model (pending) |
-| SNDR stretch, worst of 20 seeds | at least 80 dB | 68.3 dB | 66.2 dB | 70.8 dB | stretch, model |
-| FIR stopband of the measured tap currents, worst of 20 seeds | at least 50 dB | 47.02 dB | 46.99 dB | 47.13 dB | stretch, model |
-| Model against transistors, mean over a 200-cycle ramp | at most 0.5% FS | 0.094% | 0.141% | 0.055% | met, model and extracted array |
+| Full-scale error after trim, whole DAC with its logic | +-0.5% | -0.295% (code 26) | -0.322% (code 12) | -0.197% (code 43) | met, extracted array |
+| Full-scale error at the middle code, clocked | reported | +3.37% | +13.98% | -7.09% | reported |
+| Trim range down, least of 20 mismatch samples | at least 20% | 20.25% | 20.21% | 20.27% | met, extracted array |
+| Trim range up, least of 20 mismatch samples | at least 20% | 20.23% | 20.15% | 20.25% | met, extracted array |
+| Largest trim step of 20 mismatch samples | at most 0.7% | 0.664% | 0.664% | 0.661% | met, extracted array |
+| ISI, 0101 against 0011 | at most 0.02% FS | 0.0066% | 0.0045% | 0.0072% | met, extracted array |
+| In-band output noise, 1 kHz to 390 kHz (.noise estimate) | at most 20 uV | 17.3 uV | 17.2 uV | 18.6 uV | met, extracted array |
+| TIA differential phase margin | at least 55 deg | 68.7 deg | 69.7 deg | 68.5 deg | met, extracted array |
+| CMFB phase margin | at least 50 deg | 86.6 deg | 93.1 deg | 79.9 deg | met, extracted array |
+| Start-up common-mode error (zero, outputs high, late inputs) | at most 20 mV | 1.70, 1.70, 1.69 mV | 1.55, 1.55, 1.84 mV | 2.02, 2.02, 2.10 mV | met, extracted array |
+| In-band SNDR of the whole DAC, -3 dBFS tone | at least 74 dB | 81.7 dB | | | met, extracted array |
+| Power of the analog blocks and drivers | at most 4 mW | 2.89 mW | | | met, extracted array |
+| SNDR, -3 dBFS tone, worst of 20 mismatch seeds | at least 74 dB | 75.9 dB | 75.9 dB | 76.1 dB | met, model |
+| SNDR stretch, worst of 20 seeds | at least 80 dB | 75.9 dB | 75.9 dB | 76.1 dB | stretch, model |
+| FIR stopband of the measured tap currents, worst of 20 seeds | at least 50 dB | 47.11 dB | 47.07 dB | 47.24 dB | stretch, model |
+| Model against transistors, mean over a 200-cycle ramp | at most 0.5% FS | 0.282% | 0.093% | 1.504% | not met at fast (pending) |
 | Logic bench failures | 0 | 0 | | | met, Icarus |
 | Unknown outputs after reset | 0 | 0 | | | met, Icarus |
 | Violations of the routed fts_stim | 0 | 0 | | | met, OpenROAD |
@@ -47,14 +47,16 @@ All figures come from the CI run of 2026-12-21 on a clean clone of b33c0ce (`.ci
 | Hold slack, worst of ff_n40C_1v95 and ff_100C_1v95, 5% derate | at least 0 | 0.14 ns | | | met, OpenROAD |
 | FIR stopband of the drawn array's tap currents (own row) | at least 47.4 dB | 48.39 dB | 48.39 dB | 48.39 dB | met, extracted |
 
-The project's own rows hold the headroom of each block's tightest device (222 mV array, 175 mV bias, 73 mV TIA, all at slow) and the drivers' rise-to-fall skew (1.68 ps at slow against a 4 ps share). The array's configuration is DRC clean in Magic and KLayout, matches in LVS, and catches its planted layout fault. The three planted faults of the DAC's configuration (the TIA's Miller capacitors, the TIA's first-stage loads, a shift in the modulator) are all caught.
+The project's own rows hold the headroom of each block's tightest device (217 mV array, 170 mV bias, 71 mV TIA, all at slow), the drivers' rise-to-fall skew (0.79 ps at slow against a 4 ps share) and the margins of the return-to-both-on pulse: it is up at least 47 ps before any latch output moves (fast) and ends at least 333 ps after the last one settles (slow), with t_rz of 0.57 ns at tt, 0.65 ns at slow and 0.53 ns at fast. The array's configuration is DRC clean in Magic and KLayout, matches in LVS, and catches its planted layout fault. The four planted faults of the DAC's configuration (the TIA's Miller capacitors, the TIA's first-stage loads, a shift in the modulator, the driver latches opened before the pulse) are all caught.
 
-Two rows are not met, each after three recorded attempts:
+The drivers return every tap to both-on at each falling clock edge, so the threshold mismatch of a switch pair no longer leaves a charge that follows the stream's edge density (doc/datasheet.md, Drivers). Over 20 mismatch seeds the model's worst SNDR rose from 68.3, 66.2 and 70.8 dB at tt, slow and fast to 75.9, 75.9 and 76.1 dB, and the tone on transistors from 79.7 to 81.7 dB (doc/notes/41-tone-isi-before-after.md). The pulse takes about 3.7% of the full scale, which the unit current makes up.
 
-- **Model SNDR under mismatch.** Threshold mismatch between the two switches of a tap moves their common node c at every edge, so each pulse leaves a net charge of 2 C_c dV_c whatever its direction. Without mismatch the model reads 82.5 dB at tt, and with it 66 to 84 dB. The isi bench on transistors with 6 mismatch samples confirms the effect (0.0031 to 0.0262% FS against 0.0066% without mismatch). Driver edges, switch width and the switch's body tie were tried (doc/notes/34-mismatch-isi.md). Constant-rate switching would remove it and was not attempted.
-- **Setup slack of fts_stim at ss_n40C_1v60.** The stock flow maps every adder to a ripple chain of full adders of 1.0 to 1.35 ns each at that library. Prefix adders with a quantizer on truncated states reached -1.07 ns (and +0.30 ns at ss_100C_1v60) but were not merged, because their flow and simulation cost would take CI further past its budget (doc/notes/35-flow-setup.md).
+Two rows are not met:
 
-On the array's schematic the tone read 90.8 dB and the ISI 0.0028% at tt (`signoff sim` runs before the extraction went in). Outside CI, the crossings (doc/runs/crossings.md), the 300-sample trim run (doc/runs/trim_mismatch.md) and the checks of the ISI measurement (doc/isi_checks.md) all met their rows, on the array's schematic, and the checks of the model's block simulations are in doc/runs/model_checks.md. The datasheet (doc/datasheet.md) has the ports, the operation, the model and every row with its source.
+- **Model against transistors at fast.** The model's held-tap charges, taken from each tap's flip and flip-back windows, put the pulse's loss at 7.5% of full scale at fast where the whole DAC loses 3.4%, so the model reads 1.50% FS low over the ramp. A direct measure of the held charges from all-ones and all-zeros patterns is the planned fix, after one recorded attempt (doc/notes/40-model-agreement-fast.md).
+- **Setup slack of fts_stim at ss_n40C_1v60**, after three recorded attempts. The stock flow maps every adder to a ripple chain of full adders of 1.0 to 1.35 ns each at that library (doc/notes/35-flow-setup.md). The carry-save loop that the plan now holds is not built yet.
+
+Outside CI, the crossings (doc/runs/crossings.md), the 300-sample trim run (doc/runs/trim_mismatch.md), the checks of the ISI measurement (doc/isi_checks.md) and the isi bench under mismatch (doc/runs/isi_mismatch.md, at most 0.0124% FS over 32 samples) all met their rows with the return-to-both-on drivers, and the checks of the model's block simulations are in doc/runs/model_checks.md. The datasheet (doc/datasheet.md) has the ports, the operation, the model and every row with its source.
 
 ![Tone](doc/tone.png)
 
@@ -118,24 +120,22 @@ fts_stim takes clk, rst_n, mode (DC, ramp, sine or pattern), the stimulus settin
 
 ## Bench times
 
-`.ci/run` prints its CPU-minutes and wall time, and after each configuration the wall time of every run from the run folders (`python3 -m furtapstim.runtimes build/signoff/NAME/spec`). The table below is from the CI run of 2026-12-21 on a clean clone of b33c0ce, on an 8-core machine that ran one run a core (the flow on two threads). The whole run took 108.9 CPU-minutes and 16.2 minutes of wall time, against the 150 and 30 that CI must keep. The runs add up to 104.7 minutes, the flow used 13.7 CPU-minutes, and the build and the unit tests took about 2 minutes.
+`.ci/run` prints its CPU-minutes and wall time, and after each configuration the wall time of every run from the run folders (`python3 -m furtapstim.runtimes build/signoff/NAME/spec`). The table below is from the CI run of 2026-12-21 on a clean clone of d46e9ae, on an 8-core machine that ran one run a core (the flow on two threads). The whole run took 135.8 CPU-minutes and 19.8 minutes of wall time. The runs add up to 131.5 minutes, and the build and the unit tests took about 2 minutes.
 
 | Bench | Runs | Sum of runs | Longest run | What one run simulates |
 |---|---|---|---|---|
-| model | 60 | 22.6 min | 28 s | DC sweep, AC and `.noise` of bias, array and TIA, a 28-cycle edge transient with the drivers, and 2^16 cycles of fts_dac_model |
-| startup | 3 | 18.7 min | 6.4 min | three whole-DAC starts of 3 to 4 us with the stimulus in reset, and two DC points |
-| fullscale | 3 | 16.3 min | 5.9 min | 64 DC points, two static points, two 262-cycle whole-DAC transients |
-| tone | 1 | 13.1 min | 13.1 min | 1140 cycles of the whole DAC with its logic |
-| isi | 3 | 12.3 min | 4.2 min | two 77-cycle whole-DAC transients at reltol 1e-4 |
-| agree | 3 | 9.7 min | 3.6 min | the model's block simulations and a 262-cycle whole-DAC ramp |
-| flow | 1 | 8.5 min (13.7 CPU-minutes) | 8.5 min | the stock OpenROAD flow of fts_stim and its timing at four libraries |
-| trim | 63 | 1.8 min | 2 s | bias and array, 64 DC points |
-| drivers | 3 | 1.2 min | 25 s | 6 cycles of drivers, array and bias at a 10 ps step |
-| noise, logic, stability, array_dc | 10 | 32 s | 10 s | `.noise`, the logic bench and reset test in Icarus, AC and DC points |
-| fts_array | 3 | 31 s | 10 s | the array_fir bench of the drawn array's configuration, whose DRC, LVS, extraction, row and fault took 54 s in all |
+| model | 60 | 32.9 min | 41 s | DC sweep, AC and `.noise` of bias, array and TIA, a 41-cycle edge transient with the drivers, and 2^16 cycles of fts_dac_model |
+| startup | 3 | 24.4 min | 8.8 min | three whole-DAC starts of 3 to 4 us with the stimulus in reset, and two DC points |
+| fullscale | 3 | 19.8 min | 7.0 min | 64 DC points, two static points, a 17-cycle transient of bias, drivers and array, two 262-cycle whole-DAC transients |
+| tone | 1 | 15.5 min | 15.5 min | 1140 cycles of the whole DAC with its logic |
+| isi | 3 | 15.1 min | 5.1 min | two 77-cycle whole-DAC transients at reltol 1e-4 |
+| agree | 3 | 12.1 min | 4.6 min | the model's block simulations and a 262-cycle whole-DAC ramp |
+| flow | 1 | 7.7 min | 7.7 min | the stock OpenROAD flow of fts_stim and its timing at four libraries |
+| trim | 63 | 1.5 min | 2 s | bias and array, 64 DC points |
+| drivers | 3 | 1.4 min | 29 s | 6 cycles of drivers, array and bias at a 10 ps step |
+| noise, logic, stability, array_dc | 10 | 33 s | 9 s | `.noise`, the logic bench and reset test in Icarus, AC and DC points |
+| fts_array | 3 | 31 s | 11 s | the array_fir bench of the drawn array's configuration, whose DRC, LVS, extraction, row and fault took 58 s in all |
 
-The model's 60 runs took 22.6 s on average, against the 30 s that the plan allows a run, and one run at tt alone took 18 s (11 s of it in the edge transient, 4 s in the static run, 2 s in fts_dac_model).
+The return-to-both-on drivers hold 370 MOSFETs against 290, and every tap's gates now move twice in every cycle, so each whole-DAC cycle and each model run cost more. The model's runs took 33 s on average, against the 30 s that the plan allows a run. The fullscale bench now takes its clocked ratio from a short transient instead of a first pair of whole-DAC transients, so it runs the whole DAC twice a corner unless the measured gain shows another code closer, which no corner needed in this run. An earlier CI run of the same benches on fbb8611, started while other runs were ending on the machine, printed 172.4 CPU-minutes and 24.8 minutes.
 
-The locked rows now list the longest benches first, and signoff starts the runs in that order, so the tone starts at once and the wall time fell from 19.3 to 16.2 minutes. A clean-clone CI run of 92eadd7 on the same machine, with the rows in their old order, printed 99.4 CPU-minutes and 19.3 minutes of wall time, and every figure of the two runs is the same. The new order runs the heavy whole-DAC transients side by side, and the runs took 14% longer in all (104.7 minutes against 92.1), so the CPU time rose from 99.4 to 108.9 minutes.
-
-92eadd7 printed 165.4 CPU-minutes on the machine of the previous CI runs, and 280.2 on one whose cores were about 1.7 times slower. The plan therefore holds a run to 110 CPU-minutes on a machine that prints 165 for 92eadd7, which is 66 CPU-minutes on this one. That bound is not met yet and stands in signoff/pending as `ci_budget`. The benches are cut together with the return-to-both-on drivers, which change the cost of every whole-DAC transient.
+92eadd7 printed 165.4 CPU-minutes on the machine of the previous CI runs, 280.2 on one whose cores were about 1.7 times slower, and 99.4 on this one. The plan holds a run to 110 CPU-minutes on a machine that prints 165 for 92eadd7, which is 66 CPU-minutes on this one. The wall time holds its bound of 30 minutes, but the CPU time does not, and it stands in signoff/pending as `ci_budget`.
