@@ -182,4 +182,4 @@ With 300 mismatch samples at each corner (`make trim-mismatch`, doc/runs/trim_mi
 
 ## Crossings
 
-Each block's shortest bench ran once at the crossings of the specification's ranges (`make crossings`, doc/runs/crossings.md, schematic): ss at 1.62 V and 0 C, ff at 1.62 V and 100 C, ss with low resistors and capacitors, and ff with high resistors and capacitors. Every row held. The full scale needs the widest trim at ff with high resistors, where the middle code is 24.2% high and code 2 of 63 is chosen (gain error -0.030%). At ss with low resistors the middle code is 14.8% low, code 58 is chosen and the gain error after trim is 0.029%.
+Each block's shortest bench ran once at the crossings of the specification's ranges (`make crossings`, doc/runs/crossings.md, run of 2026-12-21 on cd2d7fa, schematics of bias, drivers and TIA with the merged extraction of the array): ss at 1.62 V and 0 C, ff at 1.62 V and 100 C, ss with low resistors and capacitors, and ff with high resistors and capacitors. Every row held, the pulse's margins included (t_rz from 0.51 to 0.65 ns). The full scale needs the widest trim at ff with high resistors, where the clocked middle code is 23.3% high and code 2 of 63 is chosen (gain error -0.160%). At ss with low resistors it is 13.8% low, code 56 is chosen and the gain error after trim is -0.192%. Both lie inside the trim's reach of -16.8% to +25.5% in that run, by 3.0 and 2.2 points.
