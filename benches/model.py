@@ -50,6 +50,8 @@ def main():
     print(f"second_pole_mhz = {parameters['poles'][1] / 1e6:.2f}")
     print(f"pole_fit_rms = {residual:.4f}")
     print(f"net_charge_fc = {transition * 1e15:.3f}")
+    held = np.sum(parameters["charge_00"] - parameters["charge_11"])
+    print(f"held_loss_pct = {100 * held / (parameters['period'] * weights.sum()):.3f}")
     print(f"noise_uv = {parameters['noise_inband'] * 1e6:.2f}")
 
 

@@ -15,22 +15,38 @@ CLOCK_FALL = 7.55e-9         # both-on pulse from the falling clock edge, mid-ed
 # still transparent latches.
 TAP_CHANGE = 5.5e-9
 WINDOW_LEAD = 2.5e-9         # charge window opens this long before the falling clock edge
-REFERENCE_CYCLE = 0
-FIRST_FLIP_CYCLE = REFERENCE_CYCLE + 1
-# Then every tap toggles at once: each cycle (pattern 0101) and every other cycle
-# (pattern 0011). The fast pattern's mean is taken over its last period, after one
-# that lets it settle. The slow one needs no lead, since the taps are toggling already.
-FAST_CYCLES = tuple(range(FIRST_FLIP_CYCLE + 2 * TAPS, FIRST_FLIP_CYCLE + 2 * TAPS + 4))
+# The edge transient is three runs of one deck, each from its own operating point.
+# Two hold every tap at 0 and at 1, so that their outputs start settled: a step of the
+# whole scale leaves a tail of the TIA's 58 ns pole on the summing nodes that is still
+# 1% of the current 12 cycles later. The third starts from the reset pattern, whose
+# taps alternate, and toggles every tap in the same cycles, so its output stays near
+# mid-scale: each cycle (pattern 0101), then every other cycle (pattern 0011).
+HELD_RUNS = ("zeros", "ones")
+HOLD_WINDOW = (2, 2)          # (first cycle, number of cycles): the pulses of two cycles settle first
+PATTERN_LEAD = 2
+FAST_CYCLES = tuple(range(PATTERN_LEAD, PATTERN_LEAD + 4))
 SLOW_CYCLES = (FAST_CYCLES[-1] + 1, FAST_CYCLES[-1] + 3)
-FAST_WINDOW = (FAST_CYCLES[-2], 2)      # first cycle and length
+# The fast pattern's mean is taken over its last period, after one that lets it
+# settle. The slow one needs no lead, since the taps are toggling already.
+FAST_WINDOW = (FAST_CYCLES[-2], 2)
 SLOW_WINDOW = (SLOW_CYCLES[0], 4)
-# The run ends just after the last window.
-STOP_TIME = (SLOW_WINDOW[0] + SLOW_WINDOW[1]) * PERIOD + CLOCK_FALL - WINDOW_LEAD + 0.5e-9
+RUN_WINDOWS = {"zeros": [HOLD_WINDOW], "ones": [HOLD_WINDOW], "patterns": [FAST_WINDOW, SLOW_WINDOW]}
+
+
+def stop_time(run):
+    """Each run ends just after its last window."""
+    first, cycles = RUN_WINDOWS[run][-1]
+    return (first + cycles) * PERIOD + CLOCK_FALL - WINDOW_LEAD + 0.5e-9
+
+
 BAND_LOW = 1e3
 BAND_EDGE = 390625.0
 # The closed loop has a complex pair near 25 MHz that two real poles cannot
 # follow, so the fit stops at 10 MHz, where the RC pole and the pair's delay show.
 AC_FIT_TOP = 10e6
+# Points of the DC sweep: the reset pattern, its 16 single flips, every tap at 0 and at 1
+ALL_ZEROS, ALL_ONES = TAPS + 1, TAPS + 2
+SWEEP_POINTS = TAPS + 3
 # The tap pins change while the latches are shut, so their edges need no kit buffer.
 TAP_DRIVE_OHMS = 50
 
@@ -40,40 +56,20 @@ class BlockError(RuntimeError):
 
 
 # EDGE SCHEDULE
-# Every tap passes through both-on at every falling clock edge, so each window holds
-# a charge of all 16 taps. The reference cycle holds the reset pattern. Then tap k
-# flips alone at cycle 1 + 2k and flips back in the next cycle, and each of those
-# windows less the reference gives one charge difference of that tap to about 1 fC.
-# The transition term is about a femtocoulomb, so its sum over the taps is
-# taken from two patterns of equal density that differ only in their rate of toggles.
-
-
-def flip_cycles(tap):
-    return FIRST_FLIP_CYCLE + 2 * tap, FIRST_FLIP_CYCLE + 2 * tap + 1
+# Every tap passes through both-on at every falling clock edge, so each cycle holds a
+# charge of all 16 taps, Q(a, b) for its old bit a and new bit b. Only sums over the
+# taps enter the mean output, and only the transition term
+# [Q(0,1) + Q(1,0) - Q(0,0) - Q(1,1)] / 2 makes distortion, so each sum is taken
+# from means over whole periods: the held runs against the DC levels, and the two
+# patterns, of equal density, against each other.
 
 
 def toggles(tap):
-    return flip_cycles(tap) + FAST_CYCLES + SLOW_CYCLES
-
-
-def all_edges():
-    """(cycle, tap, rising) for every toggle of the transient, in time order."""
-    found = []
-    for tap in range(TAPS):
-        level = (TAP_RESET >> tap) & 1
-        for cycle in toggles(tap):
-            found.append((cycle, tap, level == 0))
-            level ^= 1
-    return sorted(found)
-
-
-def edges():
-    """The toggles that have a window of their own, one in each cycle: every tap's flip and flip back."""
-    return [edge for edge in all_edges() if edge[0] < FAST_CYCLES[0]]
+    return FAST_CYCLES + SLOW_CYCLES
 
 
 def tap_pwl(tap):
-    """Edge schedule of one tap pin, from its reset level."""
+    """Edge schedule of one tap pin in the pattern run, from its reset level."""
     level = (TAP_RESET >> tap) & 1
     points = [f"0 {{vdd * {level}}}"]
     for cycle in toggles(tap):
@@ -142,12 +138,14 @@ def _static(vdd):
     gates = []
     for k in range(TAPS):
         reset = (TAP_RESET >> k) & 1
-        on = f"abs(v(select) - {k + 1}) < 0.5 ? {1 - reset} : {reset}"
+        single = f"abs(v(select) - {k + 1}) < 0.5 ? {1 - reset} : {reset}"
+        on = f"v(select) > {ALL_ONES - 0.5} ? 1 : v(select) > {ALL_ZEROS - 0.5} ? 0 : {single}"
         gates += [f"bdp{k} gp{k} 0 v = ({on}) ? 0 : {vdd:g}", f"rdp{k} gp{k} dp{k} 1k",
                   f"bdn{k} gn{k} 0 v = ({on}) ? {vdd:g} : 0", f"rdn{k} gn{k} dn{k} 1k"]
     return f"""
 * SWITCH GATES
 * Point 0 of the sweep holds the reset pattern and point k + 1 flips tap k alone.
+* The last two points hold every tap at 0 and at 1.
 vselect select 0 0
 {chr(10).join(gates)}
 
@@ -162,7 +160,7 @@ iacn sumn 0 dc 0 ac 0.5
 .control
 * TAP CURRENTS AND DC TRANSFER
 option reltol=1e-6
-dc vselect 0 {TAPS} 1
+dc vselect 0 {ALL_ONES} 1
 let vd = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
@@ -187,26 +185,33 @@ def _edges(dps, dns):
     names = " ".join(f"tap{k}" for k in range(TAPS - 1, -1, -1))
     taps = []
     for k in range(TAPS):
-        taps += [f"vtap{k} tsrc{k} 0 {tap_pwl(k)}",
+        taps += [f"vpat{k} pat{k} 0 {tap_pwl(k)}",
+                 f"btap{k} tsrc{k} 0 v = v(mode) < 0.5 ? 0 : v(mode) < 1.5 ? {{vdd}} : v(pat{k})",
                  f"rtsrc{k} tsrc{k} tap{k} {TAP_DRIVE_OHMS}",
                  f"cwtap{k} tap{k} 0 10f"]
+    runs = []
+    for mode, name in enumerate(HELD_RUNS + ("patterns",)):
+        runs.append(f"""alter vmode dc = {mode}
+tran 0.2n {stop_time(name):.5g} 0 1n
+wrdata model_{name}.txt i(vsp) i(vsn)""")
     return f"""
 * DRIVERS, CLOCK AND TAP PINS
+* The tap pins take mode 0 (every tap at 0), 1 (every tap at 1) or 2 (the patterns).
 xdrivers vdd 0 clk ibrz {names} {dps} {dns} fts_drivers
 vclk clksrc 0 pulse(0 {{vdd}} 2.5n 100p 100p 4.9n 10n)
 rclk clksrc clkin 50
 xclkbuf clkin 0 0 vdig vdig clk sky130_fd_sc_hd__buf_4
 cwclk clk 0 30f
+vmode mode 0 0
 {chr(10).join(taps)}
 
 .control
 save i(vsp) i(vsn)
-* Against a run at reltol 1e-5 with a 0.1 ns step limit, the 1 ns limit holds the
-* transition term within 0.04 fC and every charge difference within 0.6 fC.
-tran 0.2n {STOP_TIME:.5g} 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata model_edges.txt i(vsp) i(vsn)
+* Against a run at reltol 1e-5 with a 0.1 ns step limit, the 1 ns limit holds the
+* transition term within 0.04 fC.
+{chr(10).join(runs)}
 .endc"""
 
 
@@ -214,15 +219,22 @@ wrdata model_edges.txt i(vsp) i(vsn)
 
 
 def operating_points(path):
-    """Differential output and the current into each summing node at the 17 points of the DC sweep."""
+    """Differential output and the current into each summing node at the points of the DC sweep."""
     table = read_wrdata(path)
     try:
         columns = [np.asarray(table[name], dtype=float) for name in ("vd", "i(vsp)", "i(vsn)")]
     except KeyError as error:
         raise BlockError(f"{path}: no column {error}") from None
-    if any(column.shape != (TAPS + 1,) for column in columns):
-        raise BlockError(f"{path}: {columns[0].size} sweep points, {TAPS + 1} expected")
+    if any(column.shape != (SWEEP_POINTS,) for column in columns):
+        raise BlockError(f"{path}: {columns[0].size} sweep points, {SWEEP_POINTS} expected")
     return columns
+
+
+def _sweep(into_p, into_n):
+    into_p, into_n = np.asarray(into_p, dtype=float), np.asarray(into_n, dtype=float)
+    if into_p.shape != (SWEEP_POINTS,) or into_n.shape != (SWEEP_POINTS,):
+        raise BlockError(f"the DC sweep needs {SWEEP_POINTS} points on each node")
+    return into_p, into_n
 
 
 def tap_currents(into_p, into_n):
@@ -230,17 +242,31 @@ def tap_currents(into_p, into_n):
 
     Flipping tap k moves its current from one summing node to the other.
     """
-    into_p, into_n = np.asarray(into_p, dtype=float), np.asarray(into_n, dtype=float)
-    if into_p.shape != (TAPS + 1,) or into_n.shape != (TAPS + 1,):
-        raise BlockError(f"tap currents need {TAPS + 1} points on each node")
-    moved_p = into_p[1:] - into_p[0]
-    moved_n = into_n[1:] - into_n[0]
+    into_p, into_n = _sweep(into_p, into_n)
+    moved_p = into_p[1:TAPS + 1] - into_p[0]
+    moved_n = into_n[1:TAPS + 1] - into_n[0]
     was_on = np.array([(TAP_RESET >> k) & 1 for k in range(TAPS)], dtype=bool)
     on = np.where(was_on, -moved_p, moved_p)
     off = np.where(was_on, moved_n, -moved_n)
     if np.any(on <= 0) or np.any(off <= 0):
         raise BlockError(f"a tap current is not positive: on {on}, off {off}")
     return on, off
+
+
+def held_currents(into_p, into_n, steps):
+    """Differential current with every tap at 0 and with every tap at 1.
+
+    Their difference must be the sum of the tap steps from the single flips, or the
+    taps do not add and the held charges cannot be taken against these levels.
+    """
+    into_p, into_n = _sweep(into_p, into_n)
+    zeros = into_p[ALL_ZEROS] - into_n[ALL_ZEROS]
+    ones = into_p[ALL_ONES] - into_n[ALL_ONES]
+    total = float(np.sum(steps))
+    if not total > 0 or abs((ones - zeros) / total - 1) > 0.01:
+        raise BlockError(f"every tap at 1 less every tap at 0 is {ones - zeros:.5g} A, "
+                         f"not the sum {total:.5g} A of the tap steps within 1%")
+    return float(zeros), float(ones)
 
 
 def dc_transfer(output, into_p, into_n):
@@ -299,21 +325,30 @@ def fit_poles(frequency, response, top=AC_FIT_TOP):
 # CHARGES
 
 
-def edge_record(time, current):
-    """The edge transient's time and differential current, checked to cover every window of the schedule."""
+def window_span(window):
+    """Start and stop of a window of whole periods, which opens WINDOW_LEAD before its first falling edge."""
+    first, cycles = window
+    start = first * PERIOD + CLOCK_FALL - WINDOW_LEAD
+    return start, start + cycles * PERIOD
+
+
+def edge_record(time, current, run):
+    """One run's time and differential current, checked to cover every window of that run."""
+    if run not in RUN_WINDOWS:
+        raise BlockError(f"unknown edge run {run!r}")
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     if time.ndim != 1 or time.shape != current.shape or time.size < 100:
-        raise BlockError("the edge record must be two equal vectors of at least 100 points")
+        raise BlockError(f"the {run} record must be two equal vectors of at least 100 points")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise BlockError("the edge record holds NaN or infinity")
+        raise BlockError(f"the {run} record holds NaN or infinity")
     if np.any(np.diff(time) <= 0):
-        raise BlockError("the edge record's time does not increase")
-    first = REFERENCE_CYCLE * PERIOD + CLOCK_FALL - WINDOW_LEAD
-    last = (SLOW_WINDOW[0] + SLOW_WINDOW[1]) * PERIOD + CLOCK_FALL - WINDOW_LEAD
+        raise BlockError(f"the {run} record's time does not increase")
+    first = min(window_span(window)[0] for window in RUN_WINDOWS[run])
+    last = max(window_span(window)[1] for window in RUN_WINDOWS[run])
     if time[0] > first or time[-1] < last:
-        raise BlockError(f"the edge record runs from {time[0]:.4g} to {time[-1]:.4g} s, "
-                         f"not over the windows from {first:.4g} to {last:.4g} s")
+        raise BlockError(f"the {run} record runs from {time[0]:.4g} to {time[-1]:.4g} s, "
+                         f"not over its windows from {first:.4g} to {last:.4g} s")
     return time, current
 
 
@@ -324,33 +359,21 @@ def area(time, current, start, stop):
     return float(np.trapezoid(values, points))
 
 
-def window_charge(time, current, cycle, step=0.0):
-    """Excess charge of one cycle's window against its opening level and a step at the falling clock edge."""
-    edge = cycle * PERIOD + CLOCK_FALL
-    start, stop = edge - WINDOW_LEAD, edge + PERIOD - WINDOW_LEAD
-    opening = float(np.interp(start, time, current))
-    return area(time, current, start, stop) - opening * (stop - start) - step * (stop - edge)
+def mean_current(time, current, window):
+    start, stop = window_span(window)
+    return area(time, current, start, stop) / (stop - start)
 
 
-def charge_differences(time, current, steps):
-    """The reset pattern's charge and, for every tap, its flip and flip back less that charge.
+def held_charge(time, current, run, level):
+    """Sum over the taps of Q(0,0) (run "zeros") or Q(1,1) (run "ones"), in coulombs.
 
-    current is the differential current from the array into the summing nodes and
-    steps[k] the DC change of tap k from 0 to 1.
+    level is the DC differential current of the held pattern. The clocked mean exceeds
+    it by the charge of one cycle over a period.
     """
-    time, current = edge_record(time, current)
-    steps = np.asarray(steps, dtype=float)
-    if steps.shape != (TAPS,):
-        raise BlockError(f"the charges need {TAPS} tap steps")
-    reference = window_charge(time, current, REFERENCE_CYCLE)
-    flip, back = np.zeros(TAPS), np.zeros(TAPS)
-    for cycle, tap, rises in edges():
-        difference = window_charge(time, current, cycle, steps[tap] if rises else -steps[tap]) - reference
-        if cycle == flip_cycles(tap)[0]:
-            flip[tap] = difference
-        else:
-            back[tap] = difference
-    return reference, flip, back
+    if run not in HELD_RUNS:
+        raise BlockError(f"{run!r} is not a held run")
+    time, current = edge_record(time, current, run)
+    return PERIOD * (mean_current(time, current, HOLD_WINDOW) - level)
 
 
 def pattern_transition_charge(time, current):
@@ -360,40 +383,38 @@ def pattern_transition_charge(time, current):
     all four charges in the slow one, at the same density of ones, so the means differ
     by half the transition term over a period.
     """
-    time, current = edge_record(time, current)
-    means = []
-    for first, cycles in (FAST_WINDOW, SLOW_WINDOW):
-        start = first * PERIOD + CLOCK_FALL - WINDOW_LEAD
-        stop = start + cycles * PERIOD
-        means.append(area(time, current, start, stop) / (stop - start))
-    return 2 * PERIOD * (means[0] - means[1])
+    time, current = edge_record(time, current, "patterns")
+    return 2 * PERIOD * (mean_current(time, current, FAST_WINDOW) - mean_current(time, current, SLOW_WINDOW))
 
 
-def split_charges(reference, flip, back, steps, transition):
-    """charge_00 to charge_11 of every tap, whose transition terms add up to the measured one.
+def split_charges(charge_00, charge_11, transition, steps):
+    """charge_00 to charge_11 of every tap from their sums over the taps, shared by current.
 
-    The reset pattern's charge and the transition term are shared among the taps by
-    current, and the measured differences set the rest.
+    Every tap passes through the same both-on pulse, so its charges scale with its step.
+    Q(0,1) + Q(1,0) follows from the transition term. How it divides between the two is
+    a first difference d[n] - d[n-1] of each tap, which moves neither the mean output
+    nor the distortion, and is not measured, so the two take half each.
     """
     steps = np.asarray(steps, dtype=float)
-    flip = np.asarray(flip, dtype=float)
-    back = np.asarray(back, dtype=float)
-    if steps.shape != (TAPS,) or flip.shape != (TAPS,) or back.shape != (TAPS,):
-        raise BlockError(f"the charges need {TAPS} steps, flips and flips back")
+    if steps.shape != (TAPS,):
+        raise BlockError(f"the charges need {TAPS} tap steps")
     if np.any(steps <= 0):
         raise BlockError(f"a tap step is not positive: {steps}")
+    if not all(np.isfinite(value) for value in (charge_00, charge_11, transition)):
+        raise BlockError(f"a summed charge is not finite: {charge_00}, {charge_11}, {transition}")
+    toggled = transition + (charge_00 + charge_11) / 2
     share = steps / steps.sum()
-    held = reference * share
-    away = held + flip
-    returned = held + back
-    opposite = held + flip + back - 2 * transition * share
-    reset_high = np.array([(TAP_RESET >> k) & 1 for k in range(TAPS)], dtype=bool)
-    return {
-        "charge_00": np.where(reset_high, opposite, held),
-        "charge_01": np.where(reset_high, returned, away),
-        "charge_10": np.where(reset_high, away, returned),
-        "charge_11": np.where(reset_high, held, opposite),
-    }
+    return {"charge_00": charge_00 * share, "charge_01": toggled * share,
+            "charge_10": toggled * share, "charge_11": charge_11 * share}
+
+
+def edge_current(path):
+    """Time and differential current of one run of the edge transient."""
+    edge = read_wrdata(path)
+    missing = [name for name in ("time", "i(vsp)", "i(vsn)") if name not in edge]
+    if missing:
+        raise BlockError(f"{path}: no column {', '.join(missing)}")
+    return edge["time"], edge["i(vsp)"] - edge["i(vsn)"]
 
 
 # PARAMETERS
@@ -412,14 +433,10 @@ def parameters(folder, noise_inband):
         raise BlockError(f"AC transimpedance {response[0].real:.5g} ohm at {ac['frequency'][0]:g} Hz "
                          f"is not the DC figure {transresistance:.5g} ohm")
 
-    edge = read_wrdata(folder / "model_edges.txt")
-    missing = [name for name in ("time", "i(vsp)", "i(vsn)") if name not in edge]
-    if missing:
-        raise BlockError(f"{folder / 'model_edges.txt'}: no column {', '.join(missing)}")
-    current = edge["i(vsp)"] - edge["i(vsn)"]
-    reference, flip, back = charge_differences(edge["time"], current, on + off)
-    transition = pattern_transition_charge(edge["time"], current)
-    charges = split_charges(reference, flip, back, on + off, transition)
+    levels = dict(zip(HELD_RUNS, held_currents(into_p, into_n, on + off)))
+    held = [held_charge(*edge_current(folder / f"model_{run}.txt"), run, levels[run]) for run in HELD_RUNS]
+    transition = pattern_transition_charge(*edge_current(folder / "model_patterns.txt"))
+    charges = split_charges(*held, transition, on + off)
 
     if not noise_inband > 0:
         raise BlockError(f"in-band noise {noise_inband} is not positive")

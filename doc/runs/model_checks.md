@@ -2,9 +2,21 @@
 
 These runs check the way the model bench takes its parameters, outside CI. Each was run once, by hand or with `signoff sim`, on the extracted array unless it says otherwise.
 
-## Four charges
+## Held runs and patterns
 
-With return-to-both-on drivers every tap passes through both-on in every cycle, and the edge transient gives the model four charges a tap (python/furtapstim/blocks.py). It was run by hand at tt without mismatch, on the merged extraction of the array with the schematics of bias, drivers and TIA as of 52eeb20, at the bench's settings and at two tighter ones, each in one ngspice process:
+The edge transient is three runs of one deck (python/furtapstim/blocks.py): every tap at 0, every tap at 1, and the two toggle patterns from the reset pattern (doc/notes/40-model-agreement-fast.md). The deck that the agree bench wrote at fast without mismatch (`signoff sim signoff/furtapstim.toml agree --corner fast`, merged extraction of the array with the schematics of bias, drivers and TIA) was run again by hand at two tighter settings, each in one ngspice process:
+
+| Transient | Points | Q(0,0) summed | Q(1,1) summed | q | CPU time |
+|---|---|---|---|---|---|
+| reltol 1e-3, step limit 1 ns (the bench) | 1338 | 90.341 fC | -89.884 fC | -0.651 fC | about 10 s |
+| reltol 1e-4, step limit 0.2 ns | 3191 | 89.783 fC | -90.086 fC | -0.649 fC | 22 s |
+| reltol 1e-5, step limit 0.1 ns | 6609 | 89.872 fC | -90.145 fC | -0.647 fC | 45 s |
+
+The bench reads q within 0.004 fC of the tightest run and each held sum within 0.47 fC, 0.008% of the 5.75 pC that the whole scale carries in a period. The model's agreement with the transistors at fast was 0.0304% FS in that run.
+
+## Four charges from per-tap flips (earlier schedule)
+
+With return-to-both-on drivers every tap passes through both-on in every cycle. The first edge transient for the four charges windowed each tap's flip and flip back alone, before the two patterns; the schedule above replaced it. It was run by hand at tt without mismatch, on the merged extraction of the array with the schematics of bias, drivers and TIA as of 52eeb20, at the bench's settings and at two tighter ones, each in one ngspice process:
 
 | Transient | Points | q | CPU time |
 |---|---|---|---|
