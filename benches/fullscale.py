@@ -13,8 +13,10 @@ from furtapstim.weights import WEIGHTS  # noqa: E402
 MID = 31
 # The run starts from the reset state and its stream is known from there. The fit still
 # skips 60 cycles, because the single pole does not follow the first step from mid-scale
-# exactly: a skip of 30 moved the gain by 0.02% and the pole by 5%.
-RESET_CYCLE, SKIP, MEASURED = 1, 60, 200     # cycles
+# exactly: a skip of 30 moved the gain by 0.02% and the pole by 5%. Refitted over the
+# first 80 of their 200 measured cycles, the records of the CI run on d46e9ae moved the
+# gain by at most 0.004% at the three corners, so the bench simulates 80.
+RESET_CYCLE, SKIP, MEASURED = 1, 60, 80     # cycles
 # Clocked ratio: every tap held high, then low, for HALF cycles each, and the
 # mean current taken over the last WINDOW cycles of each half.
 PERIOD = 10e-9
@@ -150,13 +152,13 @@ def main():
 
     # The whole DAC adds what the short run leaves out (the TIA, the bias lines once
     # settle has fallen), so a code that its transient shows to be off is moved once more.
-    fit = fit_records([record(corner, "dcp", code), record(corner, "dcn", code)], WEIGHTS, skip=SKIP)
+    fit = fit_records([record(corner, "dcp", code), record(corner, "dcn", code)], WEIGHTS, skip=SKIP, least=MEASURED)
     measured = full_scale * 2 * FULL_SCALE_U * fit.gain / full_scale[code]
     better = int(np.argmin(np.abs(measured - FULL_SCALE_VPP)))
     if better != code:
         print(f"first_code_error_pct = {fit.gain_error_pct():.3f}")
         code = better
-        fit = fit_records([record(corner, "dcp", code), record(corner, "dcn", code)], WEIGHTS, skip=SKIP)
+        fit = fit_records([record(corner, "dcp", code), record(corner, "dcn", code)], WEIGHTS, skip=SKIP, least=MEASURED)
     print(f"pretrim_error_pct = {100 * (middle(measured) / FULL_SCALE_VPP - 1):.3f}")
     print(f"trim_code = {code}")
     print(f"gain_error_pct = {fit.gain_error_pct():.3f}")

@@ -60,6 +60,15 @@ def test_fit_recovers_pole_and_delay():
 def test_truncated_record_fails():
     with pytest.raises(RecordError, match="at least 200"):
         fit_records(full_scale_records(0.3, cycles=150), WEIGHTS)
+    with pytest.raises(RecordError, match="at least 80"):
+        fit_records(full_scale_records(0.3, cycles=79), WEIGHTS, least=80)
+
+
+@pytest.mark.parametrize("planted", [0.30, -0.30])
+def test_shorter_records_read_the_planted_gain(planted):
+    # the fullscale bench fits 80 cycles after its skip
+    fit = fit_records(full_scale_records(planted, cycles=80), WEIGHTS, least=80)
+    assert fit.gain_error_pct() == pytest.approx(planted, abs=0.02)
 
 
 def test_garbled_inputs_fail():

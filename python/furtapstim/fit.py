@@ -69,12 +69,13 @@ class Fit:
         return 100.0 * (self.gain * 2 * FULL_SCALE_U / FULL_SCALE_VPP - 1.0)
 
 
-def fit_records(records, weights, skip=0, shifts=(0, 1, 2, 3)):
+def fit_records(records, weights, skip=0, shifts=(0, 1, 2, 3), least=200):
     """Fit one gain, offset, pole and delay to sampled outputs against the ideal response of their own tap streams.
 
     records holds (samples, bits) pairs. samples[n] is the output one cycle after tap[0] held
     bits[n + len(weights) - 1]. skip drops that many leading cycles of each record from the
-    comparison, once the pole has run over them.
+    comparison, once the pole has run over them. Each record must keep at least
+    least cycles after the skip.
     """
     if not records:
         raise RecordError("no record to fit")
@@ -84,8 +85,8 @@ def fit_records(records, weights, skip=0, shifts=(0, 1, 2, 3)):
         record = _array(samples, f"samples of record {number}", 1)
         if len(record) != len(levels):
             raise RecordError(f"record {number}: {len(record)} samples for {len(levels)} FIR outputs")
-        if len(record) - skip < 200:
-            raise RecordError(f"record {number}: {len(record) - skip} cycles after the skip, at least 200 needed")
+        if len(record) - skip < least:
+            raise RecordError(f"record {number}: {len(record) - skip} cycles after the skip, at least {least} needed")
         pairs.append((record, levels))
     target = np.concatenate([record[skip:] for record, _ in pairs])
 

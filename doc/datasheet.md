@@ -126,12 +126,13 @@ The parameters come from block simulations at the corner and seed (python/furtap
 | Parameter | Block simulation |
 |---|---|
 | tap_on, tap_off | DC sweep of the reset pattern and its 16 single flips, switch gates driven at the rails, reltol 1e-6 |
-| transresistance, offset | straight line through the differential output of the 17 DC points |
+| DC levels of the held runs | two more DC points, every tap at 0 and every tap at 1 |
+| transresistance, offset | straight line through the differential output of the 19 DC points |
 | poles | fit of two real poles to the closed-loop transimpedance from 10 kHz to 10 MHz (AC) |
 | noise_inband | `.noise` of the differential output from 1 kHz to 390.625 kHz with balanced taps (an estimate) |
-| charge_00, charge_01, charge_10, charge_11 | 41-cycle transient with the drivers, the clock through a kit buffer and the tap pins through 50 ohm: one cycle of the reset pattern, each tap flipped alone and flipped back, then all taps toggling every cycle and every other cycle |
+| charge_00, charge_01, charge_10, charge_11 | three transient runs with the drivers, the clock through a kit buffer and the tap pins through 50 ohm, each from its own operating point: every tap held at 0 for four cycles, every tap held at 1 for four cycles, and 10 cycles from the reset pattern with all taps toggling every cycle and then every other cycle |
 
-With a' = 2a - 1 and b' = 2b - 1 for the old bit a and the new bit b, a tap's charge is Q_k(a,b) = c0 + c1 a' + c2 b' + c3 a'b'. The term c2 holds the current lost while both switches conduct, c1 is a one-cycle FIR term, c0 an offset and c3 the transition term, whose sum over the taps, q = -2 sum c3, sets the model's distortion. A window of one cycle resolves one charge difference of a tap to about 1 fC, which is enough for the linear terms: the reset pattern's window gives the sum of the held charges, and each tap's flip and flip back give its c1 and c2. The transition term is about a femtocoulomb, under 1% of the charges it would be formed from, so q is measured directly from the two toggle patterns, which have equal density: over four cycles their charges differ by 2q. The reset pattern's charge and q are shared among the taps by current, and the four charges of each tap are then split so that their transition terms add up to the measured q. The model bench prints q as net_charge_fc. The checks of this method are recorded in doc/runs/model_checks.md. The model sees only the charge that enters the summing nodes: at tt without mismatch its own 0101 against 0011 figure is 0.0084% (seed 1, by hand).
+With a' = 2a - 1 and b' = 2b - 1 for the old bit a and the new bit b, a tap's charge is Q_k(a,b) = c0 + c1 a' + c2 b' + c3 a'b'. The term c2 holds the current lost while both switches conduct, c1 is a one-cycle FIR term, c0 an offset and c3 the transition term, whose sum over the taps, q = -2 sum c3, sets the model's distortion. Only sums over the taps enter the mean output, and only the transition term makes distortion, so the bench measures sums. The mean of each held run over its last two cycles, less the DC level of the same state, gives the sums of Q(0,0) and Q(1,1), and so the current lost to both-on. The held runs start held, because a step of the whole scale swings the summing nodes by up to 210 mV on the TIA's 58 ns pole and leaves a tail that the windows of a single run would count (doc/notes/40-model-agreement-fast.md). The transition term is about a femtocoulomb, under 1% of the charges it would be formed from, so q is measured directly from the two toggle patterns, which have equal density and keep the output near mid-scale: over four cycles their charges differ by 2q. Each sum is shared among the taps by current. The split of Q(0,1) + Q(1,0) between its two charges is a first difference of each tap's bit, which moves neither the mean output nor the distortion; it is not measured, and the two take half each. The model bench prints q as net_charge_fc. The checks of this method are recorded in doc/runs/model_checks.md. The model sees only the charge that enters the summing nodes: at tt without mismatch its own 0101 against 0011 figure is 0.0084% (seed 1, by hand).
 
 The model bench (benches/model.py) runs the block simulations and then the model in Icarus for 2^16 cycles of a -3 dBFS tone at fs/1024, whose tap stream comes from the modulator's numpy reference (the logic bench holds it bit for bit against fts_stim), and prints the in-band SNDR, the FIR stopband of the measured tap currents and the model's parameters. The agree bench (benches/agree.py) runs the whole transistor DAC with a ramp from fts_stim in d_cosim, passes its recorded tap stream through the model with parameters from its own block simulations, and compares the mean outputs over 200 cycles after 60 cycles of settling.
 
