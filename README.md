@@ -20,12 +20,12 @@ furtapstim is an on-die test stimulus DAC for SoCs that carry 12-bit, 100 MHz mo
 
 ## Results
 
-All figures come from the CI run of 2026-12-21 on a clean clone of d46e9ae (`.ci/run`, which printed 135.8 CPU-minutes and 19.8 minutes of wall time; see below). The DAC's rows (`signoff run signoff/furtapstim.toml`) simulate fts_bias, fts_drivers and fts_tia from their schematics (kit devices with junction areas and estimated wire loads) and the array from the merged extraction of its layout. The model's rows come from fts_dac_model with parameters from block simulations of those same netlists at each corner and mismatch seed. The array's own row (`signoff run signoff/fts_array.toml`) is from its extraction alone. Noise is a `.noise` estimate. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). The last line of the DAC's run is SIGNOFF OPEN: the two rows that fail are on the pending list.
+All figures come from the CI run of 2026-12-21 on a clean clone of b309c19 (`.ci/run`, which printed 102.7 CPU-minutes and 16.9 minutes of wall time; see below). The DAC's rows (`signoff run signoff/furtapstim.toml`) simulate fts_bias, fts_drivers and fts_tia from their schematics (kit devices with junction areas and estimated wire loads) and the array from the merged extraction of its layout. The model's rows come from fts_dac_model with parameters from block simulations of those same netlists at each corner and mismatch seed. The array's own row (`signoff run signoff/fts_array.toml`) is from its extraction alone. Noise is a `.noise` estimate. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). The last line of the DAC's run is SIGNOFF OPEN: the one row that fails is on the pending list.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Full-scale error after trim, whole DAC with its logic | +-0.5% | -0.295% (code 26) | -0.322% (code 12) | -0.197% (code 43) | met, extracted array |
-| Full-scale error at the middle code, clocked | reported | +3.37% | +13.98% | -7.09% | reported |
+| Full-scale error after trim, whole DAC with its logic | +-0.5% | -0.294% (code 26) | -0.326% (code 12) | -0.199% (code 43) | met, extracted array |
+| Full-scale error at the middle code, clocked | reported | +3.37% | +13.97% | -7.09% | reported |
 | Trim range down, least of 20 mismatch samples | at least 20% | 20.25% | 20.21% | 20.27% | met, extracted array |
 | Trim range up, least of 20 mismatch samples | at least 20% | 20.23% | 20.15% | 20.25% | met, extracted array |
 | Largest trim step of 20 mismatch samples | at most 0.7% | 0.664% | 0.664% | 0.661% | met, extracted array |
@@ -33,13 +33,13 @@ All figures come from the CI run of 2026-12-21 on a clean clone of d46e9ae (`.ci
 | In-band output noise, 1 kHz to 390 kHz (.noise estimate) | at most 20 uV | 17.3 uV | 17.2 uV | 18.6 uV | met, extracted array |
 | TIA differential phase margin | at least 55 deg | 68.7 deg | 69.7 deg | 68.5 deg | met, extracted array |
 | CMFB phase margin | at least 50 deg | 86.6 deg | 93.1 deg | 79.9 deg | met, extracted array |
-| Start-up common-mode error (zero, outputs high, late inputs) | at most 20 mV | 1.70, 1.70, 1.69 mV | 1.55, 1.55, 1.84 mV | 2.02, 2.02, 2.10 mV | met, extracted array |
+| Start-up common-mode error (zero, outputs high, late inputs) | at most 20 mV | 1.74, 1.74, 1.74 mV | 1.49, 1.49, 1.73 mV | 2.09, 2.09, 2.17 mV | met, extracted array |
 | In-band SNDR of the whole DAC, -3 dBFS tone | at least 74 dB | 81.7 dB | | | met, extracted array |
 | Power of the analog blocks and drivers | at most 4 mW | 2.89 mW | | | met, extracted array |
-| SNDR, -3 dBFS tone, worst of 20 mismatch seeds | at least 74 dB | 75.9 dB | 75.9 dB | 76.1 dB | met, model |
-| SNDR stretch, worst of 20 seeds | at least 80 dB | 75.9 dB | 75.9 dB | 76.1 dB | stretch, model |
+| SNDR, -3 dBFS tone, worst of 20 mismatch seeds | at least 74 dB | 76.1 dB | 76.6 dB | 76.8 dB | met, model |
+| SNDR stretch, worst of 20 seeds | at least 80 dB | 76.1 dB | 76.6 dB | 76.8 dB | stretch, model |
 | FIR stopband of the measured tap currents, worst of 20 seeds | at least 50 dB | 47.11 dB | 47.07 dB | 47.24 dB | stretch, model |
-| Model against transistors, mean over a 200-cycle ramp | at most 0.5% FS | 0.282% | 0.093% | 1.504% | not met at fast (pending) |
+| Model against transistors, mean over a 200-cycle ramp | at most 0.5% FS | 0.028% | 0.053% | 0.030% | met, model and extracted array |
 | Logic bench failures | 0 | 0 | | | met, Icarus |
 | Unknown outputs after reset | 0 | 0 | | | met, Icarus |
 | Violations of the routed fts_stim | 0 | 0 | | | met, OpenROAD |
@@ -49,12 +49,11 @@ All figures come from the CI run of 2026-12-21 on a clean clone of d46e9ae (`.ci
 
 The project's own rows hold the headroom of each block's tightest device (217 mV array, 170 mV bias, 71 mV TIA, all at slow), the drivers' rise-to-fall skew (0.79 ps at slow against a 4 ps share) and the margins of the return-to-both-on pulse: it is up at least 47 ps before any latch output moves (fast) and ends at least 333 ps after the last one settles (slow), with t_rz of 0.57 ns at tt, 0.65 ns at slow and 0.53 ns at fast. The array's configuration is DRC clean in Magic and KLayout, matches in LVS, and catches its planted layout fault. The four planted faults of the DAC's configuration (the TIA's Miller capacitors, the TIA's first-stage loads, a shift in the modulator, the driver latches opened before the pulse) are all caught.
 
-The drivers return every tap to both-on at each falling clock edge, so the threshold mismatch of a switch pair no longer leaves a charge that follows the stream's edge density (doc/datasheet.md, Drivers). Over 20 mismatch seeds the model's worst SNDR rose from 68.3, 66.2 and 70.8 dB at tt, slow and fast to 75.9, 75.9 and 76.1 dB, and the tone on transistors from 79.7 to 81.7 dB (doc/notes/41-tone-isi-before-after.md). The pulse takes about 3.7% of the full scale, which the unit current makes up.
+The drivers return every tap to both-on at each falling clock edge, so the threshold mismatch of a switch pair no longer leaves a charge that follows the stream's edge density (doc/datasheet.md, Drivers). Over 20 mismatch seeds the model's worst SNDR rose from 68.3, 66.2 and 70.8 dB at tt, slow and fast to 76.1, 76.6 and 76.8 dB, and the tone on transistors from 79.7 to 81.7 dB (doc/notes/41-tone-isi-before-after.md). The pulse takes about 3.7% of the full scale, which the unit current makes up.
 
-Two rows are not met:
+The model takes the pulse's loss from runs that hold every tap at 0 and at 1 from their operating points, and its transition term from two toggle patterns of equal density (doc/datasheet.md, Model). Taken from each tap's flip windows, the loss had read 7.5% of full scale at fast and the model 1.5% FS low over the ramp (doc/notes/40-model-agreement-fast.md).
 
-- **Model against transistors at fast.** The model's held-tap charges, taken from each tap's flip and flip-back windows, put the pulse's loss at 7.5% of full scale at fast where the whole DAC loses 3.4%, so the model reads 1.50% FS low over the ramp. A direct measure of the held charges from all-ones and all-zeros patterns is the planned fix, after one recorded attempt (doc/notes/40-model-agreement-fast.md).
-- **Setup slack of fts_stim at ss_n40C_1v60**, after three recorded attempts. The stock flow maps every adder to a ripple chain of full adders of 1.0 to 1.35 ns each at that library (doc/notes/35-flow-setup.md). The carry-save loop that the plan now holds is not built yet.
+One row is not met: **the setup slack of fts_stim at ss_n40C_1v60**, after three recorded attempts. The stock flow maps every adder to a ripple chain of full adders of 1.0 to 1.35 ns each at that library (doc/notes/35-flow-setup.md). The carry-save loop that the plan now holds is not built yet.
 
 Outside CI, the crossings (doc/runs/crossings.md), the 300-sample trim run (doc/runs/trim_mismatch.md), the checks of the ISI measurement (doc/isi_checks.md) and the isi bench under mismatch (doc/runs/isi_mismatch.md, at most 0.0124% FS over 32 samples) all met their rows with the return-to-both-on drivers, and the checks of the model's block simulations are in doc/runs/model_checks.md. The datasheet (doc/datasheet.md) has the ports, the operation, the model and every row with its source.
 
@@ -120,22 +119,22 @@ fts_stim takes clk, rst_n, mode (DC, ramp, sine or pattern), the stimulus settin
 
 ## Bench times
 
-`.ci/run` prints its CPU-minutes and wall time, and after each configuration the wall time of every run from the run folders (`python3 -m furtapstim.runtimes build/signoff/NAME/spec`). The table below is from the CI run of 2026-12-21 on a clean clone of d46e9ae, on an 8-core machine that ran one run a core (the flow on two threads). The whole run took 135.8 CPU-minutes and 19.8 minutes of wall time. The runs add up to 131.5 minutes, and the build and the unit tests took about 2 minutes.
+`.ci/run` prints its CPU-minutes and wall time, and after each configuration the wall time of every run from the run folders (`python3 -m furtapstim.runtimes build/signoff/NAME/spec`). The table below is from the CI run of 2026-12-21 on a clean clone of b309c19, on an 8-core machine that ran one run a core (the flow on two threads). The whole run took 102.7 CPU-minutes and 16.9 minutes of wall time. The runs add up to 98.0 minutes, and the build, the unit tests and signoff's own work took the other 4.7.
 
 | Bench | Runs | Sum of runs | Longest run | What one run simulates |
 |---|---|---|---|---|
-| model | 60 | 32.9 min | 41 s | DC sweep, AC and `.noise` of bias, array and TIA, a 41-cycle edge transient with the drivers, and 2^16 cycles of fts_dac_model |
-| startup | 3 | 24.4 min | 8.8 min | three whole-DAC starts of 3 to 4 us with the stimulus in reset, and two DC points |
-| fullscale | 3 | 19.8 min | 7.0 min | 64 DC points, two static points, a 17-cycle transient of bias, drivers and array, two 262-cycle whole-DAC transients |
-| tone | 1 | 15.5 min | 15.5 min | 1140 cycles of the whole DAC with its logic |
-| isi | 3 | 15.1 min | 5.1 min | two 77-cycle whole-DAC transients at reltol 1e-4 |
-| agree | 3 | 12.1 min | 4.6 min | the model's block simulations and a 262-cycle whole-DAC ramp |
-| flow | 1 | 7.7 min | 7.7 min | the stock OpenROAD flow of fts_stim and its timing at four libraries |
+| model | 60 | 19.7 min | 23 s | DC sweep, AC and `.noise` of bias, array and TIA, three edge runs with the drivers (every tap held at 0, held at 1, and two toggle patterns, 20 cycles in all), and 2^16 cycles of fts_dac_model |
+| startup | 3 | 17.7 min | 6.1 min | three whole-DAC starts of 3 to 4 us with the stimulus in reset, at ten times the default absolute tolerances, and two DC points |
+| tone | 1 | 14.0 min | 14.0 min | 1140 cycles of the whole DAC with its logic |
+| isi | 3 | 13.7 min | 4.7 min | two 77-cycle whole-DAC transients at reltol 1e-4 |
+| agree | 3 | 11.2 min | 4.1 min | the model's block simulations and a 262-cycle whole-DAC ramp |
+| fullscale | 3 | 11.1 min | 3.9 min | 64 DC points, two static points, a 17-cycle transient of bias, drivers and array, two 142-cycle whole-DAC transients |
+| flow | 1 | 7.3 min | 7.3 min | the stock OpenROAD flow of fts_stim and its timing at four libraries |
 | trim | 63 | 1.5 min | 2 s | bias and array, 64 DC points |
-| drivers | 3 | 1.4 min | 29 s | 6 cycles of drivers, array and bias at a 10 ps step |
-| noise, logic, stability, array_dc | 10 | 33 s | 9 s | `.noise`, the logic bench and reset test in Icarus, AC and DC points |
-| fts_array | 3 | 31 s | 11 s | the array_fir bench of the drawn array's configuration, whose DRC, LVS, extraction, row and fault took 58 s in all |
+| drivers | 3 | 1.2 min | 27 s | 6 cycles of drivers, array and bias at a 10 ps step |
+| noise, logic, stability, array_dc | 10 | 32 s | 9 s | `.noise`, the logic bench and reset test in Icarus, AC and DC points |
+| fts_array | 3 | 31 s | 11 s | the array_fir bench of the drawn array's configuration, with its DRC, LVS, extraction, row and fault |
 
-The return-to-both-on drivers hold 370 MOSFETs against 290, and every tap's gates now move twice in every cycle, so each whole-DAC cycle and each model run cost more. The model's runs took 33 s on average, against the 30 s that the plan allows a run. The fullscale bench now takes its clocked ratio from a short transient instead of a first pair of whole-DAC transients, so it runs the whole DAC twice a corner unless the measured gain shows another code closer, which no corner needed in this run. An earlier CI run of the same benches on fbb8611, started while other runs were ending on the machine, printed 172.4 CPU-minutes and 24.8 minutes.
+The return-to-both-on drivers hold 370 MOSFETs against 290, and every tap's gates move twice in every cycle, so each whole-DAC cycle costs more than before them. Against the CI run on d46e9ae (135.8 CPU-minutes) the model's edge transient became three short runs, the fullscale bench fits 80 cycles instead of 200, and the start-up bench runs at ten times the default absolute tolerances of current and charge. doc/notes/42-ci-budget.md has the measurements behind each cut and the settings that were tried and dropped.
 
 92eadd7 printed 165.4 CPU-minutes on the machine of the previous CI runs, 280.2 on one whose cores were about 1.7 times slower, and 99.4 on this one. The plan holds a run to 110 CPU-minutes on a machine that prints 165 for 92eadd7, which is 66 CPU-minutes on this one. The wall time holds its bound of 30 minutes, but the CPU time does not, and it stands in signoff/pending as `ci_budget`.

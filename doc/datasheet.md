@@ -64,12 +64,12 @@ The pulse takes about 3.6% of the full scale at tt. The unit current is raised f
 
 ## Results
 
-CI run of 2026-12-21 on a clean clone of d46e9ae (`signoff run signoff/furtapstim.toml` and `signoff run signoff/fts_array.toml`), whose figures are all the same as those of the CI run on fbb8611. The transistor rows simulate fts_bias, fts_drivers and fts_tia from their schematics and the array from the merged extraction of its layout ("extracted" below). The model rows use fts_dac_model with parameters from block simulations of the same netlists at the same corner and seed ("model"). Noise is a `.noise` estimate. Mismatch rows give the worst of 20 fixed seeds.
+CI run of 2026-12-21 on a clean clone of b309c19 (`signoff run signoff/furtapstim.toml` and `signoff run signoff/fts_array.toml`). The transistor rows simulate fts_bias, fts_drivers and fts_tia from their schematics and the array from the merged extraction of its layout ("extracted" below). The model rows use fts_dac_model with parameters from block simulations of the same netlists at the same corner and seed ("model"). Noise is a `.noise` estimate. Mismatch rows give the worst of 20 fixed seeds.
 
 | Figure | Source | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| Full-scale error after trim | extracted | -0.295% (code 26) | -0.322% (code 12) | -0.197% (code 43) | +-0.5% |
-| Full-scale error at the middle code, clocked | extracted | +3.37% | +13.98% | -7.09% | reported |
+| Full-scale error after trim | extracted | -0.294% (code 26) | -0.326% (code 12) | -0.199% (code 43) | +-0.5% |
+| Full-scale error at the middle code, clocked | extracted | +3.37% | +13.97% | -7.09% | reported |
 | Trim range down and up, least of 20 samples | extracted | 20.25%, 20.23% | 20.21%, 20.15% | 20.27%, 20.25% | 20% |
 | Largest trim step of 20 samples | extracted | 0.664% | 0.664% | 0.661% | 0.7% |
 | In-band output noise, balanced and near full scale | extracted, .noise | 17.1, 17.3 uV | 17.1, 17.2 uV | 18.5, 18.6 uV | 20 uV |
@@ -80,19 +80,19 @@ CI run of 2026-12-21 on a clean clone of d46e9ae (`signoff run signoff/furtapsti
 | Return-to-both-on pulse t_rz | schematic | 0.57 ns | 0.65 ns | 0.53 ns | reported |
 | Pulse up before a latch output moves, least over the taps | schematic | 80 ps | 137 ps | 47 ps | 0 (own row) |
 | Pulse ends after the latch outputs settle, least over the taps | schematic | 367 ps | 333 ps | 376 ps | 0 (own row) |
-| Start-up common-mode error (zero, outputs high, late inputs) | extracted | 1.70, 1.70, 1.69 mV | 1.55, 1.55, 1.84 mV | 2.02, 2.02, 2.10 mV | 20 mV |
+| Start-up common-mode error (zero, outputs high, late inputs) | extracted | 1.74, 1.74, 1.74 mV | 1.49, 1.49, 1.73 mV | 2.09, 2.09, 2.17 mV | 20 mV |
 | In-band SNDR, -3 dBFS tone | extracted | 81.7 dB | | | 74 dB |
 | Power, analog blocks and drivers | extracted | 2.89 mW | | | 4 mW |
-| SNDR, -3 dBFS tone, worst of 20 seeds | model | 75.9 dB | 75.9 dB | 76.1 dB | 74 dB |
+| SNDR, -3 dBFS tone, worst of 20 seeds | model | 76.1 dB | 76.6 dB | 76.8 dB | 74 dB |
 | FIR stopband of the measured tap currents, worst of 20 seeds | model | 47.11 dB | 47.07 dB | 47.24 dB | 50 dB (stretch) |
-| Mean of model and transistors over a 200-cycle ramp | model and extracted | 0.282% | 0.093% | 1.504% | 0.5% FS (not met at fast) |
+| Mean of model and transistors over a 200-cycle ramp | model and extracted | 0.028% | 0.053% | 0.030% | 0.5% FS |
 | Logic bench failures, unknown outputs after reset | Icarus | 0, 0 | | | 0, 0 |
 | Violations of the routed fts_stim | OpenROAD | 0 | | | 0 |
 | Setup slack, worst of ss_100C_1v60 and ss_n40C_1v60 | OpenROAD, 5% derate | -13.95 ns | | | 0 (not met) |
 | Hold slack, worst of ff_n40C_1v95 and ff_100C_1v95 | OpenROAD, 5% derate | 0.14 ns | | | 0 |
 | FIR stopband of the extracted array's tap currents | extracted | 48.39 dB | 48.39 dB | 48.39 dB | 47.4 dB (own row) |
 
-Over 20 mismatch seeds the model's SNDR spreads from 75.9 to 82.6 dB at tt, 75.9 to 84.2 dB at slow and 76.1 to 81.0 dB at fast, and its transition term q stays within 1.13 fC of zero (the row needs 1.5 fC). With the first drivers, which switched a tap only when its bit changed, the worst seeds read 68.3, 66.2 and 70.8 dB (doc/notes/34-mismatch-isi.md). The isi bench on transistors with 20 mismatch samples at tt and 6 at slow and fast reads at most 0.0124% FS (doc/runs/isi_mismatch.md). The model reads 1.50% FS low at fast against the transistors, because its held-tap charges overstate the pulse's loss there (doc/notes/40-model-agreement-fast.md). The setup slack is set by the stock flow's ripple adders at ss_n40C_1v60 (doc/notes/35-flow-setup.md). Both rows are on the pending list.
+Over 20 mismatch seeds the model's SNDR spreads from 76.1 to 82.7 dB at tt, 76.6 to 84.3 dB at slow and 76.8 to 81.6 dB at fast, and its transition term q stays within 1.09 fC of zero (the row needs 1.5 fC). With the first drivers, which switched a tap only when its bit changed, the worst seeds read 68.3, 66.2 and 70.8 dB (doc/notes/34-mismatch-isi.md). The isi bench on transistors with 20 mismatch samples at tt and 6 at slow and fast reads at most 0.0124% FS (doc/runs/isi_mismatch.md). The model's held charges put the pulse's loss at 2.2% to 4.5% of full scale over the seeds, and the model agrees with the transistors within 0.053% FS at every corner. The setup slack is set by the stock flow's ripple adders at ss_n40C_1v60 (doc/notes/35-flow-setup.md), and the row is on the pending list.
 
 With the first drivers the tone read 90.8 dB at tt on the array's schematic and 79.7 dB on its extraction, which lost 10 dB through the coupling of the array's gate lines into its switch and drain nodes (doc/notes/31-switch-gate-coupling.md). The return to both-on makes that coupling linear, and the tone on the extraction now reads 81.7 dB (doc/notes/41-tone-isi-before-after.md).
 

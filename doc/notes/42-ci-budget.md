@@ -14,7 +14,7 @@ The fullscale bench took its clocked ratio from a 17-cycle transient of bias, dr
 
 - **Model's edge transient.** Three runs of 4.5, 4.5 and 10.5 cycles instead of 41 cycles (note 40): the edges take about 10 s of a model run instead of 21 s.
 - **Fullscale.** The two whole-DAC transients fit 80 cycles after the skip of 60 instead of 200. Refitted over their first 80 measured cycles, the records of the CI run on d46e9ae moved the gain by at most 0.004% at the three corners, and the bench at tt then read −0.294% (−0.295% in that run), in 3.3 minutes instead of 7.0.
-- **Start-up.** Absolute tolerances of current and charge at ten times the defaults (abstol 1e-11, chgtol 1e-13) cut the 100-cycle start above to 19.7 s. At tt the three starts took 345 s instead of 486 s, the common-mode error moved by 0.03 mV and the bias settling figures by less than 0.001%.
+- **Start-up.** Absolute tolerances of current and charge at ten times the defaults (abstol 1e-11, chgtol 1e-13) cut the 100-cycle start above to 19.7 s. At tt the three starts took 345 s instead of 486 s, the common-mode error moved by 0.03 mV and the bias settling figures by less than 0.001%. The late start at slow, run by hand from the CI run's deck at both settings, moved by 0.11 mV (1.73 against 1.84 mV) and its bias settling figures by less than 0.003%.
 
 Tried and not kept:
 
@@ -23,3 +23,7 @@ Tried and not kept:
 - `method=gear` added time points and took 34 s for the 100-cycle start.
 
 The isi and tone benches were not cut. The isi bench's settings are checked by the runs of `make isi-checks` (95 CPU-minutes), which a change would have to repeat, and the tone needs its 1024 analysed cycles.
+
+## Result
+
+The CI run of 2026-12-21 on a clean clone of b309c19 printed 102.7 CPU-minutes and 16.9 minutes of wall time, against 135.8 and 19.8 on d46e9ae. The runs summed to: model 19.7 minutes (60 runs, 23 s at most), start-up 17.7, tone 14.0, isi 13.7, agree 11.2, fullscale 11.1, flow 7.3, and 3.0 for the rest. The bound here is 66 CPU-minutes, so the run time stays on the pending list. Reaching it would take about a third off every transistor bench, and the largest shares left are set by the rows themselves: 60 model runs, three starts of 3 to 4 us a corner, 1140 tone cycles and the isi bench's checked settings.
