@@ -18,6 +18,9 @@ PATTERN_CYCLES = 400
 # The tone's stream comes from the modulator's reference, which the logic bench
 # holds bit for bit against the RTL; it costs a tenth of running fts_stim in Icarus.
 TONE = ciff.Stimulus(mode="sine", sine_step=16384, sine_amplitude=ciff.sine_amplitude_code(-3.0))  # fs/1024
+# One triangle of ramp step 2 lasts exactly 2**16 cycles, so the record is coherent.
+# Its own lines above 390.625 kHz come to about 30 uV rms, which the residual ignores.
+RAMP = ciff.Stimulus(mode="ramp", ramp_step=2)
 LEAD_CYCLES = 2048
 
 
@@ -32,18 +35,28 @@ def pattern_isi_pct(parameters, folder):
     return 100 * abs(means[0] - means[1]) / FULL_SCALE_VPP
 
 
+def played(stimulus, parameters, folder, seed):
+    """Per-cycle output of the model for 2**16 cycles of a stimulus, after its lead-in."""
+    words = ciff.taps(ciff.simulate(stimulus, LEAD_CYCLES + model.RECORD))[LEAD_CYCLES:]
+    vout, _ = model.play(IMAGES / "play.vvp", parameters, words, folder, seed=seed)
+    return vout
+
+
 def main():
     corner = Corner()
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     parameters, residual, transition = blocks.simulate(corner)
     model.write_parameters(parameters, corner.folder / "model.params")
 
-    words = ciff.taps(ciff.simulate(TONE, LEAD_CYCLES + model.RECORD))[LEAD_CYCLES:]
-    vout, _ = model.play(IMAGES / "play.vvp", parameters, words, corner.folder / "tone", seed=seed)
+    vout = played(TONE, parameters, corner.folder / "tone", seed)
+    ramp = played(RAMP, parameters, corner.folder / "ramp", seed)
     weights = np.asarray(parameters["tap_on"]) + np.asarray(parameters["tap_off"])
 
     print(f"sndr_db = {model.sndr_db(vout):.2f}")
+    print(f"tone_vpp = {model.tone_vpp(vout):.4f}")
     print(f"stopband_db = {stopband_db(weights):.2f}")
+    print(f"oob_residual_mv = {1e3 * model.out_of_band_rms(vout, parameters['period']):.3f}")
+    print(f"ramp_oob_residual_mv = {1e3 * model.out_of_band_rms(ramp, parameters['period']):.3f}")
     print(f"isi_pct = {pattern_isi_pct(parameters, corner.folder):.5f}")
     print(f"transresistance_ohm = {parameters['transresistance']:.2f}")
     print(f"pole_mhz = {parameters['poles'][0] / 1e6:.3f}")

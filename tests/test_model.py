@@ -416,6 +416,18 @@ def test_sndr_refuses_other_lengths():
         model.sndr_db(sine(0.35, 64, 1 << 15))
 
 
+def test_tone_vpp_reads_the_tone_alone():
+    record = 0.1 + sine(0.35, 64) + sine(0.01, 192) + sine(0.2, 2000)
+    assert model.tone_vpp(record) == pytest.approx(0.7, rel=1e-9)
+
+
+def test_tone_vpp_refuses_bad_records():
+    with pytest.raises(ValueError):
+        model.tone_vpp(sine(0.35, 64, 1 << 15))
+    with pytest.raises(ValueError):
+        model.tone_vpp(np.full(model.RECORD, np.nan))
+
+
 def test_inband_rms_of_known_lines():
     inside = sine(1e-3, 100)    # 152.6 kHz
     outside = sine(1.0, 2000)   # 3.05 MHz
@@ -430,3 +442,39 @@ def test_inband_rms_refuses_bad_input():
         model.inband_rms([1.0, float("nan")] * 20, PERIOD)
     with pytest.raises(ValueError):
         model.inband_rms(np.zeros(1024), 1e-5)  # band above half the sample rate
+
+
+def test_out_of_band_rms_of_known_lines():
+    # 1 mV at 3.05 MHz, 2 mV at 45.8 MHz and 0.5 mV at Nyquist, beside an in-band tone
+    tone = 0.1 + sine(0.35, 64) + sine(0.35, 256)
+    nyquist = 0.5e-3 * (-1.0) ** np.arange(model.RECORD)
+    record = tone + sine(1e-3, 2000) + sine(2e-3, 30000) + nyquist
+    expected = math.sqrt(1e-3 ** 2 / 2 + 2e-3 ** 2 / 2 + 0.5e-3 ** 2)
+    assert model.out_of_band_rms(record, PERIOD) == pytest.approx(expected, rel=1e-6)
+
+
+def test_out_of_band_rms_of_white_noise():
+    sigma = 1e-3
+    noise = np.random.default_rng(5).normal(0, sigma, model.RECORD)
+    expected = sigma * math.sqrt(1 - 2 * model.BAND_EDGE * PERIOD)
+    assert model.out_of_band_rms(noise, PERIOD) == pytest.approx(expected, rel=0.02)
+
+
+def test_out_of_band_rms_of_an_inband_tone_is_zero():
+    assert model.out_of_band_rms(0.2 + sine(0.35, 64), PERIOD) < 1e-12
+    assert model.out_of_band_rms(sine(0.35, 256), PERIOD) < 1e-12  # 390.625 kHz is in band
+    assert model.out_of_band_rms(sine(1e-3, 257), PERIOD) == pytest.approx(1e-3 / math.sqrt(2), rel=1e-9)
+
+
+@pytest.mark.parametrize("record", [None, [], "0.1 0.2", np.zeros((2, 512)), [0.0] * 8,
+                                    [1.0, float("nan")] * 20, [1.0, float("inf")] * 20])
+def test_out_of_band_rms_refuses_bad_input(record):
+    with pytest.raises(ValueError):
+        model.out_of_band_rms(record, PERIOD)
+
+
+def test_out_of_band_rms_refuses_a_bad_edge():
+    with pytest.raises(ValueError):
+        model.out_of_band_rms(np.zeros(1024), PERIOD, edge=50e6)
+    with pytest.raises(ValueError):
+        model.out_of_band_rms(np.zeros(1024), 0.0)

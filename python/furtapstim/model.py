@@ -168,23 +168,53 @@ def sndr_db(record, signal_bin=TONE_BIN):
     return ciff.inband_sqnr(record, signal_bin)
 
 
-def inband_rms(record, period, low=BAND_LOW, high=BAND_EDGE):
-    """Rms of the spectral lines of a record from low to high, with a rectangular window."""
+def tone_vpp(record, signal_bin=TONE_BIN):
+    """Peak-to-peak level of a coherent tone at signal_bin in a 2**16-sample record."""
     record = np.asarray(record, dtype=float)
+    if record.shape != (RECORD,) or not np.all(np.isfinite(record)):
+        raise ValueError(f"record must hold {RECORD} finite samples, got shape {record.shape}")
+    return 4.0 * abs(np.fft.rfft(record)[signal_bin]) / RECORD
+
+
+def line_powers(record, period):
+    """Frequency and one-sided power of every spectral line of a record, rectangular window."""
+    try:
+        record = np.asarray(record, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("record must be a vector of numbers") from None
     if record.ndim != 1 or record.size < 16 or not np.all(np.isfinite(record)):
         raise ValueError("record must be one finite vector of at least 16 samples")
-    if not period > 0 or not 0 < low < high <= 0.5 / period:
-        raise ValueError(f"band {low} to {high} Hz does not fit a {period} s sample period")
+    if not period > 0:
+        raise ValueError(f"sample period must be positive, got {period}")
     count = record.size
-    frequency = np.fft.rfftfreq(count, period)
+    power = 2.0 * np.abs(np.fft.rfft(record)) ** 2 / count ** 2
+    power[0] /= 2
+    if count % 2 == 0:
+        power[-1] /= 2  # Nyquist line counts once
+    return np.fft.rfftfreq(count, period), power
+
+
+def inband_rms(record, period, low=BAND_LOW, high=BAND_EDGE):
+    """Rms of the spectral lines of a record from low to high, with a rectangular window."""
+    frequency, power = line_powers(record, period)
+    if not 0 < low < high <= 0.5 / period:
+        raise ValueError(f"band {low} to {high} Hz does not fit a {period} s sample period")
     lines = (frequency >= low) & (frequency <= high)
     if not lines.any():
         raise ValueError("no spectral line falls in the band")
-    spectrum = np.fft.rfft(record)[lines]
-    power = 2.0 * np.sum(np.abs(spectrum) ** 2) / count ** 2
-    if lines[-1] and count % 2 == 0:
-        power -= np.abs(spectrum[-1]) ** 2 / count ** 2  # Nyquist line counts once
-    return math.sqrt(power)
+    return math.sqrt(np.sum(power[lines]))
+
+
+def out_of_band_rms(record, period, edge=BAND_EDGE):
+    """Rms of the spectral lines of a record above edge, up to half the sample rate.
+
+    A line at edge itself is in band. Sampled once a cycle, this is the residual
+    that an ADC at the clock rate folds into its own band.
+    """
+    frequency, power = line_powers(record, period)
+    if not 0 < edge < 0.5 / period:
+        raise ValueError(f"band edge {edge} Hz does not fit a {period} s sample period")
+    return math.sqrt(np.sum(power[frequency > edge]))
 
 
 def main(argv=None):
