@@ -40,10 +40,18 @@ test: setup
 	@$(MAKE) --no-print-directory all
 	$(PYTHON) -m pytest -q tests
 
-# WHOLE DAC AT TYPICAL
+# MODEL, THEN THE WHOLE DAC AT TYPICAL
+# The model's figures come first, so that a new user sees the DAC work within a
+# minute of the build, before the long transistor run starts.
+DEMO_MODEL = $(BUILD)/signoff/demo_model
+
 demo: setup
 	@$(MAKE) --no-print-directory all
-	@echo "demo: 1140 cycles of the whole DAC with its logic at tt, one ngspice run on one core, about 12 minutes"
+	@echo "demo: the model at tt without mismatch, with parameters from its own block simulations, about a minute"
+	signoff sim signoff/furtapstim.toml model --corner tt --samples 0 --out $(DEMO_MODEL)
+	$(PYTHON) -m furtapstim.demo $(DEMO_MODEL)/spec/model/tt
+	@echo "demo: 1140 cycles of the whole DAC with its logic at tt, one ngspice run on one core"
+	@echo "demo: the run took 14.0 minutes in the CI run of 2026-12-21 on b309c19, with 8 runs at once on 8 cores, and a whole make demo of 891d703 took 11.7 minutes on that machine"
 	signoff sim signoff/furtapstim.toml tone --corner tt
 	$(PYTHON) -m furtapstim.show build/signoff/furtapstim.sim.tone/spec/tone/tt build/demo/tone.png
 
