@@ -22,6 +22,8 @@ TONE = ciff.Stimulus(mode="sine", sine_step=16384, sine_amplitude=ciff.sine_ampl
 # Its own lines above 390.625 kHz come to about 30 uV rms, which the residual ignores.
 RAMP = ciff.Stimulus(mode="ramp", ramp_step=2)
 LEAD_CYCLES = 2048
+ADC_CODES = 4096
+MIDDLE_CODES = 64
 
 
 def pattern_isi_pct(parameters, folder):
@@ -42,6 +44,14 @@ def played(stimulus, parameters, folder, seed):
     return vout
 
 
+def middle_residual(record, period):
+    """Rms of the out-of-band residual while the ramp is within 64 of 4096 codes of mid-scale."""
+    residual = model.out_of_band_part(record, period)
+    level = record - residual
+    middle = np.abs(level - (level.max() + level.min()) / 2) < (level.max() - level.min()) * MIDDLE_CODES / ADC_CODES
+    return float(np.sqrt(np.mean(residual[middle] ** 2)))
+
+
 def main():
     corner = Corner()
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
@@ -57,6 +67,7 @@ def main():
     print(f"stopband_db = {stopband_db(weights):.2f}")
     print(f"oob_residual_mv = {1e3 * model.out_of_band_rms(vout, parameters['period']):.3f}")
     print(f"ramp_oob_residual_mv = {1e3 * model.out_of_band_rms(ramp, parameters['period']):.3f}")
+    print(f"ramp_mid_residual_mv = {1e3 * middle_residual(ramp, parameters['period']):.3f}")
     print(f"isi_pct = {pattern_isi_pct(parameters, corner.folder):.5f}")
     print(f"transresistance_ohm = {parameters['transresistance']:.2f}")
     print(f"pole_mhz = {parameters['poles'][0] / 1e6:.3f}")

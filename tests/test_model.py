@@ -460,6 +460,15 @@ def test_out_of_band_rms_of_white_noise():
     assert model.out_of_band_rms(noise, PERIOD) == pytest.approx(expected, rel=0.02)
 
 
+def test_out_of_band_part_keeps_the_lines_above_the_band():
+    outside = sine(1e-3, 2000) + 0.5e-3 * (-1.0) ** np.arange(model.RECORD)
+    part = model.out_of_band_part(0.1 + sine(0.35, 64) + sine(0.35, 256) + outside, PERIOD)
+    assert part == pytest.approx(outside, abs=1e-12)
+    assert np.sqrt(np.mean(part ** 2)) == pytest.approx(model.out_of_band_rms(outside, PERIOD), rel=1e-9)
+    with pytest.raises(ValueError):
+        model.out_of_band_part([1.0, float("nan")] * 20, PERIOD)
+
+
 def test_out_of_band_rms_of_an_inband_tone_is_zero():
     assert model.out_of_band_rms(0.2 + sine(0.35, 64), PERIOD) < 1e-12
     assert model.out_of_band_rms(sine(0.35, 256), PERIOD) < 1e-12  # 390.625 kHz is in band

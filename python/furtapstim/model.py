@@ -217,6 +217,17 @@ def out_of_band_rms(record, period, edge=BAND_EDGE):
     return math.sqrt(np.sum(power[frequency > edge]))
 
 
+def out_of_band_part(record, period, edge=BAND_EDGE):
+    """The record less its spectral lines up to edge, for a coherent record."""
+    frequency, _ = line_powers(record, period)
+    if not 0 < edge < 0.5 / period:
+        raise ValueError(f"band edge {edge} Hz does not fit a {period} s sample period")
+    record = np.asarray(record, dtype=float)
+    spectrum = np.fft.rfft(record)
+    spectrum[frequency <= edge] = 0
+    return np.fft.irfft(spectrum, record.size)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m furtapstim.model")
     parser.add_argument("--image", default="build/model/tone.vvp", help="compiled tone top")
