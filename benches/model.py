@@ -44,12 +44,16 @@ def played(stimulus, parameters, folder, seed):
     return vout
 
 
-def middle_residual(record, period):
-    """Rms of the out-of-band residual while the ramp is within 64 of 4096 codes of mid-scale."""
+def ramp_residual_lsb(record, period):
+    """Out-of-band residual of the ramp, overall and within 64 codes of mid-scale.
+
+    The LSB is the ramp's span over 4096, which trim makes 1.0 V / 4096.
+    """
     residual = model.out_of_band_part(record, period)
     level = record - residual
-    middle = np.abs(level - (level.max() + level.min()) / 2) < (level.max() - level.min()) * MIDDLE_CODES / ADC_CODES
-    return float(np.sqrt(np.mean(residual[middle] ** 2)))
+    lsb = (level.max() - level.min()) / ADC_CODES
+    middle = np.abs(level - (level.max() + level.min()) / 2) < MIDDLE_CODES * lsb
+    return np.sqrt(np.mean(residual ** 2)) / lsb, np.sqrt(np.mean(residual[middle] ** 2)) / lsb
 
 
 def main():
@@ -67,7 +71,9 @@ def main():
     print(f"stopband_db = {stopband_db(weights):.2f}")
     print(f"oob_residual_mv = {1e3 * model.out_of_band_rms(vout, parameters['period']):.3f}")
     print(f"ramp_oob_residual_mv = {1e3 * model.out_of_band_rms(ramp, parameters['period']):.3f}")
-    print(f"ramp_mid_residual_mv = {1e3 * middle_residual(ramp, parameters['period']):.3f}")
+    overall, middle = ramp_residual_lsb(ramp, parameters["period"])
+    print(f"ramp_oob_residual_lsb = {overall:.2f}")
+    print(f"ramp_mid_residual_lsb = {middle:.2f}")
     print(f"isi_pct = {pattern_isi_pct(parameters, corner.folder):.5f}")
     print(f"transresistance_ohm = {parameters['transresistance']:.2f}")
     print(f"pole_mhz = {parameters['poles'][0] / 1e6:.3f}")
