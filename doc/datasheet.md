@@ -1,6 +1,6 @@
 # furtapstim datasheet
 
-furtapstim is a test stimulus DAC for on-die monitor ADCs. A third-order CIFF delta-sigma modulator in fts_stim turns a DC level, a ramp or a sine into a one-bit stream at 100 MHz. A 16-tap semi-digital FIR filter turns the stream back into an analog signal: each stage of the tap register steers a weighted group of PMOS unit current cells to one of the two summing nodes of a transimpedance amplifier. The amplifier's R_f and C_f add one pole near 3 MHz. The out-of-band quantization noise that is left, about 1% of full scale rms, is averaged away by the ADC test.
+furtapstim is a test stimulus DAC for on-die monitor ADCs. A third-order CIFF delta-sigma modulator in fts_stim turns a DC level, a ramp or a sine into a one-bit stream at 100 MHz. A 16-tap semi-digital FIR filter turns the stream back into an analog signal: each stage of the tap register steers a weighted group of PMOS unit current cells to one of the two summing nodes of a transimpedance amplifier. The amplifier's R_f and C_f add one pole near 3 MHz. The out-of-band quantization noise that is left, about 1% of full scale rms, decides which ADC tests the stimulus suits (ADC test use).
 
 ## Operation
 
@@ -112,6 +112,28 @@ The output noise density at tt with balanced taps (a .noise estimate):
 
 ![Noise](noise.png)
 
+## ADC test use
+
+A monitor ADC that samples at 100 MHz folds everything from 390.625 kHz to 50 MHz into its own band, so the quantization noise that the FIR and the TIA's poles leave above the band adds to every sample. The model bench prints the rms of this residual over the model's per-cycle output samples in three cases, each over 2^16 cycles:
+
+- a triangle ramp of ramp step 2, which passes the full scale once up and once down in the record (`ramp_oob_residual_mv`, and `ramp_oob_residual_lsb` in LSB of a 12-bit ADC whose range is the ramp's span);
+- the same ramp while it is within 64 codes of mid-scale (`ramp_mid_residual_lsb`);
+- the -3 dBFS tone at fs/1024 (`oob_residual_mv`).
+
+We give the ramp's figures, because a histogram test drives the ADC with a ramp. The tone's residual reads about 4% below the ramp's at every corner (10.08, 9.49 and 10.53 mV). The figures come from the model, with parameters from block simulations at the middle trim code, in the run of 2026-12-21 on a clean clone of 5701208 (`signoff sim signoff/furtapstim.toml model --corner C --samples 2 -j 2 --out build/signoff/oob_C` for each corner C). Each is the larger of mismatch seeds 1 and 2. The LSB is 1.0 V / 4096 = 244 uV. Trim scales the residual with the full scale, so the LSB rows hold after trim, while the millivolts are those of the middle code.
+
+| Figure | Source | tt | slow | fast |
+|---|---|---|---|---|
+| Residual of the ramp, rms from 390.625 kHz to 50 MHz, middle trim code | model | 10.49 mV | 9.87 mV | 10.96 mV |
+| Residual of the ramp after trim | model | 41.5 LSB | 35.5 LSB | 48.2 LSB |
+| Residual of the ramp within 64 codes of mid-scale, after trim | model | 27.9 LSB | 23.8 LSB | 32.4 LSB |
+
+A ramp histogram (code density) test is not biased by the residual away from the ends of the range, as long as the residual's distribution does not change with the level. Every sample is then the ramp's level plus a draw from the same distribution, and the density of the sum is the ramp's uniform density convolved with that distribution. The result is uniform again wherever the ramp runs on by a few residual rms past the code on both sides, so each code's count stays proportional to its width and the residual acts as dither. Within about three residual rms of either end (up to 145 LSB at fast, 3.5% of the range) the density falls off, so those codes must be left out, or the ramp must pass the ADC's range by that much.
+
+The modulator's residual does change with the level near mid-scale, where it falls to about two thirds of its value elsewhere, and a histogram collects more samples where the residual is smaller. We checked its size by hand with the parameters of tt seed 1 from the run above, running 2^18 cycles of the model for each of ramp steps 1, 2 and 3 and reading them with an ideal 12-bit quantizer that spans the ramp. Around mid-scale the counts averaged over 32 codes rose by up to 16%, and the integral of the code widths showed a bump of about 8 LSB. The counts averaged over 128 codes followed the same pattern for the three ramp steps (correlation 0.9), so more ramps will not average it away. DNL and INL read by a histogram within about 100 codes of mid-scale carry this error.
+
+A method that counts the samples between code transitions is biased. It takes the number of samples that the ramp spends between two transitions as the width of the code, which holds only while the output code passes each transition once. With a residual of 35 to 48 LSB rms, the code changes in 97% of the samples, by 14 codes rms from one sample to the next (the tt seed-1 ramp of the run above, by hand), so the counted intervals follow the residual and not the code widths. Averaging over more ramps leaves this error in place, because it lies in what is counted. That method needs a residual well below one LSB.
+
 ## Model
 
 fts_dac_model (model/fts_dac_model.sv) is a cycle-based real-number model of the array and the TIA. On every rising clock edge it takes the tap word that was held during the cycle and forms:
@@ -134,7 +156,7 @@ The parameters come from block simulations at the corner and seed (python/furtap
 
 With a' = 2a - 1 and b' = 2b - 1 for the old bit a and the new bit b, a tap's charge is Q_k(a,b) = c0 + c1 a' + c2 b' + c3 a'b'. The term c2 holds the current lost while both switches conduct, c1 is a one-cycle FIR term, c0 an offset and c3 the transition term, whose sum over the taps, q = -2 sum c3, sets the model's distortion. Only sums over the taps enter the mean output, and only the transition term makes distortion, so the bench measures sums. The mean of each held run over its last two cycles, less the DC level of the same state, gives the sums of Q(0,0) and Q(1,1), and so the current lost to both-on. The held runs start held, because a step of the whole scale swings the summing nodes by up to 210 mV on the TIA's 58 ns pole and leaves a tail that the windows of a single run would count (doc/notes/40-model-agreement-fast.md). The transition term is about a femtocoulomb, under 1% of the charges it would be formed from, so q is measured directly from the two toggle patterns, which have equal density and keep the output near mid-scale: over four cycles their charges differ by 2q. Each sum is shared among the taps by current. The split of Q(0,1) + Q(1,0) between its two charges is a first difference of each tap's bit, which moves neither the mean output nor the distortion; it is not measured, and the two take half each. The model bench prints q as net_charge_fc. The checks of this method are recorded in doc/runs/model_checks.md. The model sees only the charge that enters the summing nodes: at tt without mismatch its own 0101 against 0011 figure is 0.0084% (seed 1, by hand).
 
-The model bench (benches/model.py) runs the block simulations and then the model in Icarus for 2^16 cycles of a -3 dBFS tone at fs/1024, whose tap stream comes from the modulator's numpy reference (the logic bench holds it bit for bit against fts_stim), and prints the in-band SNDR, the FIR stopband of the measured tap currents and the model's parameters. The agree bench (benches/agree.py) runs the whole transistor DAC with a ramp from fts_stim in d_cosim, passes its recorded tap stream through the model with parameters from its own block simulations, and compares the mean outputs over 200 cycles after 60 cycles of settling.
+The model bench (benches/model.py) runs the block simulations and then the model in Icarus for 2^16 cycles of a -3 dBFS tone at fs/1024, whose tap stream comes from the modulator's numpy reference (the logic bench holds it bit for bit against fts_stim), and prints the in-band SNDR, the tone's level, the out-of-band residual of the tone and of a ramp (ADC test use), the FIR stopband of the measured tap currents and the model's parameters. The agree bench (benches/agree.py) runs the whole transistor DAC with a ramp from fts_stim in d_cosim, passes its recorded tap stream through the model with parameters from its own block simulations, and compares the mean outputs over 200 cycles after 60 cycles of settling.
 
 ## Stimulus logic
 
