@@ -1,9 +1,11 @@
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -174,12 +176,16 @@ def main(argv=None):
         print("error: give a run folder or set SIGNOFF_DIR", file=sys.stderr)
         return 2
 
+    start = time.perf_counter()
     try:
         failures, failed = logic_bench(Path(folder) / "logic")
         unknowns = reset_test(Path(folder) / "reset")
     except (BenchError, vectors.VectorError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    cpu = sum(item.ru_utime + item.ru_stime for item in usage)
+    print(f"logic bench: {time.perf_counter() - start:.1f} s, {cpu:.1f} s of CPU", file=sys.stderr)
 
     for line in failed:
         print(line)

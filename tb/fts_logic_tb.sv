@@ -49,14 +49,21 @@ module fts_logic_tb;
   endtask
 
   // INTEGRATOR WIDTHS
-  // The full sums are compared with the registers' next values, so any bit
-  // lost above a register's width is seen in the cycle it happens.
+  // Each next state's value must stay in the middle half of its pair's range,
+  // where the modulator's wrap correction holds, so an overflow is seen in the
+  // cycle it happens.
   int overflows;
 
+  logic [28:0] x1_value, x2_value, x3_value;
+
+  assign x1_value = dut.modulator.x1_next_sum + dut.modulator.x1_next_carry;
+  assign x2_value = dut.modulator.x2_next_sum + dut.modulator.x2_next_carry;
+  assign x3_value = dut.modulator.x3_next_sum + dut.modulator.x3_next_carry;
+
   always @(posedge clk) if (rst_n) begin
-    if (dut.modulator.x1_sum != 32'(dut.modulator.x1_next)) overflows++;
-    if ((dut.modulator.x2_sum >>> 6) != 38'(dut.modulator.x2_next)) overflows++;
-    if ((dut.modulator.x3_sum >>> 6) != 38'(dut.modulator.x3_next)) overflows++;
+    if (x1_value[28] != x1_value[27]) overflows++;
+    if (x2_value[28] != x2_value[27]) overflows++;
+    if (x3_value[28] != x3_value[27]) overflows++;
   end
 
   // RUN CONTROL

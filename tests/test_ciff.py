@@ -1,4 +1,5 @@
 import math
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -161,3 +162,81 @@ def test_bad_run_raises():
         ciff.inband_sqnr(np.full(1 << 14, np.nan), 16)
     with pytest.raises(ValueError):
         ciff.design(hinf=2.5)
+
+
+# CARRY-SAVE WRAP
+
+WIDTH = ciff.STATE_WIDTH
+MASK = (1 << WIDTH) - 1
+
+
+def signed(value, bits=WIDTH):
+    value &= (1 << bits) - 1
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+def wrapped_pair(value):
+    """Vectors holding value whose signed sum is off by 2**WIDTH, each reading 01 or 10 at the top."""
+    total = (1 << (WIDTH - 1)) - 1 if value < 0 else 1 << (WIDTH - 1)
+    carry = (value - total) & MASK
+    assert total >> (WIDTH - 2) == carry >> (WIDTH - 2) in (1, 2)
+    assert signed(total) + signed(carry) == value + (1 << WIDTH if value < 0 else -(1 << WIDTH))
+    return total, carry
+
+
+def test_wrap_is_read_from_the_top_bits():
+    assert ciff.pair_wrap(*wrapped_pair(-3)) == 1
+    assert ciff.pair_wrap(*wrapped_pair(5)) == -1
+    assert ciff.pair_wrap(0x0C000000, 0x14000000) == 0  # large vectors of opposite sign, no wrap
+    assert ciff.pair_wrap(3, MASK) == 0
+
+
+@pytest.mark.parametrize("values, sample", [
+    ((-98765, 123457, -5000003), 12345),
+    ((201326, -333333, 4000001), -32768),
+    ((-3, 5, -7), 0),
+])
+@pytest.mark.parametrize("last_bit", [0, 1])
+def test_wrapped_pairs_update_as_exact_integers(values, sample, last_bit):
+    x1, x2, x3 = values
+    pairs = [wrapped_pair(value) for value in values]
+    registers = (*pairs[0], *pairs[1], *pairs[2], 0, last_bit)
+    result = ciff.loop_step(registers, sample)
+    got = [signed(result[k] + result[k + 1]) for k in (0, 2, 4)]
+
+    sign = 1 if last_bit else -1
+    first, second, third = ciff.LAGGED_FEEDBACK
+    resonator = Fraction(3 * x3, 2 ** 13)
+    assert got[0] == x1 + 3 * sample - sign * first
+    assert abs(got[1] - (x2 + x1 - resonator - sign * second)) < 2
+    assert abs(got[2] - (x3 + x2 + x1 - resonator - sign * third)) < 2
+
+    # 64 y in units of 2**-9, so that every term is an integer, with the lagged bit
+    unit = 2 ** 18
+    exact = 34304 * x1 + 7424 * x2 + 906 * x3 + 196608 * sample - sign * unit * ciff.QUANTIZER_LAGGED
+    error = signed(result[6], ciff.QUANTIZER_WIDTH) * unit - exact
+    assert -16 * unit < error < 5 * unit
+    for previous in (0, 1):
+        direct = exact - (1 if previous else -1) * unit * ciff.QUANTIZER_DIRECT
+        assert abs(direct) > 16 * unit
+        assert ciff.decision(result[6], previous) == (1 if direct >= 0 else 0)
+
+
+def test_unwrapped_shift_would_be_far_off():
+    total, carry = wrapped_pair(-5000003)
+    naive = (signed(total) >> 11) + (signed(carry) >> 11) - (signed(total) >> 13) - (signed(carry) >> 13)
+    exact = Fraction(3 * -5000003, 2 ** 13)
+    assert abs(ciff.resonator_term(total, carry) - exact) < 2
+    assert abs(naive - exact) > 2 ** 15
+
+
+def test_quantizer_terms_hold_the_coefficients():
+    def weight(terms):
+        return sum(sign * Fraction(1, 2 ** shift) for shift, sign in terms) * 2 ** ciff.QUANTIZER_SHIFT
+    assert weight(ciff.X1_TERMS) == ciff.A1
+    assert weight(ciff.X2_TERMS) == Fraction(ciff.A2, 2)
+    assert weight(ciff.X3_TERMS) == Fraction(ciff.A3, 256)
+    assert weight(ciff.INPUT_TERMS) == ciff.FEEDFORWARD_INPUT
+    assert ciff.QUANTIZER_DIRECT * 2 ** ciff.QUANTIZER_SHIFT == ciff.A1 * ciff.FEEDBACK
+    lagged = (ciff.A1 + Fraction(ciff.A2, 2) + Fraction(ciff.A3, 256)) * ciff.FEEDBACK
+    assert ciff.QUANTIZER_LAGGED * 2 ** ciff.QUANTIZER_SHIFT == lagged

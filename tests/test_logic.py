@@ -176,7 +176,7 @@ def test_bench_that_never_reports_fails(tmp_path, body):
 
 def test_bench_that_does_not_compile_fails(tmp_path):
     require_icarus()
-    rtl = rtl_copy(tmp_path, "fts_ciff.sv", "assign x3 = x3_fine[24:7];", "assign x3 = x3_fine[24:7]")
+    rtl = rtl_copy(tmp_path, "fts_ciff.sv", "assign bit_out = last_bit;", "assign bit_out = last_bit")
     model = tmp_path / "model.sv"
     model.write_text(STUB_MODEL)
     with pytest.raises(logic.BenchError):
@@ -194,7 +194,7 @@ def test_reset_test_passes_on_the_design(tmp_path):
 @pytest.mark.parametrize("file_name, line", [
     ("fts_stim.sv", "      pattern_index <= 2'd3;\n"),   # seen in pattern mode only
     ("fts_stim_source.sv", "      phase        <= '0;\n"),  # seen in sine mode only
-    ("fts_ciff.sv", "      x2      <= '0;\n"),
+    ("fts_ciff.sv", "      x2_sum    <= '0;\n"),
     ("fts_settle.sv", "      count     <= '0;\n"),
 ])
 def test_reset_test_catches_a_missing_reset(tmp_path, file_name, line):

@@ -43,10 +43,18 @@ module tb;
   always #5 clk = ~clk;
 
   // OVERFLOW AND UNKNOWN MONITORS
+  // A state overflows when its pair's value leaves the middle half of the
+  // pair's range, where the modulator's wrap correction holds.
+  logic [28:0] x1_value, x2_value, x3_value;
+
+  assign x1_value = dut.modulator.x1_next_sum + dut.modulator.x1_next_carry;
+  assign x2_value = dut.modulator.x2_next_sum + dut.modulator.x2_next_carry;
+  assign x3_value = dut.modulator.x3_next_sum + dut.modulator.x3_next_carry;
+
   always @(posedge clk) if (rst_n) begin
-    if (dut.modulator.x1_sum != 32'(dut.modulator.x1_next)) overflows++;
-    if ((dut.modulator.x2_sum >>> 6) != 38'(dut.modulator.x2_next)) overflows++;
-    if ((dut.modulator.x3_sum >>> 6) != 38'(dut.modulator.x3_next)) overflows++;
+    if (x1_value[28] != x1_value[27]) overflows++;
+    if (x2_value[28] != x2_value[27]) overflows++;
+    if (x3_value[28] != x3_value[27]) overflows++;
   end
 
   initial begin
@@ -117,6 +125,51 @@ module tb_cosim;
       #1 $fwrite(handle, "%h %0d 0 0\n", tap, settle);
     end
     $fclose(handle);
+    $finish;
+  end
+endmodule
+"""
+
+
+# The modulator's registers are forced to chosen values, wrapped pairs among
+# them, and its next values are read back before any clock edge.
+STEP_TESTBENCH = r"""
+`timescale 1ns / 1ps
+module tb_step;
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic signed [15:0] sample;
+  logic bit_out;
+  logic [28:0] x1_sum, x1_carry, x2_sum, x2_carry, x3_sum, x3_carry;
+  logic [18:0] partial;
+  logic last_bit;
+  int cases, results, items;
+
+  fts_ciff dut (.*);
+
+  initial begin
+    force dut.x1_sum = x1_sum;
+    force dut.x1_carry = x1_carry;
+    force dut.x2_sum = x2_sum;
+    force dut.x2_carry = x2_carry;
+    force dut.x3_sum = x3_sum;
+    force dut.x3_carry = x3_carry;
+    force dut.partial_a = partial;
+    force dut.partial_b = '0;
+    force dut.partial_c = '0;
+    force dut.partial_d = '0;
+    force dut.last_bit = last_bit;
+    cases = $fopen("cases.txt", "r");
+    results = $fopen("run.txt", "w");
+    forever begin
+      items = $fscanf(cases, "%h %h %h %h %h %h %h %h %h\n", x1_sum, x1_carry, x2_sum, x2_carry, x3_sum, x3_carry,
+                      partial, last_bit, sample);
+      if (items != 9) break;
+      #1;
+      $fwrite(results, "%h %h %h %h %h %h %h %h %h %h %h\n", dut.x1_next_sum, dut.x1_next_carry, dut.x2_next_sum,
+              dut.x2_next_carry, dut.x3_next_sum, dut.x3_next_carry, dut.partial_next_a, dut.partial_next_b,
+              dut.partial_next_c, dut.partial_next_d, dut.decided);
+    end
     $finish;
   end
 endmodule
@@ -211,6 +264,56 @@ def test_full_scale_dc_stays_bounded(build, level):
     assert np.array_equal(tap, expected)
     ones = np.mean(tap[1024:] & 1)
     assert abs(ones - (1 + ciff.FULL_SCALE * level / 32768) / 2) < 1e-3
+
+
+def step_cases():
+    """Register values for one modulator step: every pair wrapped both ways, and random vectors."""
+    width = ciff.STATE_WIDTH
+    mask = (1 << width) - 1
+    rng = np.random.default_rng(20)
+
+    def wrapped(value):
+        total = (1 << (width - 1)) - 1 if value < 0 else 1 << (width - 1)
+        return total, (value - total) & mask
+
+    cases = []
+    for values in [(-3, 5, -7), (-98765, 123457, -5000003), (201326, -333333, 4000001), (7, -9, 11)]:
+        for last_bit in (0, 1):
+            pairs = [wrapped(value) for value in values]
+            partial = int(rng.integers(0, 1 << ciff.QUANTIZER_WIDTH))
+            cases.append((*pairs[0], *pairs[1], *pairs[2], partial, last_bit, int(rng.integers(-32768, 32768))))
+    for _ in range(200):
+        vectors = [int(value) for value in rng.integers(0, 1 << width, 6)]
+        cases.append((*vectors, int(rng.integers(0, 1 << ciff.QUANTIZER_WIDTH)), int(rng.integers(0, 2)),
+                      int(rng.choice([-32768, 32767, int(rng.integers(-32768, 32768))]))))
+    return cases
+
+
+def test_step_with_wrapped_pairs_matches_reference(tmp_path):
+    _require_iverilog()
+    cases = step_cases()
+    wraps = [ciff.pair_wrap(case[4], case[5]) for case in cases]
+    assert wraps.count(1) >= 4 and wraps.count(-1) >= 4
+    (tmp_path / "tb.sv").write_text(STEP_TESTBENCH)
+    (tmp_path / "cases.txt").write_text("".join(
+        " ".join(f"{value & 0xFFFF:x}" if k == 8 else f"{value:x}" for k, value in enumerate(case)) + "\n"
+        for case in cases))
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "tb_step", "-o", str(tmp_path / "tb.vvp"),
+               str(tmp_path / "tb.sv"), str(ROOT / "rtl" / "fts_ciff.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "warning" not in result.stderr.lower(), result.stderr
+    result = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    rows = [[int(field, 16) for field in line.split()] for line in (tmp_path / "run.txt").read_text().splitlines()]
+    assert len(rows) == len(cases)
+
+    for case, row in zip(cases, rows):
+        registers = case[:8]
+        expected = ciff.loop_step(registers, case[8])
+        assert tuple(row[:6]) == expected[:6], case
+        assert sum(row[6:10]) % (1 << ciff.QUANTIZER_WIDTH) == expected[6], case
+        assert row[10] == expected[7], case
 
 
 @pytest.mark.parametrize("image", ["dcp", "dcn", "mid", "tone", "ramp", "p0101", "p0011", "p0111"])

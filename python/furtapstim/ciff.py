@@ -18,11 +18,33 @@ FEEDFORWARD_INPUT = 384  # 64 * 6, the direct u path in units of 1/64
 COEFFICIENT_BITS = 6
 C1_SHIFT = 1
 C2_SHIFT = 7  # also the extra fractional bits that x3 carries
-STATE_BITS = (22, 23, 25)  # x1, x2, x3 at its fine scale, two's complement
 
 # Coefficients in units of 1/64, checked against quantize(loop_products(*design())) by the tests
 A1, A2, A3 = 67, 29, 453
 G1 = 3
+
+# CARRY-SAVE FORM
+# The registers hold x1, 2*x2 and 2*x3 at its fine scale, each as a sum and a
+# carry vector, so every coefficient inside the loop is an integer but the
+# resonator's 3/2**13. They run two decisions behind the loop, so the bit of two
+# cycles ago enters every state at once (LAGGED_FEEDBACK). The quantizer adds
+# 64*y in units of 2**QUANTIZER_SHIFT, each vector floored, modulo 2**QUANTIZER_WIDTH.
+STATE_WIDTH = 29
+STATE_BITS = (STATE_WIDTH,) * 3
+QUANTIZER_SHIFT = 9
+QUANTIZER_WIDTH = 19
+RESONATOR_SHIFTS = (11, 13)  # 3*x3 / 2**13 = x3 / 2**11 - x3 / 2**13
+LAGGED_FEEDBACK = (FEEDBACK, 2 * FEEDBACK - 48, 3 * FEEDBACK - 48)
+
+# Quantizer terms as (right shift, sign) of each vector of a pair
+X1_TERMS = ((3, 1), (8, 1), (9, 1))              # 67
+X2_TERMS = ((5, 1), (8, -1), (10, 1))            # 29 / 2
+X3_TERMS = ((8, 1), (11, -1), (15, 1), (17, 1))  # 453 / 256
+INPUT_TERMS = ((0, 1), (2, -1))                  # 384
+QUANTIZER_DIRECT = A1 * FEEDBACK >> QUANTIZER_SHIFT  # the previous bit, 17152
+QUANTIZER_LAGGED = (256 * A1 + 128 * A2 + A3) * FEEDBACK >> (8 + QUANTIZER_SHIFT)  # the lagged bit, 21317
+RESONATOR_WRAP = 3 << (STATE_WIDTH - 13)
+QUANTIZER_WRAP = (1 << 18) - (1 << 14) - (1 << 12)
 
 MODES = {"dc": 0, "ramp": 1, "sine": 2, "pattern": 3}
 PHASE_BITS = 24
@@ -175,16 +197,133 @@ def sine_table():
 # CYCLE MODEL
 
 
-def _wrap(value, bits):
-    half = 1 << (bits - 1)
-    return ((value + half) & ((1 << bits) - 1)) - half
+def _signed(value, bits):
+    value &= (1 << bits) - 1
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+def pair_wrap(total, carry):
+    """+1 or -1 when the signed vectors of a pair add to 2**STATE_WIDTH above or below its value, else 0.
+
+    This holds while the value stays within the middle half of the pair's range.
+    """
+    top_total = (total >> (STATE_WIDTH - 2)) & 3
+    top_carry = (carry >> (STATE_WIDTH - 2)) & 3
+    if top_total == top_carry == 1:
+        return 1
+    if top_total == top_carry == 2:
+        return -1
+    return 0
+
+
+def resonator_term(total, carry):
+    """3*x3 / 2**13 as the loop forms it from the vectors of the x3 pair, wrap corrected."""
+    wrap = pair_wrap(total, carry) << (STATE_WIDTH - 1)
+    total = _signed(total, STATE_WIDTH) - wrap
+    carry = _signed(carry, STATE_WIDTH) - wrap
+    coarse, fine = RESONATOR_SHIFTS
+    return (total >> coarse) + (carry >> coarse) - (total >> fine) - (carry >> fine)
+
+
+def decision(partial, last_bit):
+    """Bit decided from the registered quantizer sum and the previous bit."""
+    total = partial + (-QUANTIZER_DIRECT if last_bit else QUANTIZER_DIRECT)
+    return 0 if (total >> (QUANTIZER_WIDTH - 1)) & 1 else 1
+
+
+def loop_step(registers, sample):
+    """The modulator's registers after one clock edge.
+
+    registers holds the sum and carry vectors of x1, 2*x2 and 2*x3 (unsigned,
+    STATE_WIDTH bits), the registered quantizer sum (unsigned, QUANTIZER_WIDTH
+    bits) and the last decided bit, which is also the modulator's output. The
+    state vectors follow the compressor trees of the RTL exactly, because the
+    resonator term and the quantizer floor each vector on its own.
+    """
+    x1_sum, x1_carry, x2_sum, x2_carry, x3_sum, x3_carry, partial, last_bit = registers
+    mask = (1 << STATE_WIDTH) - 1
+    half = 1 << (STATE_WIDTH - 1)
+    wrap = pair_wrap(x3_sum, x3_carry)
+    first, second, third = LAGGED_FEEDBACK
+    if last_bit:
+        first, second, third = -first, -second, -third
+    u = sample & mask
+    signed_sum = (x3_sum ^ half) - half
+    signed_carry = (x3_carry ^ half) - half
+    coarse, fine = RESONATOR_SHIFTS
+    coarse_sum = ~(signed_sum >> coarse) & mask
+    coarse_carry = ~(signed_carry >> coarse) & mask
+    fine_sum = (signed_sum >> fine) & mask
+    fine_carry = (signed_carry >> fine) & mask
+
+    # first integrator
+    a, b, c = x1_sum, x1_carry, (u << 1) & mask
+    a0, a1 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
+    a, b, c = a0, a1, u
+    b0, b1 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
+    a, b, c = b0, b1, first & mask
+    x1_next = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
+
+    # second and third integrators, from shared vectors
+    a, b, c = x2_sum, x2_carry, x1_sum
+    a0, a1 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
+    a, b, c = x1_carry, coarse_sum, coarse_carry
+    a2, a3 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
+    a, b, c = a0, a1, a2
+    b0, b1 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
+    a, b, c = a3, fine_sum, fine_carry
+    b2, b3 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
+    a, b, c = b0, b1, b2
+    c0, c1 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
+    a, b, c = c0, c1, b3
+    d0, d1 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
+    a, b, c = d0, d1, (2 + second + wrap * RESONATOR_WRAP) & mask
+    x2_next = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
+    a, b, c = x3_sum, x3_carry, fine_sum
+    e0, e1 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
+    a, b, c = a3, fine_carry, e0
+    f0, f1 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
+    a, b, c = b0, b1, f0
+    c0, c1 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
+    a, b, c = f1, e1, (2 + third + wrap * RESONATOR_WRAP) & mask
+    c2, c3 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
+    a, b, c = c0, c1, c2
+    d0, d1 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
+    a, b, c = d0, d1, c3
+    x3_next = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
+
+    # quantizer sum for the next cycle; only its value matters
+    total = -QUANTIZER_LAGGED if last_bit else QUANTIZER_LAGGED
+    total += wrap * QUANTIZER_WRAP
+    for vector, terms in ((x1_sum, X1_TERMS), (x1_carry, X1_TERMS), (x2_sum, X2_TERMS), (x2_carry, X2_TERMS),
+                          (x3_sum, X3_TERMS), (x3_carry, X3_TERMS)):
+        vector = (vector ^ half) - half
+        for shift, sign in terms:
+            total += sign * (vector >> shift)
+    for shift, sign in INPUT_TERMS:
+        total += sign * (sample >> shift)
+    partial_next = total & ((1 << QUANTIZER_WIDTH) - 1)
+
+    return (*x1_next, *x2_next, *x3_next, partial_next, decision(partial, last_bit))
+
+
+def _shadow_step(values, registers, sample, last_bit):
+    """Exact integer update of the three state values, unwrapped."""
+    x1, x2, x3 = values
+    sign = 1 if last_bit else -1
+    first, second, third = LAGGED_FEEDBACK
+    resonator = resonator_term(registers[4], registers[5])
+    return (x1 + INPUT_GAIN * sample - sign * first,
+            x2 + x1 - resonator - sign * second,
+            x3 + x2 + x1 - resonator - sign * third)
 
 
 def simulate(stimulus, cycles, trace_states=False):
     """Tap[0] after each rising edge that follows reset, as a uint8 array.
 
-    With trace_states the integrator states after each edge come back too,
-    unwrapped, so that a test can see whether a register width was exceeded.
+    With trace_states the three state values held in the registers after
+    each edge come back too, in exact integers that never wrap, so that a
+    test can see whether a register width was exceeded.
     """
     if not isinstance(stimulus, Stimulus):
         raise TypeError("stimulus must be a Stimulus")
@@ -203,31 +342,21 @@ def simulate(stimulus, cycles, trace_states=False):
     ramp = -(1 << 15)
     rising = 1
     sample = 0
-    x1 = x2 = x3_fine = 0
+    registers = (0, 0, 0, 0, 0, 0, 0, 0)
+    values = (0, 0, 0)
     pattern_index = 3
     amplitude_low = stimulus.sine_amplitude & 0xFF
     amplitude_high = stimulus.sine_amplitude >> 8
-
-    if trace_states:
-        def wrap(value, _bits):
-            return value
-    else:
-        wrap = _wrap
 
     bits = np.zeros(cycles, dtype=np.uint8)
     states = np.zeros((cycles, 3), dtype=np.int64) if trace_states else None
 
     for n in range(cycles):
         # modulator on the current registers
-        u = sample
-        x3 = x3_fine >> C2_SHIFT
-        y = A1 * x1 + A2 * x2 + A3 * x3 + FEEDFORWARD_INPUT * u
-        bit = 1 if y >= 0 else 0
-        x1_next = wrap(x1 + INPUT_GAIN * u - (FEEDBACK if bit else -FEEDBACK), STATE_BITS[0])
-        # the resonator product floors together with the rest of the sum
-        resonator = (((x2 + (x1 >> C1_SHIFT)) << COEFFICIENT_BITS) - G1 * x3) >> COEFFICIENT_BITS
-        x2_next = wrap(resonator, STATE_BITS[1])
-        x3_next = wrap(x3_fine + resonator, STATE_BITS[2])
+        bit = registers[7]
+        registers_next = loop_step(registers, sample)
+        if trace_states:
+            values = _shadow_step(values, registers, sample, bit)
 
         # sources
         quadrant = phase >> (PHASE_BITS - 2)
@@ -268,9 +397,9 @@ def simulate(stimulus, cycles, trace_states=False):
             bits[n] = bit
         pattern_index = (pattern_index - 1) & 3
 
-        x1, x2, x3_fine = x1_next, x2_next, x3_next
+        registers = registers_next
         if trace_states:
-            states[n] = (x1, x2, x3_fine)
+            states[n] = values
         phase, magnitude = phase_next, magnitude_next
         product_low, product_high, scaled, negative = product_low_next, product_high_next, scaled_next, negative_next
         ramp, rising, sample = ramp_next, rising_next, sample_next
