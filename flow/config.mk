@@ -12,7 +12,9 @@ export SDC_FILE      = $(FTS_ROOT)/flow/constraint.sdc
 # CORNERS
 # Repair runs against the cold slow library, where the CIFF loop is slowest,
 # and the hot fast one, where hold was tightest. flow/sta.tcl times all four.
-PDK_ROOT ?= /opt/pdk
+ifeq ($(strip $(PDK_ROOT)),)
+  $(error PDK_ROOT is not set; point it at the folder that holds sky130A)
+endif
 KIT_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib

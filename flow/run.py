@@ -26,6 +26,12 @@ def run(command, log, env, cwd):
 
 
 def main():
+    # The kit's libraries come from PDK_ROOT only, so that a run never times
+    # against whatever kit a machine happens to hold in a default place.
+    if not os.environ.get("PDK_ROOT"):
+        print("error: PDK_ROOT is not set; point it at the folder that holds sky130A", file=sys.stderr)
+        sys.exit(2)
+
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build"
     work = base / "flow"
@@ -33,7 +39,6 @@ def main():
     (work / "sta").mkdir(parents=True)
 
     env = dict(os.environ)
-    env.setdefault("PDK_ROOT", "/opt/pdk")
     env["FLOW_HOME"] = str(flow_home)
 
     # Idle OpenMP threads would otherwise spin through the single-threaded
