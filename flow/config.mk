@@ -31,6 +31,13 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.45
 export TNS_END_PERCENT  = 100
 
+# SYNTHESIS
+# The kit's full-adder cells are left out of the mapping. Their carry takes 1.0
+# to 1.35 ns at ss_n40C_1v60, and the adder extraction finds them in every
+# prefix level of the written-out carry trees (g | p & g' is a majority), which
+# turns a Kogge-Stone sum back into a ripple chain.
+export ADDER_MAP_FILE =
+
 # GLOBAL ROUTE
 # Timing is repaired after CTS, hold included, on the placed design. A second
 # pass on the global routes gains nothing here.
