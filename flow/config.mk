@@ -29,6 +29,12 @@ export CTS_CLUSTER_SIZE = 12
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.45
+# Two sites of padding in global placement and one in detailed placement leave
+# room for pin access between the compressor cells. Without it detailed routing
+# started from about 3400 violations, mostly met1 shorts, and took 21 of the
+# flow's 27 CPU-minutes.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export TNS_END_PERCENT  = 100
 
 # SYNTHESIS

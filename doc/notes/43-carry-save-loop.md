@@ -53,30 +53,49 @@ Every failing path of the three runs lies in fts_stim_source. The loop itself me
 
 In run 1 the x3 path was set by its constant, which joined at the first level behind 2.9 ns of wrap and select logic, and the decision path by the tap register's pattern select after the sign. Run 2 moved the constant and registered the decision. The limit violations of runs 1 and 2 sit on weak cells of the source's sine table, between the phase and magnitude registers. Run 3 spread the cells to ease routing, but detailed routing started from as many violations (2320) and took longer, so flow/config.mk keeps a density of 0.45. The routed picture is from run 2.
 
-## What is left
+## The sources
 
-The source's adders and products were hidden behind the loop's -13.95 ns until now:
+With the loop meeting setup, the failing paths at ss_n40C_1v60 lay in fts_stim_source, which the loop's −13.95 ns had hidden:
 
-| Endpoints at ss_n40C_1v60 | Run 1 | Run 2 | Cause |
-|---|---|---|---|
-| product_low, product_high | -5.91 ns | -5.64 ns | 15 x 8 products of the sine amplitude in one cycle |
-| phase | -5.03 ns | -2.86 ns | 24-bit phase accumulator, a ripple of fa cells at 1.0 ns a bit |
-| ramp, rising | -1.94 ns | -2.35 ns | 18-bit ramp sum and its clamp |
-| scaled | -0.29 ns | +0.36 ns | 31-bit sum of the two products |
-| magnitude | -0.20 ns | +0.32 ns | sine table after the phase register |
+| Endpoints at ss_n40C_1v60, run 2 | Slack | Cause |
+|---|---|---|
+| product_low, product_high | -5.64 ns | 15 x 8 products of the sine amplitude in one cycle |
+| phase | -2.86 ns | 24-bit phase accumulator, a ripple of full adders at 1.0 ns a bit |
+| ramp, rising | -2.35 ns | 18-bit ramp sum and its clamp |
 
-The source needs the same treatment as the loop: the products as carry-save partial products with the final sum written as a prefix adder one stage later, and prefix adders for the phase and the ramp. That change is not made here. It adds full adders, which the router and Icarus both pay for.
+We kept the sources' function and timing exactly, so the reference and the vectors did not change:
 
-The flow's CPU time already exceeds the 19.5-minute limit in runs 2 and 3. Detailed routing takes 14 to 16 CPU-minutes of it, because the 848 full adders, most of them in the loop, start the router at about 2300 violations.
+- The byte products are registered as the sum and carry vectors of a four-level 3:2 tree. All rows are positive and the product is under 2**23, so no vector wraps.
+- The next stage compresses the four vectors to two and adds them. The phase, ramp and product sums are Kogge-Stone trees written in vector operations, with a carry input for the ramp's subtraction.
+
+| Run | Change | ss_100C_1v60 | ss_n40C_1v60 | ff_n40C_1v95 | ff_100C_1v95 | Violations | Flow CPU time |
+|---|---|---|---|---|---|---|---|
+| 4 | run 2 with the sources above | -0.833 ns | -2.555 ns | +0.140 ns | +0.154 ns | 0 | 24.8 min |
+| 5 | run 4 without the kit's full-adder cells in the mapping | +1.036 ns | +0.319 ns | +0.142 ns | +0.156 ns | 0 | 27.4 min |
+
+In run 4 the phase path still went through a chain of full-adder carries (fa_2, about 1.0 ns each) and half adders. The flow's adder extraction matches every prefix level, because g | p & g' of the first level is the majority of a, b and the carry below, so it turned the Kogge-Stone tree back into a ripple chain. Run 5 leaves ADDER_MAP_FILE empty in flow/config.mk, so ABC maps the compressors and carry trees from gates. Setup then holds at both slow libraries with the phase accumulator as the worst path at ss_n40C_1v60, and the loop's trees are faster than with full-adder cells.
+
+## Routing effort
+
+Run 5 took 27.4 CPU-minutes, over the 19.5-minute limit, and 21 of them were detailed routing, which started from about 3400 violations, mostly met1 shorts, and needed five iterations. Two runs of run 5's RTL at once, each from a clean clone, tried the usual levers:
+
+| Run | Change from run 5 | ss_100C_1v60 | ss_n40C_1v60 | ff_n40C_1v95 | ff_100C_1v95 | Violations | Flow CPU time |
+|---|---|---|---|---|---|---|---|
+| 6 | cell padding of 2 sites in global and 1 in detailed placement | +0.977 ns | +0.333 ns | +0.145 ns | +0.158 ns | 0 | 12.7 min |
+| 7 | core utilization 20%, placement density 0.30 | +1.067 ns | +0.155 ns | +0.142 ns | +0.159 ns | 5 (limits) | 19.1 min |
+
+Padding gave the router room for pin access between the small compressor cells: it started from 2253 violations and was down to 31 after four iterations. flow/config.mk keeps the padding of run 6, and the routed picture is from that run. The previous loop's flow took 7.3 CPU-minutes in CI.
 
 ## Simulation time
 
 Icarus takes about 0.2 us for each XOR of a vector and about 1 us for each function call, so the 38 compressors of the loop cost more than the few wide sums of the previous RTL. The compressor is a macro and the trees sit in one always_comb block, which Icarus runs once a cycle, but the module still takes 69 us a cycle against 40 us before.
 
-| Run | Before | After |
-|---|---|---|
-| tests/test_stim_rtl.py | 6.6 s | 11.1 s |
-| `make logic` | 8.6 s | 13.1 s |
-| tests/test_logic.py | 35.1 s | 55.9 s |
+| Run | Before | Carry-save loop | With the sources' sums |
+|---|---|---|---|
+| tests/test_stim_rtl.py | 6.6 s | 11.1 s | 19.8 s |
+| `make logic` | 8.6 s | 13.1 s | 16.6 s |
+| tests/test_logic.py | 35.1 s | 55.9 s | 82.1 s |
+
+The last column was measured while the flow ran on two other cores. Run one after the other on the same machine, the logic bench took 16.8 s with the earlier sources and 18.5 s with the new ones. The simulation time stays on the pending list.
 
 A second pair of runs, back to back on a busier machine, read 8.3 s against 12.1 s for the RTL tests and 9.7 s against 15.8 s for the logic bench. The test run prints its time per test file, and benches/logic.py prints its own time on stderr.
