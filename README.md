@@ -20,11 +20,11 @@ furtapstim is an on-die test stimulus DAC for SoCs that carry 12-bit, 100 MHz mo
 
 ## Results
 
-All figures come from the CI run of 2026-12-21 on a clean clone of b309c19 (`.ci/run`, which printed 102.7 CPU-minutes and 16.9 minutes of wall time; see below). The DAC's rows (`signoff run signoff/furtapstim.toml`) simulate fts_bias, fts_drivers and fts_tia from their schematics (kit devices with junction areas and estimated wire loads) and the array from the merged extraction of its layout. The model's rows come from fts_dac_model with parameters from block simulations of those same netlists at each corner and mismatch seed. The array's own row (`signoff run signoff/fts_array.toml`) is from its extraction alone. Noise is a `.noise` estimate. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). The last line of the DAC's run is SIGNOFF OPEN: the one row that fails is on the pending list.
+All figures come from the CI run of 2026-12-21 on a clean clone of 87f64f2 (`.ci/run`, which printed 175.1 CPU-minutes and 29.2 minutes of wall time on a machine running at about half its earlier speed; see below). The DAC's rows (`signoff run signoff/furtapstim.toml`) simulate fts_bias, fts_drivers and fts_tia from their schematics (kit devices with junction areas and estimated wire loads) and the array from the merged extraction of its layout. The model's rows come from fts_dac_model with parameters from block simulations of those same netlists at each corner and mismatch seed. The array's own row (`signoff run signoff/fts_array.toml`) is from its extraction alone. Noise is a `.noise` estimate. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). Both configurations end in SIGNOFF PASS: every row of the specification is met.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Full-scale error after trim, whole DAC with its logic | +-0.5% | -0.294% (code 26) | -0.326% (code 12) | -0.199% (code 43) | met, extracted array |
+| Full-scale error after trim, whole DAC with its logic | +-0.5% | -0.294% (code 26) | -0.327% (code 12) | -0.195% (code 43) | met, extracted array |
 | Full-scale error at the middle code, clocked | reported | +3.37% | +13.97% | -7.09% | reported |
 | Trim range down, least of 20 mismatch samples | at least 20% | 20.25% | 20.21% | 20.27% | met, extracted array |
 | Trim range up, least of 20 mismatch samples | at least 20% | 20.23% | 20.15% | 20.25% | met, extracted array |
@@ -34,26 +34,28 @@ All figures come from the CI run of 2026-12-21 on a clean clone of b309c19 (`.ci
 | TIA differential phase margin | at least 55 deg | 68.7 deg | 69.7 deg | 68.5 deg | met, extracted array |
 | CMFB phase margin | at least 50 deg | 86.6 deg | 93.1 deg | 79.9 deg | met, extracted array |
 | Start-up common-mode error (zero, outputs high, late inputs) | at most 20 mV | 1.74, 1.74, 1.74 mV | 1.49, 1.49, 1.73 mV | 2.09, 2.09, 2.17 mV | met, extracted array |
-| In-band SNDR of the whole DAC, -3 dBFS tone | at least 74 dB | 81.7 dB | | | met, extracted array |
+| In-band SNDR of the whole DAC, -3 dBFS tone | at least 74 dB | 82.4 dB | | | met, extracted array |
 | Power of the analog blocks and drivers | at most 4 mW | 2.89 mW | | | met, extracted array |
-| SNDR, -3 dBFS tone, worst of 20 mismatch seeds | at least 74 dB | 76.1 dB | 76.6 dB | 76.8 dB | met, model |
-| SNDR stretch, worst of 20 seeds | at least 80 dB | 76.1 dB | 76.6 dB | 76.8 dB | stretch, model |
+| SNDR, -3 dBFS tone, worst of 20 mismatch seeds | at least 74 dB | 76.0 dB | 76.5 dB | 76.7 dB | met, model |
+| SNDR stretch, worst of 20 seeds | at least 80 dB | 76.0 dB | 76.5 dB | 76.7 dB | stretch, model |
 | FIR stopband of the measured tap currents, worst of 20 seeds | at least 50 dB | 47.11 dB | 47.07 dB | 47.24 dB | stretch, model |
-| Model against transistors, mean over a 200-cycle ramp | at most 0.5% FS | 0.028% | 0.053% | 0.030% | met, model and extracted array |
+| Model against transistors, mean over a 200-cycle ramp | at most 0.5% FS | 0.022% | 0.046% | 0.023% | met, model and extracted array |
 | Logic bench failures | 0 | 0 | | | met, Icarus |
 | Unknown outputs after reset | 0 | 0 | | | met, Icarus |
 | Violations of the routed fts_stim | 0 | 0 | | | met, OpenROAD |
-| Setup slack, worst of ss_100C_1v60 and ss_n40C_1v60, 5% derate | at least 0 | -13.95 ns | | | not met (pending) |
-| Hold slack, worst of ff_n40C_1v95 and ff_100C_1v95, 5% derate | at least 0 | 0.14 ns | | | met, OpenROAD |
+| Setup slack, worst of ss_100C_1v60 and ss_n40C_1v60, 5% derate | at least 0 | 0.333 ns | | | met, OpenROAD |
+| Hold slack, worst of ff_n40C_1v95 and ff_100C_1v95, 5% derate | at least 0 | 0.145 ns | | | met, OpenROAD |
 | FIR stopband of the drawn array's tap currents (own row) | at least 47.4 dB | 48.39 dB | 48.39 dB | 48.39 dB | met, extracted |
 
 The project's own rows hold the headroom of each block's tightest device (217 mV array, 170 mV bias, 71 mV TIA, all at slow), the drivers' rise-to-fall skew (0.79 ps at slow against a 4 ps share) and the margins of the return-to-both-on pulse: it is up at least 47 ps before any latch output moves (fast) and ends at least 333 ps after the last one settles (slow), with t_rz of 0.57 ns at tt, 0.65 ns at slow and 0.53 ns at fast. The array's configuration is DRC clean in Magic and KLayout, matches in LVS, and catches its planted layout fault. The four planted faults of the DAC's configuration (the TIA's Miller capacitors, the TIA's first-stage loads, a shift in the modulator, the driver latches opened before the pulse) are all caught.
 
-The drivers return every tap to both-on at each falling clock edge, so the threshold mismatch of a switch pair no longer leaves a charge that follows the stream's edge density (doc/datasheet.md, Drivers). Over 20 mismatch seeds the model's worst SNDR rose from 68.3, 66.2 and 70.8 dB at tt, slow and fast to 76.1, 76.6 and 76.8 dB, and the tone on transistors from 79.7 to 81.7 dB (doc/notes/41-tone-isi-before-after.md). The pulse takes about 3.7% of the full scale, which the unit current makes up.
+The drivers return every tap to both-on at each falling clock edge, so the threshold mismatch of a switch pair no longer leaves a charge that follows the stream's edge density (doc/datasheet.md, Drivers). Over 20 mismatch seeds the model's worst SNDR rose from 68.3, 66.2 and 70.8 dB at tt, slow and fast to 76.0, 76.5 and 76.7 dB, and the tone on transistors from 79.7 to 81.7 dB (doc/notes/41-tone-isi-before-after.md), and 82.4 dB with the carry-save loop's bitstream. The pulse takes about 3.7% of the full scale, which the unit current makes up.
 
 The model takes the pulse's loss from runs that hold every tap at 0 and at 1 from their operating points, and its transition term from two toggle patterns of equal density (doc/datasheet.md, Model). Taken from each tap's flip windows, the loss had read 7.5% of full scale at fast and the model 1.5% FS low over the ramp (doc/notes/40-model-agreement-fast.md).
 
-One row is not met: **the setup slack of fts_stim at ss_n40C_1v60**, after three recorded attempts. The stock flow maps every adder to a ripple chain of full adders of 1.0 to 1.35 ns each at that library (doc/notes/35-flow-setup.md). The carry-save loop that the plan now holds is not built yet.
+The stimulus logic's CIFF loop holds its states in carry-save form and decides each bit from a prefix sign tree, and the sources' sums are Kogge-Stone trees, so fts_stim meets setup at both slow libraries with the stock flow (doc/notes/43-carry-save-loop.md). Against a 12-bit, 100 MHz ADC the output carries an out-of-band residual of 36 to 49 LSB rms, which suits a ramp histogram away from the ends of the range and mid-scale but not a method that counts samples between code transitions (doc/datasheet.md, ADC test use).
+
+The pending list holds no row of the specification. It holds the CI run time (below), the simulation time of the RTL, which the carry-save loop made about twice as long, and a record outside CI whose seeds are compared by spread. The release (`signoff run --release`) waits for an empty list.
 
 Outside CI, the crossings (doc/runs/crossings.md), the 300-sample trim run (doc/runs/trim_mismatch.md), the checks of the ISI measurement (doc/isi_checks.md) and the isi bench under mismatch (doc/runs/isi_mismatch.md, at most 0.0124% FS over 32 samples) all met their rows with the return-to-both-on drivers, and the checks of the model's block simulations are in doc/runs/model_checks.md. The datasheet (doc/datasheet.md) has the ports, the operation, the model and every row with its source.
 
@@ -119,22 +121,22 @@ fts_stim takes clk, rst_n, mode (DC, ramp, sine or pattern), the stimulus settin
 
 ## Bench times
 
-`.ci/run` prints its CPU-minutes and wall time, and after each configuration the wall time of every run from the run folders (`python3 -m furtapstim.runtimes build/signoff/NAME/spec`). The table below is from the CI run of 2026-12-21 on a clean clone of b309c19, on an 8-core machine that ran one run a core (the flow on two threads). The whole run took 102.7 CPU-minutes and 16.9 minutes of wall time. The runs add up to 98.0 minutes, and the build, the unit tests and signoff's own work took the other 4.7.
+`.ci/run` prints its CPU-minutes and wall time, and after each configuration the wall time of every run from the run folders (`python3 -m furtapstim.runtimes build/signoff/NAME/spec`). The table below is from the CI run of 2026-12-21 on a clean clone of 87f64f2, on an 8-core machine that ran one run a core (the flow on two threads). The whole run took 175.1 CPU-minutes and 29.2 minutes of wall time, and the runs add up to 166.6 minutes. The machine ran at about half its earlier speed during that run: a 100-cycle start of the whole DAC run by hand (doc/notes/42-ci-budget.md) took 25.3 s of analysis earlier that day and 52.5 s and 56.9 s just after the run, and the drivers bench, which did not change, took 2.4 minutes against 1.2. The CI run on b309c19, with the same transistor benches and the earlier loop, took 102.7 CPU-minutes and 16.9 minutes at the earlier speed.
 
-| Bench | Runs | Sum of runs | Longest run | What one run simulates |
-|---|---|---|---|---|
-| model | 60 | 19.7 min | 23 s | DC sweep, AC and `.noise` of bias, array and TIA, three edge runs with the drivers (every tap held at 0, held at 1, and two toggle patterns, 20 cycles in all), and 2^16 cycles of fts_dac_model |
-| startup | 3 | 17.7 min | 6.1 min | three whole-DAC starts of 3 to 4 us with the stimulus in reset, at ten times the default absolute tolerances, and two DC points |
-| tone | 1 | 14.0 min | 14.0 min | 1140 cycles of the whole DAC with its logic |
-| isi | 3 | 13.7 min | 4.7 min | two 77-cycle whole-DAC transients at reltol 1e-4 |
-| agree | 3 | 11.2 min | 4.1 min | the model's block simulations and a 262-cycle whole-DAC ramp |
-| fullscale | 3 | 11.1 min | 3.9 min | 64 DC points, two static points, a 17-cycle transient of bias, drivers and array, two 142-cycle whole-DAC transients |
-| flow | 1 | 7.3 min | 7.3 min | the stock OpenROAD flow of fts_stim and its timing at four libraries |
-| trim | 63 | 1.5 min | 2 s | bias and array, 64 DC points |
-| drivers | 3 | 1.2 min | 27 s | 6 cycles of drivers, array and bias at a 10 ps step |
-| noise, logic, stability, array_dc | 10 | 32 s | 9 s | `.noise`, the logic bench and reset test in Icarus, AC and DC points |
-| fts_array | 3 | 31 s | 11 s | the array_fir bench of the drawn array's configuration, with its DRC, LVS, extraction, row and fault |
+| Bench | Runs | Sum of runs | Longest run | Sum on b309c19 | What one run simulates |
+|---|---|---|---|---|---|
+| startup | 3 | 35.1 min | 12.6 min | 17.7 min | three whole-DAC starts of 3 to 4 us with the stimulus in reset, at ten times the default absolute tolerances, and two DC points |
+| model | 60 | 31.4 min | 44 s | 19.7 min | DC sweep, AC and `.noise` of bias, array and TIA, three edge runs with the drivers (every tap held at 0, held at 1, and two toggle patterns, 20 cycles in all), and 2^16 cycles of fts_dac_model for the tone and for a ramp |
+| tone | 1 | 23.5 min | 23.5 min | 14.0 min | 1140 cycles of the whole DAC with its logic |
+| isi | 3 | 21.7 min | 7.9 min | 13.7 min | two 77-cycle whole-DAC transients at reltol 1e-4 |
+| fullscale | 3 | 20.9 min | 7.5 min | 11.1 min | 64 DC points, two static points, a 17-cycle transient of bias, drivers and array, two 142-cycle whole-DAC transients |
+| agree | 3 | 18.8 min | 6.8 min | 11.2 min | the model's block simulations and a 262-cycle whole-DAC ramp |
+| flow | 1 | 9.4 min | 9.4 min | 7.3 min | the stock OpenROAD flow of fts_stim and its timing at four libraries (14.6 CPU-minutes on two threads) |
+| trim | 63 | 2.5 min | 4 s | 1.5 min | bias and array, 64 DC points |
+| drivers | 3 | 2.4 min | 1.0 min | 1.2 min | 6 cycles of drivers, array and bias at a 10 ps step |
+| noise, logic, stability, array_dc | 10 | 66 s | 21 s | 32 s | `.noise`, the logic bench and reset test in Icarus, AC and DC points |
+| fts_array | 3 | 47 s | 17 s | 31 s | the array_fir bench of the drawn array's configuration, with its DRC, LVS, extraction, row and fault |
 
-The return-to-both-on drivers hold 370 MOSFETs against 290, and every tap's gates move twice in every cycle, so each whole-DAC cycle costs more than before them. Against the CI run on d46e9ae (135.8 CPU-minutes) the model's edge transient became three short runs, the fullscale bench fits 80 cycles instead of 200, and the start-up bench runs at ten times the default absolute tolerances of current and charge. doc/notes/42-ci-budget.md has the measurements behind each cut and the settings that were tried and dropped.
+The return-to-both-on drivers hold 370 MOSFETs against 290, and every tap's gates move twice in every cycle, so each whole-DAC cycle costs more than before them. Against the CI run on d46e9ae (135.8 CPU-minutes at the earlier speed) the model's edge transient became three short runs, the fullscale bench fits 80 cycles instead of 200, and the start-up bench runs at ten times the default absolute tolerances of current and charge. doc/notes/42-ci-budget.md has the measurements behind each cut and the settings that were tried and dropped. With the carry-save loop the flow took 12.7 CPU-minutes at the earlier speed against 7.3, and the unit tests 163 s against 73 s (doc/notes/43-carry-save-loop.md).
 
 92eadd7 printed 165.4 CPU-minutes on the machine of the previous CI runs, 280.2 on one whose cores were about 1.7 times slower, and 99.4 on this one. The plan holds a run to 110 CPU-minutes on a machine that prints 165 for 92eadd7, which is 66 CPU-minutes on this one. The wall time holds its bound of 30 minutes, but the CPU time does not, and it stands in signoff/pending as `ci_budget`.

@@ -64,11 +64,11 @@ The pulse takes about 3.6% of the full scale at tt. The unit current is raised f
 
 ## Results
 
-CI run of 2026-12-21 on a clean clone of b309c19 (`signoff run signoff/furtapstim.toml` and `signoff run signoff/fts_array.toml`). The transistor rows simulate fts_bias, fts_drivers and fts_tia from their schematics and the array from the merged extraction of its layout ("extracted" below). The model rows use fts_dac_model with parameters from block simulations of the same netlists at the same corner and seed ("model"). Noise is a `.noise` estimate. Mismatch rows give the worst of 20 fixed seeds.
+CI run of 2026-12-21 on a clean clone of 87f64f2 (`signoff run signoff/furtapstim.toml` and `signoff run signoff/fts_array.toml`). Both configurations end in SIGNOFF PASS. The transistor rows simulate fts_bias, fts_drivers and fts_tia from their schematics and the array from the merged extraction of its layout ("extracted" below). The model rows use fts_dac_model with parameters from block simulations of the same netlists at the same corner and seed ("model"). Noise is a `.noise` estimate. Mismatch rows give the worst of 20 fixed seeds.
 
 | Figure | Source | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| Full-scale error after trim | extracted | -0.294% (code 26) | -0.326% (code 12) | -0.199% (code 43) | +-0.5% |
+| Full-scale error after trim | extracted | -0.294% (code 26) | -0.327% (code 12) | -0.195% (code 43) | +-0.5% |
 | Full-scale error at the middle code, clocked | extracted | +3.37% | +13.97% | -7.09% | reported |
 | Trim range down and up, least of 20 samples | extracted | 20.25%, 20.23% | 20.21%, 20.15% | 20.27%, 20.25% | 20% |
 | Largest trim step of 20 samples | extracted | 0.664% | 0.664% | 0.661% | 0.7% |
@@ -81,20 +81,20 @@ CI run of 2026-12-21 on a clean clone of b309c19 (`signoff run signoff/furtapsti
 | Pulse up before a latch output moves, least over the taps | schematic | 80 ps | 137 ps | 47 ps | 0 (own row) |
 | Pulse ends after the latch outputs settle, least over the taps | schematic | 367 ps | 333 ps | 376 ps | 0 (own row) |
 | Start-up common-mode error (zero, outputs high, late inputs) | extracted | 1.74, 1.74, 1.74 mV | 1.49, 1.49, 1.73 mV | 2.09, 2.09, 2.17 mV | 20 mV |
-| In-band SNDR, -3 dBFS tone | extracted | 81.7 dB | | | 74 dB |
+| In-band SNDR, -3 dBFS tone | extracted | 82.4 dB | | | 74 dB |
 | Power, analog blocks and drivers | extracted | 2.89 mW | | | 4 mW |
-| SNDR, -3 dBFS tone, worst of 20 seeds | model | 76.1 dB | 76.6 dB | 76.8 dB | 74 dB |
+| SNDR, -3 dBFS tone, worst of 20 seeds | model | 76.0 dB | 76.5 dB | 76.7 dB | 74 dB |
 | FIR stopband of the measured tap currents, worst of 20 seeds | model | 47.11 dB | 47.07 dB | 47.24 dB | 50 dB (stretch) |
-| Mean of model and transistors over a 200-cycle ramp | model and extracted | 0.028% | 0.053% | 0.030% | 0.5% FS |
+| Mean of model and transistors over a 200-cycle ramp | model and extracted | 0.022% | 0.046% | 0.023% | 0.5% FS |
 | Logic bench failures, unknown outputs after reset | Icarus | 0, 0 | | | 0, 0 |
 | Violations of the routed fts_stim | OpenROAD | 0 | | | 0 |
-| Setup slack, worst of ss_100C_1v60 and ss_n40C_1v60 | OpenROAD, 5% derate | -13.95 ns | | | 0 (not met) |
-| Hold slack, worst of ff_n40C_1v95 and ff_100C_1v95 | OpenROAD, 5% derate | 0.14 ns | | | 0 |
+| Setup slack, worst of ss_100C_1v60 and ss_n40C_1v60 | OpenROAD, 5% derate | 0.333 ns | | | 0 |
+| Hold slack, worst of ff_n40C_1v95 and ff_100C_1v95 | OpenROAD, 5% derate | 0.145 ns | | | 0 |
 | FIR stopband of the extracted array's tap currents | extracted | 48.39 dB | 48.39 dB | 48.39 dB | 47.4 dB (own row) |
 
-Over 20 mismatch seeds the model's SNDR spreads from 76.1 to 82.7 dB at tt, 76.6 to 84.3 dB at slow and 76.8 to 81.6 dB at fast, and its transition term q stays within 1.09 fC of zero (the row needs 1.5 fC). With the first drivers, which switched a tap only when its bit changed, the worst seeds read 68.3, 66.2 and 70.8 dB (doc/notes/34-mismatch-isi.md). The isi bench on transistors with 20 mismatch samples at tt and 6 at slow and fast reads at most 0.0124% FS (doc/runs/isi_mismatch.md). The model's held charges put the pulse's loss at 2.2% to 4.5% of full scale over the seeds, and the model agrees with the transistors within 0.053% FS at every corner. The setup slack is set by the stock flow's ripple adders at ss_n40C_1v60 (doc/notes/35-flow-setup.md), and the row is on the pending list.
+Over 20 mismatch seeds the model's SNDR spreads from 76.0 to 82.7 dB at tt, 76.5 to 84.3 dB at slow and 76.7 to 81.5 dB at fast, and its transition term q stays within 1.09 fC of zero (the row needs 1.5 fC). With the first drivers, which switched a tap only when its bit changed, the worst seeds read 68.3, 66.2 and 70.8 dB (doc/notes/34-mismatch-isi.md). The isi bench on transistors with 20 mismatch samples at tt and 6 at slow and fast reads at most 0.0124% FS (doc/runs/isi_mismatch.md). The model's held charges put the pulse's loss at 2.2% to 4.5% of full scale over the seeds, and the model agrees with the transistors within 0.046% FS at every corner. The setup slack of fts_stim is met with the carry-save loop and the sources' prefix sums, with the phase accumulator as the worst path at ss_n40C_1v60 (doc/notes/43-carry-save-loop.md).
 
-With the first drivers the tone read 90.8 dB at tt on the array's schematic and 79.7 dB on its extraction, which lost 10 dB through the coupling of the array's gate lines into its switch and drain nodes (doc/notes/31-switch-gate-coupling.md). The return to both-on makes that coupling linear, and the tone on the extraction now reads 81.7 dB (doc/notes/41-tone-isi-before-after.md).
+With the first drivers the tone read 90.8 dB at tt on the array's schematic and 79.7 dB on its extraction, which lost 10 dB through the coupling of the array's gate lines into its switch and drain nodes (doc/notes/31-switch-gate-coupling.md). The return to both-on makes that coupling linear, and the tone on the extraction read 81.7 dB with the previous loop's bitstream (doc/notes/41-tone-isi-before-after.md) and 82.4 dB with the carry-save loop's.
 
 The noise rows give two values because the bench reads a balanced state and a state near full scale. The bias chain adds about 1 uV at full scale through its filter.
 
@@ -120,13 +120,13 @@ A monitor ADC that samples at 100 MHz folds everything from 390.625 kHz to 50 MH
 - the same ramp while it is within 64 codes of mid-scale (`ramp_mid_residual_lsb`);
 - the -3 dBFS tone at fs/1024 (`oob_residual_mv`).
 
-We give the ramp's figures, because a histogram test drives the ADC with a ramp. The tone's residual reads about 4% below the ramp's at every corner (10.08, 9.49 and 10.53 mV). The figures come from the model, with parameters from block simulations at the middle trim code, in the run of 2026-12-21 on a clean clone of 5701208 (`signoff sim signoff/furtapstim.toml model --corner C --samples 2 -j 2 --out build/signoff/oob_C` for each corner C). Each is the larger of mismatch seeds 1 and 2. The LSB is 1.0 V / 4096 = 244 uV. Trim scales the residual with the full scale, so the LSB rows hold after trim, while the millivolts are those of the middle code.
+We give the ramp's figures, because a histogram test drives the ADC with a ramp. The tone's residual reads about 6% below the ramp's at every corner (at most 10.07, 9.54 and 10.49 mV). The figures come from the model, with parameters from block simulations at the middle trim code, in the CI run of 2026-12-21 on a clean clone of 87f64f2 (the model bench, 20 mismatch seeds a corner). Each is the largest of the 20 seeds, which spread by less than 2%. The LSB is 1.0 V / 4096 = 244 uV. Trim scales the residual with the full scale, so the LSB rows hold after trim, while the millivolts are those of the middle code.
 
 | Figure | Source | tt | slow | fast |
 |---|---|---|---|---|
-| Residual of the ramp, rms from 390.625 kHz to 50 MHz, middle trim code | model | 10.49 mV | 9.87 mV | 10.96 mV |
-| Residual of the ramp after trim | model | 41.5 LSB | 35.5 LSB | 48.2 LSB |
-| Residual of the ramp within 64 codes of mid-scale, after trim | model | 27.9 LSB | 23.8 LSB | 32.4 LSB |
+| Residual of the ramp, rms from 390.625 kHz to 50 MHz, middle trim code | model | 10.68 mV | 10.11 mV | 11.14 mV |
+| Residual of the ramp after trim | model | 42.2 LSB | 36.1 LSB | 49.0 LSB |
+| Residual of the ramp within 64 codes of mid-scale, after trim | model | 27.5 LSB | 23.6 LSB | 31.9 LSB |
 
 A ramp histogram (code density) test is not biased by the residual away from the ends of the range, as long as the residual's distribution does not change with the level. Every sample is then the ramp's level plus a draw from the same distribution, and the density of the sum is the ramp's uniform density convolved with that distribution. The result is uniform again wherever the ramp runs on by a few residual rms past the code on both sides, so each code's count stays proportional to its width and the residual acts as dither. Within about three residual rms of either end (up to 145 LSB at fast, 3.5% of the range) the density falls off, so those codes must be left out, or the ramp must pass the ADC's range by that much.
 
@@ -169,7 +169,7 @@ fts_stim (rtl/) holds the sources, the modulator, the settle timer, the trim dec
 
 The logic bench (tb/fts_logic_tb.sv, run by benches/logic.py in Icarus) compares the bitstream with the reference vectors in tests/cases/logic/ (DC at both ends and at zero, a ramp, a tone and the four patterns, written by `python -m furtapstim.vectors`), checks settle after reset and after a trim change, checks every integrator against its width over long full-scale DC runs, and checks the model's output level for the DC codes with ideal parameters. The reset test (tb/fts_reset_tb.sv) starts every register unknown, holds reset for four cycles and counts unknown output bits over the following cycles in each mode.
 
-The stock OpenROAD flow (flow/, `make flow`) places and routes fts_stim on sky130hd at 100 MHz with setup repaired against ss_n40C_1v60 and hold against ff_100C_1v95, then flow/sta.tcl times the routed design with its parasitics at four libraries with a 5% derate. The static settings are bounded at four periods without a hold check, trim and rst_n at one period, and tap and settle leave with 5.5 ns of output delay, because the driver latches open on the falling edge.
+The stock OpenROAD flow (flow/, `make flow`) places and routes fts_stim on sky130hd at 100 MHz with setup repaired against ss_n40C_1v60 and hold against ff_100C_1v95, then flow/sta.tcl times the routed design with its parasitics at four libraries with a 5% derate. The static settings are bounded at four periods without a hold check, trim and rst_n at one period, and tap and settle leave with 5.5 ns of output delay, because the driver latches open on the falling edge. The kit's full-adder cells are kept out of the mapping, because the flow's adder extraction turns the written-out carry trees back into ripple chains of them, and cells are padded by two sites in global and one in detailed placement for pin access (doc/notes/43-carry-save-loop.md). The flow took 14.6 CPU-minutes in the CI run on 87f64f2.
 
 ![Routed fts_stim](fts_stim_routed.png)
 

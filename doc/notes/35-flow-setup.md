@@ -17,3 +17,7 @@ Attempt 1 is the RTL that is signed off here. Attempt 3 was not merged, because 
 ## What is left
 
 In attempt 3 the quantizer path at ss_n40C_1v60 is four carry-save levels (5.3 ns), the 22-bit sign (1.9 ns) and the decision bit's buffer tree (1.1 ns): 12.1 ns against 11.03 ns required. A quantizer tree of three levels, with fewer digits of x2 and x3, would close it, and a behavioural adder for simulation (checked against the prefix form) would bring the simulation time back. Neither was tried. The flow's own run time is set mostly by two pin-access passes of about 7 CPU-minutes that the stock scripts always run.
+
+## Outcome
+
+The carry-save loop of doc/notes/43-carry-save-loop.md met setup at both slow libraries. The source's products, phase accumulator and ramp then set the worst paths, and they met setup once their sums were written as Kogge-Stone trees and the flow stopped mapping full-adder cells: +0.333 ns at ss_n40C_1v60 and +0.977 ns at ss_100C_1v60 in the CI run on 87f64f2.

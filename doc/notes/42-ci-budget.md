@@ -27,3 +27,5 @@ The isi and tone benches were not cut. The isi bench's settings are checked by t
 ## Result
 
 The CI run of 2026-12-21 on a clean clone of b309c19 printed 102.7 CPU-minutes and 16.9 minutes of wall time, against 135.8 and 19.8 on d46e9ae. The runs summed to: model 19.7 minutes (60 runs, 23 s at most), start-up 17.7, tone 14.0, isi 13.7, agree 11.2, fullscale 11.1, flow 7.3, and 3.0 for the rest. The bound here is 66 CPU-minutes, so the run time stays on the pending list. Reaching it would take about a third off every transistor bench, and the largest shares left are set by the rows themselves: 60 model runs, three starts of 3 to 4 us a corner, 1140 tone cycles and the isi bench's checked settings.
+
+The CI run on 87f64f2, with the carry-save loop of fts_stim (doc/notes/43-carry-save-loop.md), printed 175.1 CPU-minutes and 29.2 minutes of wall time, but the machine ran at about half its earlier speed: the 100-cycle start above took 52.5 s and 56.9 s of analysis just after that run, against 25.3 s earlier, and the unchanged drivers bench took 2.4 minutes against 1.2. Its own additions are the flow (12.7 CPU-minutes at the earlier speed, against 7.3) and the unit tests (163 s against 73 s).
