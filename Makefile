@@ -51,7 +51,7 @@ demo: setup
 	signoff sim signoff/furtapstim.toml model --corner tt --samples 0 --out $(DEMO_MODEL)
 	$(PYTHON) -m furtapstim.demo $(DEMO_MODEL)/spec/model/tt
 	@echo "demo: 1140 cycles of the whole DAC with its logic at tt, one ngspice run on one core"
-	@echo "demo: the run took 14.0 minutes in the CI run of 2026-12-21 on b309c19, with 8 runs at once on 8 cores; on the same machine a whole make demo on a clean clone of 604d9f6 took 12.8 minutes"
+	@echo "demo: the run took 14.0 minutes in the CI run of 2026-12-21 on b309c19 and 23.5 minutes in the one on 87f64f2, when the machine ran at half speed, each with 8 runs at once on 8 cores"
 	signoff sim signoff/furtapstim.toml tone --corner tt
 	$(PYTHON) -m furtapstim.show build/signoff/furtapstim.sim.tone/spec/tone/tt build/demo/tone.png
 
