@@ -69,7 +69,7 @@ Two commands, from a clone:
 
 | Command | What it does |
 |---|---|
-| `make demo` | installs the Python packages (`make setup`) and builds the netlists, the drawn array and its extraction, the model images and the stimulus images; prints the model's in-band SNDR and output level for a -3 dBFS tone at typical, from its own block simulations, within about a minute of the build; then runs the whole DAC with its logic at typical for the same tone, prints SNDR, full scale and power, and writes `build/demo/tone.png`. It says before the transistor run how long the run took on one core in the last two CI runs (14.0 and 23.5 minutes). On a clean clone of 604d9f6 the model's figures appeared after 38 s and the whole demo took 12.8 minutes on the same machine |
+| `make demo` | installs the Python packages (`make setup`) and builds the netlists, the drawn array and its extraction, the model images and the stimulus images; prints the model's in-band SNDR and output level for a -3 dBFS tone at typical, from its own block simulations, within about a minute of the build; then runs the whole DAC with its logic at typical for the same tone, prints SNDR, full scale and power, and writes `build/demo/tone.png`. It says before the transistor run how long the run took on one core in the last two CI runs (14.0 and 23.5 minutes). On a clean clone of 604d9f6 the model's figures appeared after 38 s and the whole demo took 12.8 minutes; on a clean clone of 031eb0a, with the machine at about half speed, they appeared within 90 s and the demo took 20.3 minutes |
 | `make test` | installs the Python packages, builds everything and runs the unit tests of the measurements, the merging script, the modulator reference, the RTL, the model, the logic bench's reading and the flow's report reading |
 
 `make setup` is the one install step, shared with CI: it installs numpy, pytest and matplotlib with pip. The rest must be on the machine: the SKY130 PDK under `PDK_ROOT`, xschem, Magic, ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow) with its Yosys and OpenROAD, and `signoff`, the sign-off command that the project needs. `make` stops with a clear error when one is missing. CI (`.ci/run`) runs `make test`, then `signoff run` on every configuration in signoff/, and prints the pending list, its CPU-minutes and its wall time. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
