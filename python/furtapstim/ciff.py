@@ -231,6 +231,11 @@ def decision(partial, last_bit):
     return 0 if (total >> (QUANTIZER_WIDTH - 1)) & 1 else 1
 
 
+def compress(a, b, c, mask):
+    """Sum and carry vectors of one 3:2 compressor of the RTL, carry shifted up and masked."""
+    return a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
+
+
 def loop_step(registers, sample):
     """The modulator's registers after one clock edge.
 
@@ -257,40 +262,24 @@ def loop_step(registers, sample):
     fine_carry = (signed_carry >> fine) & mask
 
     # first integrator
-    a, b, c = x1_sum, x1_carry, (u << 1) & mask
-    a0, a1 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
-    a, b, c = a0, a1, u
-    b0, b1 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
-    a, b, c = b0, b1, first & mask
-    x1_next = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
+    a0, a1 = compress(x1_sum, x1_carry, (u << 1) & mask, mask)
+    b0, b1 = compress(a0, a1, u, mask)
+    x1_next = compress(b0, b1, first & mask, mask)
 
     # second and third integrators, from shared vectors
-    a, b, c = x2_sum, x2_carry, x1_sum
-    a0, a1 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
-    a, b, c = x1_carry, coarse_sum, coarse_carry
-    a2, a3 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
-    a, b, c = a0, a1, a2
-    b0, b1 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
-    a, b, c = a3, fine_sum, fine_carry
-    b2, b3 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
-    a, b, c = b0, b1, b2
-    c0, c1 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
-    a, b, c = c0, c1, b3
-    d0, d1 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
-    a, b, c = d0, d1, (2 + second + wrap * RESONATOR_WRAP) & mask
-    x2_next = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
-    a, b, c = x3_sum, x3_carry, fine_sum
-    e0, e1 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
-    a, b, c = a3, fine_carry, e0
-    f0, f1 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
-    a, b, c = b0, b1, f0
-    c0, c1 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
-    a, b, c = f1, e1, (2 + third + wrap * RESONATOR_WRAP) & mask
-    c2, c3 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
-    a, b, c = c0, c1, c2
-    d0, d1 = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
-    a, b, c = d0, d1, c3
-    x3_next = a ^ b ^ c, ((a & b | c & (a | b)) << 1) & mask
+    a0, a1 = compress(x2_sum, x2_carry, x1_sum, mask)
+    a2, a3 = compress(x1_carry, coarse_sum, coarse_carry, mask)
+    b0, b1 = compress(a0, a1, a2, mask)
+    b2, b3 = compress(a3, fine_sum, fine_carry, mask)
+    c0, c1 = compress(b0, b1, b2, mask)
+    d0, d1 = compress(c0, c1, b3, mask)
+    x2_next = compress(d0, d1, (2 + second + wrap * RESONATOR_WRAP) & mask, mask)
+    e0, e1 = compress(x3_sum, x3_carry, fine_sum, mask)
+    f0, f1 = compress(a3, fine_carry, e0, mask)
+    c0, c1 = compress(b0, b1, f0, mask)
+    c2, c3 = compress(f1, e1, (2 + third + wrap * RESONATOR_WRAP) & mask, mask)
+    d0, d1 = compress(c0, c1, c2, mask)
+    x3_next = compress(d0, d1, c3, mask)
 
     # quantizer sum for the next cycle; only its value matters
     total = -QUANTIZER_LAGGED if last_bit else QUANTIZER_LAGGED
