@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -9,7 +11,9 @@ STEPS = np.array([2, 6, 14, 26, 40, 54, 64, 70, 70, 64, 54, 40, 26, 14, 6, 2]) *
 
 
 def test_pattern_run_toggles_every_tap_in_the_same_cycles():
-    assert all(blocks.toggles(tap) == blocks.toggles(0) for tap in range(blocks.TAPS))
+    # every pin changes at the same times, whatever its reset level
+    times = [re.findall(r"(\S+) \{vdd", blocks.tap_pwl(tap)) for tap in range(blocks.TAPS)]
+    assert all(found == times[0] for found in times) and len(times[0]) == 1 + 2 * len(blocks.TOGGLE_CYCLES)
     # fast: four toggles in a row; slow: every other cycle, straight after
     assert blocks.FAST_CYCLES == tuple(range(blocks.FAST_CYCLES[0], blocks.FAST_CYCLES[0] + 4))
     assert blocks.SLOW_CYCLES == (blocks.FAST_CYCLES[-1] + 1, blocks.FAST_CYCLES[-1] + 3)
@@ -24,7 +28,7 @@ def test_pattern_windows_hold_as_many_pin_changes_as_toggles():
     for window in (blocks.FAST_WINDOW, blocks.SLOW_WINDOW):
         start, stop = blocks.window_span(window)
         for tap in range(blocks.TAPS):
-            cycles = blocks.toggles(tap)
+            cycles = blocks.TOGGLE_CYCLES
             switched = [cycle for cycle in cycles if start < cycle * blocks.PERIOD + blocks.CLOCK_FALL < stop]
             pins = [cycle for cycle in cycles if start < cycle * blocks.PERIOD + blocks.TAP_CHANGE < stop]
             assert len(switched) == len(pins) > 0
@@ -35,7 +39,7 @@ def test_pattern_windows_hold_as_many_pin_changes_as_toggles():
 def test_tap_schedule_starts_at_reset_level():
     assert blocks.tap_pwl(0).startswith("pwl(0 {vdd * 1}")
     assert blocks.tap_pwl(1).startswith("pwl(0 {vdd * 0}")
-    assert blocks.tap_pwl(1).count("{vdd") == 1 + 2 * len(blocks.toggles(1)) == 13
+    assert blocks.tap_pwl(1).count("{vdd") == 1 + 2 * len(blocks.TOGGLE_CYCLES) == 13
 
 
 def test_decks_connect_the_pulse_bias():
@@ -172,7 +176,7 @@ def bits_by_cycle(run, cycles):
         return np.full((cycles, 16), int(run == "ones"))
     bits = np.array([[(TAP_RESET >> k) & 1 for k in range(16)]] * cycles)
     for k in range(16):
-        for cycle in blocks.toggles(k):
+        for cycle in blocks.TOGGLE_CYCLES:
             bits[cycle:, k] ^= 1
     return bits
 

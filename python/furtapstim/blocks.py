@@ -30,6 +30,7 @@ SLOW_CYCLES = (FAST_CYCLES[-1] + 1, FAST_CYCLES[-1] + 3)
 # settle. The slow one needs no lead, since the taps are toggling already.
 FAST_WINDOW = (FAST_CYCLES[-2], 2)
 SLOW_WINDOW = (SLOW_CYCLES[0], 4)
+TOGGLE_CYCLES = FAST_CYCLES + SLOW_CYCLES   # every tap toggles in these cycles of the pattern run
 RUN_WINDOWS = {"zeros": [HOLD_WINDOW], "ones": [HOLD_WINDOW], "patterns": [FAST_WINDOW, SLOW_WINDOW]}
 
 
@@ -64,15 +65,11 @@ class BlockError(RuntimeError):
 # patterns, of equal density, against each other.
 
 
-def toggles(tap):
-    return FAST_CYCLES + SLOW_CYCLES
-
-
 def tap_pwl(tap):
     """Edge schedule of one tap pin in the pattern run, from its reset level."""
     level = (TAP_RESET >> tap) & 1
     points = [f"0 {{vdd * {level}}}"]
-    for cycle in toggles(tap):
+    for cycle in TOGGLE_CYCLES:
         start = cycle * PERIOD + TAP_CHANGE
         points.append(f"{start:.5g} {{vdd * {level}}}")
         level ^= 1
@@ -210,7 +207,7 @@ save i(vsp) i(vsn)
 set wr_singlescale
 set wr_vecnames
 * Against a run at reltol 1e-5 with a 0.1 ns step limit, the 1 ns limit holds the
-* transition term within 0.04 fC.
+* transition term within 0.004 fC and each held sum within 0.5 fC.
 {chr(10).join(runs)}
 .endc"""
 
