@@ -70,6 +70,12 @@ def record(corner, image, trim_code):
     return stream_record(corner, f"fullscale: {image}", image, trim_code, RESET_CYCLE + SKIP + MEASURED)
 
 
+def whole_dac_fit(corner, code):
+    """Gain and pole of the whole DAC at a trim code, from its two DC streams."""
+    records = [record(corner, "dcp", code), record(corner, "dcn", code)]
+    return fit_records(records, WEIGHTS, skip=SKIP, least=MEASURED)
+
+
 def clocked_ratio(corner, code):
     """Mean differential current of the clocked array against its DC value, every tap on one side.
 
@@ -152,13 +158,13 @@ def main():
 
     # The whole DAC adds what the short run leaves out (the TIA, the bias lines once
     # settle has fallen), so a code that its transient shows to be off is moved once more.
-    fit = fit_records([record(corner, "dcp", code), record(corner, "dcn", code)], WEIGHTS, skip=SKIP, least=MEASURED)
+    fit = whole_dac_fit(corner, code)
     measured = full_scale * 2 * FULL_SCALE_U * fit.gain / full_scale[code]
     better = int(np.argmin(np.abs(measured - FULL_SCALE_VPP)))
     if better != code:
         print(f"first_code_error_pct = {fit.gain_error_pct():.3f}")
         code = better
-        fit = fit_records([record(corner, "dcp", code), record(corner, "dcn", code)], WEIGHTS, skip=SKIP, least=MEASURED)
+        fit = whole_dac_fit(corner, code)
     print(f"pretrim_error_pct = {100 * (middle(measured) / FULL_SCALE_VPP - 1):.3f}")
     print(f"trim_code = {code}")
     print(f"gain_error_pct = {fit.gain_error_pct():.3f}")

@@ -42,10 +42,10 @@ TRAN = "tran 10n {stop}u 0 5n uic"
 # The row reads millivolts of settled common mode, so the absolute tolerances of
 # current and charge are ten times the defaults (10 pA, 0.1 fC), which saves about a
 # quarter of the time: the common-mode error moved by 0.03 mV at tt and 0.11 mV in
-# the late start at slow, and the bias settling figures by less than 0.003%. The same settings moved the whole DAC's gain
-# in the fullscale bench by 0.4%, so no other bench uses them. Device bypass, which
-# would save as much again, froze the slow bias lines 1.4% of their current away
-# from their final levels.
+# the late start at slow, and the bias settling figures by less than 0.003%. The
+# same settings moved the whole DAC's gain in the fullscale bench by 0.4%, so no
+# other bench uses them. Device bypass, which would save as much again, froze the
+# slow bias lines 1.4% of their current away from their final levels.
 OPTIONS = "klu itl4=200 abstol=1e-11 chgtol=1e-13"
 
 
