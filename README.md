@@ -20,7 +20,7 @@ furtapstim is an on-die test stimulus DAC for SoCs that carry 12-bit, 100 MHz mo
 
 ## Results
 
-All figures come from the CI run of 2026-12-21 on a clean clone of 87f64f2 (`.ci/run`, which printed 175.1 CPU-minutes and 29.2 minutes of wall time on a machine running at about half its earlier speed; see below). The DAC's rows (`signoff run signoff/furtapstim.toml`) simulate fts_bias, fts_drivers and fts_tia from their schematics (kit devices with junction areas and estimated wire loads) and the array from the merged extraction of its layout. The model's rows come from fts_dac_model with parameters from block simulations of those same netlists at each corner and mismatch seed. The array's own row (`signoff run signoff/fts_array.toml`) is from its extraction alone. Noise is a `.noise` estimate. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). Both configurations end in SIGNOFF PASS: every row of the specification is met.
+All figures come from the CI run of 2026-12-21 on a clean clone of 87f64f2 (`.ci/run`, which printed 175.1 CPU-minutes and 29.2 minutes of wall time on a machine running at about half its earlier speed; see below). A CI run on 3b495eb, which only refactored the reference, the model's schedule constants and the fullscale bench, read the same figures in 176.2 CPU-minutes and 28.9 minutes. The DAC's rows (`signoff run signoff/furtapstim.toml`) simulate fts_bias, fts_drivers and fts_tia from their schematics (kit devices with junction areas and estimated wire loads) and the array from the merged extraction of its layout. The model's rows come from fts_dac_model with parameters from block simulations of those same netlists at each corner and mismatch seed. The array's own row (`signoff run signoff/fts_array.toml`) is from its extraction alone. Noise is a `.noise` estimate. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). Both configurations end in SIGNOFF PASS: every row of the specification is met.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
