@@ -62,7 +62,7 @@ cloadp outp 0 10p
 cloadn outn 0 10p
 
 .control
-noise v(outp,outn) vcm dec 20 1k 390k 1
+noise v(outp,outn) vcm lin 390 1k 390k 1
 setplot noise2
 let out_uv = onoise_total * 1e6
 echo "out_uv = $&out_uv"
@@ -82,7 +82,7 @@ alter vtap12 dc = $&vdd_value
 alter vtap13 dc = $&vdd_value
 alter vtap14 dc = $&vdd_value
 alter vtap15 dc = $&vdd_value
-noise v(outp,outn) vcm dec 20 1k 390k 1
+noise v(outp,outn) vcm lin 390 1k 390k 1
 setplot noise4
 let out_uv = onoise_total * 1e6
 echo "out_uv = $&out_uv"

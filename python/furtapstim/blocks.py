@@ -2,6 +2,7 @@
 import numpy as np
 
 from furtapstim.bench import echoed, run
+from furtapstim.noiseband import lin_sweep
 from furtapstim.records import TAP_RESET, read_wrdata
 from furtapstim.trimlines import code_sources, pin_lines
 
@@ -172,8 +173,9 @@ let zi = imag(v(outp) - v(outn))
 wrdata model_ac.txt zr zi
 
 * IN-BAND OUTPUT NOISE, BALANCED TAPS
+* The sweep's first and last points are the band's ends, as ngspice integrates between them.
 * The integrated plot is the current one after the analysis.
-noise v(outp, outn) iacp dec 20 {BAND_LOW:g} {BAND_EDGE:g} 1
+noise v(outp, outn) iacp {lin_sweep(BAND_LOW, BAND_EDGE)} 1
 echo "block_noise_inband = $&onoise_total"
 .endc"""
 
