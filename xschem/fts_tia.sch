@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 20 -300 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l19 lab=nb}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l20 lab=vss}
 T {FIRST STAGE} 500 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -600 0 0 {name=MPT W=1280 L=1 nf=160 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -600 0 0 {name=MPT W=2560 L=1 nf=320 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 520 -600 0 0 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 520 -630 0 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 520 -570 0 0 {name=l24 lab=tail}
 T {low Vdsat, saturated up to v_icm = 0.8 V at slow} 540 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -450 0 0 {name=MP1 W=384 L=1 nf=48 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -450 0 0 {name=MP1 W=768 L=1 nf=96 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -56,8 +56,8 @@ C {devices/lab_pin.sym} 380 -450 0 0 {name=l25 lab=gp}
 C {devices/lab_pin.sym} 420 -450 0 0 {name=l26 lab=tail}
 C {devices/lab_pin.sym} 420 -480 0 0 {name=l27 lab=tail}
 C {devices/lab_pin.sym} 420 -420 0 0 {name=l28 lab=xp}
-T {lvt pair, gm 1.2 mS at 106 uA} 440 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -450 0 0 {name=MP2 W=384 L=1 nf=48 mult=1
+T {lvt pair, 345 uA and gm 3.7 mS each at tt, 100 C: its width and current, and the loads', halve the first stage's noise power} 440 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -450 0 0 {name=MP2 W=768 L=1 nf=96 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 580 -450 0 0 {name=l29 lab=gn}
 C {devices/lab_pin.sym} 620 -450 0 0 {name=l30 lab=tail}
 C {devices/lab_pin.sym} 620 -480 0 0 {name=l31 lab=tail}
 C {devices/lab_pin.sym} 620 -420 0 0 {name=l32 lab=xn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -300 0 0 {name=MN1P W=160 L=2 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -300 0 0 {name=MN1P W=320 L=2 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -73,7 +73,8 @@ C {devices/lab_pin.sym} 380 -300 0 0 {name=l33 lab=xcm}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 420 -330 0 0 {name=l35 lab=xp}
 C {devices/lab_pin.sym} 420 -270 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -300 0 0 {name=MN1N W=160 L=2 nf=16 mult=1
+T {loads 320/2, gm 4.1 mS at tt, 100 C: the gate area keeps their flicker low, and the second stage mirrors them} 440 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -300 0 0 {name=MN1N W=320 L=2 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -138,11 +139,11 @@ C {devices/lab_pin.sym} 1180 -450 0 0 {name=l67 lab=xn}
 C {devices/lab_pin.sym} 1220 -450 0 0 {name=l68 lab=vss}
 C {devices/lab_pin.sym} 1220 -480 0 0 {name=l69 lab=outn}
 C {devices/lab_pin.sym} 1220 -420 0 0 {name=l70 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=CCP model=cap_mim_m3_1 W=70.7 L=70.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=CCP model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -330 0 0 {name=l71 lab=outp}
 C {devices/lab_pin.sym} 1000 -270 0 0 {name=l72 lab=zp}
-T {Miller} 1030 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -300 0 0 {name=CCN model=cap_mim_m3_1 W=70.7 L=70.7 MF=1 spiceprefix=X}
+T {Miller, 20 pF for 2 x 3.7 mS of first-stage gm} 1030 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -300 0 0 {name=CCN model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -330 0 0 {name=l73 lab=outn}
 C {devices/lab_pin.sym} 1200 -270 0 0 {name=l74 lab=zn}
 C {sky130_fd_pr/res_high_po.sym} 1000 -150 0 0 {name=RZP W=2 L=2 model=res_high_po spiceprefix=X mult=1}
