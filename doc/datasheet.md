@@ -52,7 +52,7 @@ The 16 taps carry 1, 3, 7, 13, 20, 27, 32, 35, 35, 32, 27, 20, 13, 7, 3 and 1 un
 | fts_bias | 147 MOSFETs | 10 uA reference into 52 units, 123-unit base and 63 thermometer units, each behind one switch driven by a trim line of fts_stim, cascoded replica for vbp, pseudo-resistor and 22.5 pF filter with settle bypass, 10 uA to the TIA and 10 uA (ibrz) to the drivers' pulse timer, start-up device on the NMOS gate bus |
 | fts_array | 64 MOSFETs (schematic), 276 unit sources and 88 dummies drawn | pfet_01v8 unit sources 4/8 per unit in a common centroid, one lvt cascode and one lvt switch pair a tap, drawn by layout/fts_array.tcl |
 | fts_drivers | 370 MOSFETs, one MIM capacitor | one return-to-both-on pulse timed by 80 uA charging 35 fF, latches transparent while clk is low behind a NOR that shuts them straight from the rising clock, NOR output stages that hold both switch gates low during the pulse |
-| fts_tia | 35 devices | lvt PMOS input pair at 400 uA, NMOS loads 160/2, NMOS common-source second stage, CMFB on the second-stage PMOS loads, 10 pF Miller capacitors, R_f 2.5 kohm and R_c 1.7 kohm of res_high_po, C_f 21 pF |
+| fts_tia | 35 devices | lvt PMOS input pair 768/1 each on a 690 uA tail, NMOS loads 320/2, NMOS common-source second stage, CMFB on the second-stage PMOS loads, 20 pF Miller capacitors, R_f 2.5 kohm and R_c 1.7 kohm of res_high_po, C_f 21 pF |
 
 ## Drivers
 
