@@ -59,7 +59,7 @@ With mismatch the isi bench was run at tt with 6 samples (`signoff sim` of a cop
 
 ## Second circuit fault
 
-tests/faults/tia_load_old_size.patch was applied to a copy. The model figures below were taken with kit buffers on the tap pins of the edge transient. `signoff sim ... noise` gave 19.9 uV at tt, 19.3 uV at slow and 22.3 uV at fast, so the noise row fails at fast. benches/model.py was then run by hand at the fast corner without mismatch (seed 1) on the clean and the patched netlists:
+tests/faults/tia_load_old_size.patch was applied to a copy, when it took the loads from 160/2 to 40/1 at half today's first-stage current and the noise sweep ended at 354.8 kHz (doc/notes/44-noise-at-100c.md). The model figures below were taken with kit buffers on the tap pins of the edge transient. `signoff sim ... noise` gave 19.9 uV at tt, 19.3 uV at slow and 22.3 uV at fast, so the noise row fails at fast. benches/model.py was then run by hand at the fast corner without mismatch (seed 1) on the clean and the patched netlists:
 
 | Figure | Clean | With the fault |
 |---|---|---|
