@@ -219,3 +219,8 @@ come from the array's schematic, later ones from its merged extraction.
        drivers and array, and moves the code once more if the whole DAC's transient shows another
        closer. The half-scale check holds against the clocked full scale of patterns 1111 and 0000.
      - Bench ``fullscale`` at every corner. ``make isi-checks`` (doc/isi_checks.md).
+   * - R22
+     - The noise sweep stopped at 354.8 kHz and skipped 100 C with typical or high resistors (21.5 uV).
+     - minor
+     - Sweep ends at 390 kHz; TIA first stage at twice the current and width.
+     - ``tests/test_noiseband.py``; bench ``noise``, twelve points.

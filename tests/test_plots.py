@@ -65,7 +65,7 @@ def agree_ramp(spec):
 def noise_spectrum(spec):
     frequency = np.logspace(3, np.log10(390e3), 52)
     density = 25e-9 * np.sqrt(1 + 2e4 / frequency)
-    write_table(spec / "noise" / "tt" / plots.NOISE_SPECTRUM, ["frequency", "onoise_spectrum"], [frequency, density])
+    write_table(spec / "noise" / plots.NOISE_POINT / plots.NOISE_SPECTRUM, ["frequency", "onoise_spectrum"], [frequency, density])
 
 
 PLOTS = {

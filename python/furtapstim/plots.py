@@ -15,7 +15,9 @@ CORNERS = ("tt", "slow", "fast")
 VDD = 1.8
 MODEL_RUN = "tt_sample_1"
 NOISE_SPECTRUM = "noise_balanced_spectrum.txt"
-NOISE_LOW, NOISE_HIGH = 1e3, 390.625e3
+# The noise row runs at both ends of supply and temperature; its worst point is plotted.
+NOISE_CORNER, NOISE_POINT = "slow", "slow_temp_100_vdd_1.62"
+NOISE_LOW, NOISE_HIGH = 1e3, 390e3
 DPI = 90
 
 
@@ -146,7 +148,7 @@ def ramp_plot(spec, picture, plot):
 def noise_plot(spec, picture, plot):
     # noise_balanced.txt holds only the integrated totals (ngspice's noise2 plot), which
     # noisesum reads. The density comes from the noise1 plot in a file of its own.
-    path = needed(spec / "noise" / "tt" / NOISE_SPECTRUM, "noise", "tt",
+    path = needed(spec / "noise" / NOISE_POINT / NOISE_SPECTRUM, "noise", NOISE_CORNER,
                   " (its deck must write frequency and onoise_spectrum of the balanced state there with wrdata)")
     columns = read_wrdata(path)
     for name in ("frequency", "onoise_spectrum"):
@@ -165,7 +167,7 @@ def noise_plot(spec, picture, plot):
     axis.set_xlim(NOISE_LOW, NOISE_HIGH)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/sqrt(Hz))")
-    axis.set_title(".noise estimate at tt, balanced taps: schematic blocks with the extracted array", fontsize=9)
+    axis.set_title(".noise estimate at slow, 1.62 V, 100 C, balanced taps\nschematic blocks with the extracted array", fontsize=9)
     axis.text(0.97, 0.92, f"{total_uv:.1f} uV rms from {frequency[0] / 1e3:.0f} kHz to {frequency[-1] / 1e3:.0f} kHz",
               transform=axis.transAxes, ha="right", fontsize=8)
     axis.yaxis.set_major_formatter("{x:.0f}")

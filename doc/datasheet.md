@@ -64,39 +64,39 @@ The pulse takes about 3.6% of the full scale at tt. The unit current is raised f
 
 ## Results
 
-CI run of 2026-12-21 on a clean clone of 87f64f2 (`signoff run signoff/furtapstim.toml` and `signoff run signoff/fts_array.toml`). Both configurations end in SIGNOFF PASS. The transistor rows simulate fts_bias, fts_drivers and fts_tia from their schematics and the array from the merged extraction of its layout ("extracted" below). The model rows use fts_dac_model with parameters from block simulations of the same netlists at the same corner and seed ("model"). Noise is a `.noise` estimate. Mismatch rows give the worst of 20 fixed seeds.
+CI run of 2026-12-22 on a clean clone of 0dfab34 (`signoff run signoff/furtapstim.toml` and `signoff run signoff/fts_array.toml`). Both configurations end in SIGNOFF PASS. The transistor rows simulate fts_bias, fts_drivers and fts_tia from their schematics and the array from the merged extraction of its layout ("extracted" below). The model rows use fts_dac_model with parameters from block simulations of the same netlists at the same corner and seed ("model"). Noise is a `.noise` estimate. Mismatch rows give the worst of 20 fixed seeds.
 
 | Figure | Source | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| Full-scale error after trim | extracted | -0.294% (code 26) | -0.327% (code 12) | -0.195% (code 43) | +-0.5% |
-| Full-scale error at the middle code, clocked | extracted | +3.37% | +13.97% | -7.09% | reported |
+| Full-scale error after trim | extracted | -0.224% (code 26) | -0.275% (code 12) | -0.097% (code 43) | +-0.5% |
+| Full-scale error at the middle code, clocked | extracted | +3.44% | +14.03% | -6.99% | reported |
 | Trim range down and up, least of 20 samples | extracted | 20.25%, 20.23% | 20.21%, 20.15% | 20.27%, 20.25% | 20% |
-| Largest trim step of 20 samples | extracted | 0.664% | 0.664% | 0.661% | 0.7% |
-| In-band output noise, balanced and near full scale | extracted, .noise | 17.1, 17.3 uV | 17.1, 17.2 uV | 18.5, 18.6 uV | 20 uV |
-| TIA differential phase margin | extracted | 68.7 deg | 69.7 deg | 68.5 deg | 55 deg |
-| CMFB phase margin | extracted | 86.6 deg | 93.1 deg | 79.9 deg | 50 deg |
+| Largest trim step of 20 samples | extracted | 0.663% | 0.664% | 0.661% | 0.7% |
+| In-band output noise, balanced and near full scale, at 100 C and 1.62 V (the worst of 0 and 100 C and 1.62 and 1.98 V) | extracted, .noise | 17.6, 17.8 uV | 18.7, 18.9 uV | 16.4, 16.6 uV | 20 uV |
+| TIA differential phase margin | extracted | 72.8 deg | 75.5 deg | 69.5 deg | 55 deg |
+| CMFB phase margin | extracted | 93.1 deg | 99.9 deg | 85.8 deg | 50 deg |
 | ISI, 0101 against 0011 | extracted | 0.0066% | 0.0045% | 0.0072% | 0.02% FS |
 | Drivers' rise-to-fall skew | schematic | 0.52 ps | 0.79 ps | 0.40 ps | 4 ps share |
 | Return-to-both-on pulse t_rz | schematic | 0.57 ns | 0.65 ns | 0.53 ns | reported |
 | Pulse up before a latch output moves, least over the taps | schematic | 80 ps | 137 ps | 47 ps | 0 (own row) |
 | Pulse ends after the latch outputs settle, least over the taps | schematic | 367 ps | 333 ps | 376 ps | 0 (own row) |
-| Start-up common-mode error (zero, outputs high, late inputs) | extracted | 1.74, 1.74, 1.74 mV | 1.49, 1.49, 1.73 mV | 2.09, 2.09, 2.17 mV | 20 mV |
-| In-band SNDR, -3 dBFS tone | extracted | 82.4 dB | | | 74 dB |
-| Power, analog blocks and drivers | extracted | 2.89 mW | | | 4 mW |
-| SNDR, -3 dBFS tone, worst of 20 seeds | model | 76.0 dB | 76.5 dB | 76.7 dB | 74 dB |
+| Start-up common-mode error (zero, outputs high, late inputs) | extracted | 1.76, 1.76, 1.70 mV | 1.55, 1.56, 1.77 mV | 2.11, 2.11, 2.12 mV | 20 mV |
+| In-band SNDR, -3 dBFS tone | extracted | 82.6 dB | | | 74 dB |
+| Power, analog blocks and drivers | extracted | 3.51 mW | | | 4 mW |
+| SNDR, -3 dBFS tone, worst of 20 seeds | model | 76.1 dB | 76.6 dB | 77.6 dB | 74 dB |
 | FIR stopband of the measured tap currents, worst of 20 seeds | model | 47.11 dB | 47.07 dB | 47.24 dB | 50 dB (stretch) |
-| Mean of model and transistors over a 200-cycle ramp | model and extracted | 0.022% | 0.046% | 0.023% | 0.5% FS |
+| Mean of model and transistors over a 200-cycle ramp | model and extracted | 0.024% | 0.040% | 0.032% | 0.5% FS |
 | Logic bench failures, unknown outputs after reset | Icarus | 0, 0 | | | 0, 0 |
 | Violations of the routed fts_stim | OpenROAD | 0 | | | 0 |
 | Setup slack, worst of ss_100C_1v60 and ss_n40C_1v60 | OpenROAD, 5% derate | 0.333 ns | | | 0 |
 | Hold slack, worst of ff_n40C_1v95 and ff_100C_1v95 | OpenROAD, 5% derate | 0.145 ns | | | 0 |
 | FIR stopband of the extracted array's tap currents | extracted | 48.39 dB | 48.39 dB | 48.39 dB | 47.4 dB (own row) |
 
-Over 20 mismatch seeds the model's SNDR spreads from 76.0 to 82.7 dB at tt, 76.5 to 84.3 dB at slow and 76.7 to 81.5 dB at fast, and its transition term q stays within 1.09 fC of zero (the row needs 1.5 fC). With the first drivers, which switched a tap only when its bit changed, the worst seeds read 68.3, 66.2 and 70.8 dB (doc/notes/34-mismatch-isi.md). The isi bench on transistors with 20 mismatch samples at tt and 6 at slow and fast reads at most 0.0124% FS (doc/runs/isi_mismatch.md). The model's held charges put the pulse's loss at 2.2% to 4.5% of full scale over the seeds, and the model agrees with the transistors within 0.046% FS at every corner. The setup slack of fts_stim is met with the carry-save loop and the sources' prefix sums, with the phase accumulator as the worst path at ss_n40C_1v60 (doc/notes/43-carry-save-loop.md).
+Over 20 mismatch seeds the model's SNDR spreads from 76.1 to 83.4 dB at tt, 76.6 to 84.9 dB at slow and 77.6 to 82.4 dB at fast, and its transition term q stays within 1.09 fC of zero (the row needs 1.5 fC). With the first drivers, which switched a tap only when its bit changed, the worst seeds read 68.3, 66.2 and 70.8 dB (doc/notes/34-mismatch-isi.md). The isi bench on transistors with 20 mismatch samples at tt and 6 at slow and fast reads at most 0.0124% FS (doc/runs/isi_mismatch.md). The model's held charges put the pulse's loss at 2.2% to 4.5% of full scale over the seeds, and the model agrees with the transistors within 0.040% FS at every corner. The setup slack of fts_stim is met with the carry-save loop and the sources' prefix sums, with the phase accumulator as the worst path at ss_n40C_1v60 (doc/notes/43-carry-save-loop.md).
 
-With the first drivers the tone read 90.8 dB at tt on the array's schematic and 79.7 dB on its extraction, which lost 10 dB through the coupling of the array's gate lines into its switch and drain nodes (doc/notes/31-switch-gate-coupling.md). The return to both-on makes that coupling linear, and the tone on the extraction read 81.7 dB with the previous loop's bitstream (doc/notes/41-tone-isi-before-after.md) and 82.4 dB with the carry-save loop's.
+With the first drivers the tone read 90.8 dB at tt on the array's schematic and 79.7 dB on its extraction, which lost 10 dB through the coupling of the array's gate lines into its switch and drain nodes (doc/notes/31-switch-gate-coupling.md). The return to both-on makes that coupling linear, and the tone on the extraction read 81.7 dB with the previous loop's bitstream (doc/notes/41-tone-isi-before-after.md) and 82.6 dB with the carry-save loop's and the TIA's present first stage.
 
-The noise rows give two values because the bench reads a balanced state and a state near full scale. The bias chain adds about 1 uV at full scale through its filter.
+The noise rows give two values because the bench reads a balanced state and a state near full scale. The bench integrates the output density from 1 kHz to exactly 390 kHz at both ends of the supply and temperature ranges at each corner, twelve points; 100 C and 1.62 V is the worst at every corner, and 0 C reads at most 16.0 uV. The bias chain adds at most 2.1 uV at full scale through its filter. The TIA's first stage runs at twice the current and width that it had before the row was held at 100 C (doc/notes/44-noise-at-100c.md).
 
 ![Tone at tt](tone.png)
 
@@ -108,7 +108,7 @@ The ramp of the agree bench at tt, model against transistors, with the 200-cycle
 
 ![Ramp](ramp.png)
 
-The output noise density at tt with balanced taps (a .noise estimate):
+The output noise density at the noise row's worst point, slow with 1.62 V and 100 C, with balanced taps (a .noise estimate):
 
 ![Noise](noise.png)
 
@@ -120,19 +120,19 @@ A monitor ADC that samples at 100 MHz folds everything from 390.625 kHz to 50 MH
 - the same ramp while it is within 64 codes of mid-scale (`ramp_mid_residual_lsb`);
 - the -3 dBFS tone at fs/1024 (`oob_residual_mv`).
 
-We give the ramp's figures, because a histogram test drives the ADC with a ramp. The tone's residual reads about 6% below the ramp's at every corner (at most 10.07, 9.54 and 10.49 mV). The figures come from the model, with parameters from block simulations at the middle trim code, in the CI run of 2026-12-21 on a clean clone of 87f64f2 (the model bench, 20 mismatch seeds a corner). Each is the largest of the 20 seeds, which spread by less than 2%. The LSB is 1.0 V / 4096 = 244 uV. Trim scales the residual with the full scale, so the LSB rows hold after trim, while the millivolts are those of the middle code.
+We give the ramp's figures, because a histogram test drives the ADC with a ramp. The tone's residual reads about 6% below the ramp's at every corner (at most 10.01, 9.44 and 10.49 mV). The figures come from the model, with parameters from block simulations at the middle trim code, in the CI run of 2026-12-22 on a clean clone of 0dfab34 (the model bench, 20 mismatch seeds a corner). Each is the largest of the 20 seeds, which spread by less than 2%. The LSB is 1.0 V / 4096 = 244 uV. Trim scales the residual with the full scale, so the LSB rows hold after trim, while the millivolts are those of the middle code.
 
 | Figure | Source | tt | slow | fast |
 |---|---|---|---|---|
-| Residual of the ramp, rms from 390.625 kHz to 50 MHz, middle trim code | model | 10.68 mV | 10.11 mV | 11.14 mV |
-| Residual of the ramp after trim | model | 42.2 LSB | 36.1 LSB | 49.0 LSB |
-| Residual of the ramp within 64 codes of mid-scale, after trim | model | 27.5 LSB | 23.6 LSB | 31.9 LSB |
+| Residual of the ramp, rms from 390.625 kHz to 50 MHz, middle trim code | model | 10.61 mV | 10.00 mV | 11.13 mV |
+| Residual of the ramp after trim | model | 42.0 LSB | 35.8 LSB | 49.0 LSB |
+| Residual of the ramp within 64 codes of mid-scale, after trim | model | 27.3 LSB | 23.3 LSB | 31.9 LSB |
 
 A ramp histogram (code density) test is not biased by the residual away from the ends of the range, as long as the residual's distribution does not change with the level. Every sample is then the ramp's level plus a draw from the same distribution, and the density of the sum is the ramp's uniform density convolved with that distribution. The result is uniform again wherever the ramp runs on by a few residual rms past the code on both sides, so each code's count stays proportional to its width and the residual acts as dither. Within about three residual rms of either end (up to 145 LSB at fast, 3.5% of the range) the density falls off, so those codes must be left out, or the ramp must pass the ADC's range by that much.
 
-The modulator's residual does change with the level near mid-scale, where it falls to about two thirds of its value elsewhere, and a histogram collects more samples where the residual is smaller. We checked its size by hand with the parameters of tt seed 1 from the run above, running 2^18 cycles of the model for each of ramp steps 1, 2 and 3 and reading them with an ideal 12-bit quantizer that spans the ramp. Around mid-scale the counts averaged over 32 codes rose by up to 16%, and the integral of the code widths showed a bump of about 8 LSB. The counts averaged over 128 codes followed the same pattern for the three ramp steps (correlation 0.9), so more ramps will not average it away. DNL and INL read by a histogram within about 100 codes of mid-scale carry this error.
+The modulator's residual does change with the level near mid-scale, where it falls to about two thirds of its value elsewhere, and a histogram collects more samples where the residual is smaller. We checked its size by hand with the parameters of tt seed 1 from the CI run on 87f64f2, running 2^18 cycles of the model for each of ramp steps 1, 2 and 3 and reading them with an ideal 12-bit quantizer that spans the ramp. Around mid-scale the counts averaged over 32 codes rose by up to 16%, and the integral of the code widths showed a bump of about 8 LSB. The counts averaged over 128 codes followed the same pattern for the three ramp steps (correlation 0.9), so more ramps will not average it away. DNL and INL read by a histogram within about 100 codes of mid-scale carry this error.
 
-A method that counts the samples between code transitions is biased. It takes the number of samples that the ramp spends between two transitions as the width of the code, which holds only while the output code passes each transition once. With a residual of 35 to 48 LSB rms, the code changes in 97% of the samples, by 14 codes rms from one sample to the next (the tt seed-1 ramp of the run above, by hand), so the counted intervals follow the residual and not the code widths. Averaging over more ramps leaves this error in place, because it lies in what is counted. That method needs a residual well below one LSB.
+A method that counts the samples between code transitions is biased. It takes the number of samples that the ramp spends between two transitions as the width of the code, which holds only while the output code passes each transition once. With a residual of 35 to 48 LSB rms, the code changes in 97% of the samples, by 14 codes rms from one sample to the next (the tt seed-1 ramp of the CI run on 87f64f2, by hand), so the counted intervals follow the residual and not the code widths. Averaging over more ramps leaves this error in place, because it lies in what is counted. That method needs a residual well below one LSB.
 
 ## Model
 

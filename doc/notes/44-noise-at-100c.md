@@ -28,6 +28,10 @@ The loads had a larger gm than the pair (4.0 against 3.7 mS at twice the current
 
 The tail (2560/1), the pair (768/1 each) and the loads (320/2 each) doubled together, so every device keeps its current density and gate voltages and the second stage, which mirrors the loads, keeps its current. Each of the first stage's noise terms falls by half: thermal with the pair's gm, the loads' flicker with their doubled gate area. The Miller capacitors went from 10 to 20 pF to keep the unity-gain frequency at the doubled gm.
 
-`signoff sim signoff/furtapstim.toml noise stability` on the schematic netlists with the extracted array: the noise row reads at most 18.95 uV (slow, 1.62 V, 100 C), 17.82 uV at tt and 16.56 uV at fast, both at 1.62 V and 100 C. The differential phase margin rose to 72.8, 75.5 and 69.5 deg at tt, slow and fast (68.7, 69.7 and 68.5 before), and the common-mode one reads 93.1, 99.9 and 85.8 deg. The TIA's headroom row stays at 71 mV at slow. The first stage draws 0.69 mW more at tt, which the power row (4 mW at tt) holds.
+`signoff sim signoff/furtapstim.toml noise stability` on the schematic netlists with the extracted array: the noise row reads at most 18.95 uV (slow, 1.62 V, 100 C), 17.82 uV at tt and 16.56 uV at fast, both at 1.62 V and 100 C. The differential phase margin rose to 72.8, 75.5 and 69.5 deg at tt, slow and fast (68.7, 69.7 and 68.5 before), and the common-mode one reads 93.1, 99.9 and 85.8 deg. The TIA's headroom row stays at 71 mV at slow. The first stage's tail went from 345 to 690 uA at tt.
 
 A lower-power path, longer loads at the old current with the second stage shrunk to match, was not tried: the smaller second-stage gm would have moved the non-dominant pole down and cost phase margin.
+
+## Outcome
+
+In the CI run of 2026-12-22 on a clean clone of 0dfab34 every row of the specification is met. The noise row reads at most 17.8, 18.9 and 16.6 uV at tt, slow and fast, each at 100 C and 1.62 V, and at most 16.0 uV at 0 C. The power at tt rose from 2.89 to 3.51 mW against 4 mW. The full-scale codes stayed at 26, 12 and 43 (error after trim -0.224, -0.275 and -0.097%), the start-up error reads at most 2.12 mV, the tone 82.6 dB, and the model's worst SNDR over 20 seeds 76.1, 76.6 and 77.6 dB. `make crossings` on 7cc62a1 met every row, with the differential phase margin at least 62.0 deg (ss with low R and C, 64.1 before).
