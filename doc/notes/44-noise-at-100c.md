@@ -34,4 +34,4 @@ A lower-power path, longer loads at the old current with the second stage shrunk
 
 ## Outcome
 
-In the CI run of 2026-12-22 on a clean clone of 0dfab34 every row of the specification is met. The noise row reads at most 17.8, 18.9 and 16.6 uV at tt, slow and fast, each at 100 C and 1.62 V, and at most 16.0 uV at 0 C. The power at tt rose from 2.89 to 3.51 mW against 4 mW. The full-scale codes stayed at 26, 12 and 43 (error after trim -0.224, -0.275 and -0.097%), the start-up error reads at most 2.12 mV, the tone 82.6 dB, and the model's worst SNDR over 20 seeds 76.1, 76.6 and 77.6 dB. `make crossings` on 7cc62a1 met every row, with the differential phase margin at least 62.0 deg (ss with low R and C, 64.1 before).
+In the CI run of 2026-12-22 on a clean clone of 0dfab34 every row of the specification is met; signoff failed there only because the noise row still stood in signoff/pending, which the next commit emptied of it. The noise row reads at most 17.8, 18.9 and 16.6 uV at tt, slow and fast, each at 100 C and 1.62 V, and at most 16.0 uV at 0 C. The power at tt rose from 2.89 to 3.51 mW against 4 mW. The full-scale codes stayed at 26, 12 and 43 (error after trim -0.224, -0.275 and -0.097%), the start-up error reads at most 2.12 mV, the tone 82.6 dB, and the model's worst SNDR over 20 seeds 76.1, 76.6 and 77.6 dB. `make crossings` on 7cc62a1 met every row, with the differential phase margin at least 62.0 deg (ss with low R and C, 64.1 before).
