@@ -20,7 +20,7 @@ furtapstim is an on-die test stimulus DAC for SoCs that carry 12-bit, 100 MHz mo
 
 ## Results
 
-All figures come from the CI run of 2026-12-22 on a clean clone of 0dfab34 (`.ci/run`, which printed 93.6 CPU-minutes and 14.8 minutes of wall time; see below). The DAC's rows (`signoff run signoff/furtapstim.toml`) simulate fts_bias, fts_drivers and fts_tia from their schematics (kit devices with junction areas and estimated wire loads) and the array from the merged extraction of its layout. The model's rows come from fts_dac_model with parameters from block simulations of those same netlists at each corner and mismatch seed. The array's own row (`signoff run signoff/fts_array.toml`) is from its extraction alone. Noise is a `.noise` estimate over 1 kHz to 390 kHz, at 0 and 100 C and at 1.62 and 1.98 V at each corner. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). Both configurations end in SIGNOFF PASS: every row of the specification is met.
+All figures come from the CI run of 2026-12-22 on a clean clone of 0dfab34 (`.ci/run`, which printed 93.6 CPU-minutes and 14.8 minutes of wall time; see below). The CI run on 18f088a, which changed only documents, the noise plot's script and the pending list, read the same figures and ended in SIGNOFF PASS on both configurations, in 113.6 CPU-minutes and 17.4 minutes while the machine ran about a fifth slower (the drivers bench took 1.4 minutes against 1.1). The DAC's rows (`signoff run signoff/furtapstim.toml`) simulate fts_bias, fts_drivers and fts_tia from their schematics (kit devices with junction areas and estimated wire loads) and the array from the merged extraction of its layout. The model's rows come from fts_dac_model with parameters from block simulations of those same netlists at each corner and mismatch seed. The array's own row (`signoff run signoff/fts_array.toml`) is from its extraction alone. Noise is a `.noise` estimate over 1 kHz to 390 kHz, at 0 and 100 C and at 1.62 and 1.98 V at each corner. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). Both configurations end in SIGNOFF PASS: every row of the specification is met.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|

@@ -64,7 +64,7 @@ The pulse takes about 3.6% of the full scale at tt. The unit current is raised f
 
 ## Results
 
-CI run of 2026-12-22 on a clean clone of 0dfab34 (`signoff run signoff/furtapstim.toml` and `signoff run signoff/fts_array.toml`). Both configurations end in SIGNOFF PASS. The transistor rows simulate fts_bias, fts_drivers and fts_tia from their schematics and the array from the merged extraction of its layout ("extracted" below). The model rows use fts_dac_model with parameters from block simulations of the same netlists at the same corner and seed ("model"). Noise is a `.noise` estimate. Mismatch rows give the worst of 20 fixed seeds.
+CI run of 2026-12-22 on a clean clone of 0dfab34 (`signoff run signoff/furtapstim.toml` and `signoff run signoff/fts_array.toml`); the CI run on 18f088a read the same figures, and both configurations end there in SIGNOFF PASS. The transistor rows simulate fts_bias, fts_drivers and fts_tia from their schematics and the array from the merged extraction of its layout ("extracted" below). The model rows use fts_dac_model with parameters from block simulations of the same netlists at the same corner and seed ("model"). Noise is a `.noise` estimate. Mismatch rows give the worst of 20 fixed seeds.
 
 | Figure | Source | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
