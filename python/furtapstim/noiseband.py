@@ -13,11 +13,12 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from furtapstim.bench import BenchError, echoed
+
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 # `noise v(out[,ref]) source kind points start stop [points_per_summary]`
 SWEEP = re.compile(r"^\s*noise\s+v\([^)]*\)\s+\S+\s+((?:dec|oct|lin)\s+\S+\s+\S+\s+\S+)", re.I | re.M)
-TOTAL = re.compile(r"^total_uv\s*=\s*(\S+)\s*$", re.M)
 # A sweep's band must match the one asked for to this share of the white noise
 # power: 0.1% of the rms, against the 4.4% of power that a band ending at 354.8 kHz
 # instead of 390 kHz leaves out.
@@ -69,14 +70,12 @@ echo "total_uv = $&onoise_total"
                                   cwd=folder, timeout=60)
         except (OSError, subprocess.TimeoutExpired) as error:
             raise BandError(f"ngspice did not run: {error}") from None
-    found = TOTAL.findall(done.stdout)
-    if done.returncode != 0 or len(found) != 1:
+    if done.returncode != 0:
         raise BandError(f"ngspice gave no total for sweep {sweep!r} (exit {done.returncode})")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise BandError(f"ngspice's total {found[0]!r} is not a number") from None
-    return value * 1e6
+        return echoed(done.stdout, "total_", ["uv"])["uv"] * 1e6
+    except BenchError as error:
+        raise BandError(f"ngspice gave no total for sweep {sweep!r}: {error}") from None
 
 
 def check(sweep, low, high, ohms=10e3, temp=27.0):

@@ -16,7 +16,8 @@ VDD = 1.8
 MODEL_RUN = "tt_sample_1"
 NOISE_SPECTRUM = "noise_balanced_spectrum.txt"
 # The noise row runs at both ends of supply and temperature; its worst point is plotted.
-NOISE_CORNER, NOISE_POINT = "slow", "slow_temp_100_vdd_1.62"
+NOISE_CORNER, NOISE_TEMP, NOISE_VDD = "slow", 100, 1.62
+NOISE_POINT = f"{NOISE_CORNER}_temp_{NOISE_TEMP}_vdd_{NOISE_VDD}"   # signoff's run folder of that point
 NOISE_LOW, NOISE_HIGH = 1e3, 390e3
 DPI = 90
 
@@ -167,7 +168,8 @@ def noise_plot(spec, picture, plot):
     axis.set_xlim(NOISE_LOW, NOISE_HIGH)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/sqrt(Hz))")
-    axis.set_title(".noise estimate at slow, 1.62 V, 100 C, balanced taps\nschematic blocks with the extracted array", fontsize=9)
+    axis.set_title(f".noise estimate at {NOISE_CORNER}, {NOISE_VDD} V, {NOISE_TEMP} C, balanced taps\n"
+                    "schematic blocks with the extracted array", fontsize=9)
     axis.text(0.97, 0.92, f"{total_uv:.1f} uV rms from {frequency[0] / 1e3:.0f} kHz to {frequency[-1] / 1e3:.0f} kHz",
               transform=axis.transAxes, ha="right", fontsize=8)
     axis.yaxis.set_major_formatter("{x:.0f}")

@@ -4,7 +4,7 @@ The noise row holds at both ends of the supply (1.62, 1.98 V) and of the tempera
 
 ## Why the bench passed
 
-- `noise ... dec 20 1k 390k` ends at its last grid point, 354.8 kHz, and ngspice integrates only between the points of its sweep, so the figure covered 1 kHz to 354.8 kHz and read about 4% low (17.3 uV at tt against 18.0 uV over the whole band). The model's block run used the same kind of sweep.
+- `noise ... dec 20 1k 390k` ends at its last grid point, 354.8 kHz, and ngspice integrates only between the points of its sweep, so the figure covered 1 kHz to 354.8 kHz and read low: a white density keeps 91% of its power, 95.4% of its rms, on that band. The model's block run used the same kind of sweep.
 - The row ran only at the three corners, and none of them is 100 C with typical or high resistors.
 
 Fix of the bench: the bench and the model's block run sweep linearly, 1 kHz apart, with their last point on the band's edge (python/furtapstim/noiseband.py). tests/test_noiseband.py runs each sweep on a 10 kohm resistor, whose white noise over the band is known, and shows that the decade sweep fails the same check. With that bench the row failed at slow and tt at 100 C before any circuit change.
