@@ -224,3 +224,10 @@ come from the array's schematic, later ones from its merged extraction.
      - minor
      - Sweep ends at 390 kHz; TIA first stage at twice the current and width.
      - ``tests/test_noiseband.py``; bench ``noise``, twelve points.
+   * - R23
+     - iref stated as 10 uA (benches: 10.11 uA); no power-up order for settle; held code over
+       temperature unstated.
+     - minor
+     - Documents state the benches' reference, settle high while vdd rises, retrim after
+       temperature or supply change.
+     - doc/runs/reference_power_up_drift.md.

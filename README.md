@@ -24,8 +24,8 @@ All figures come from the CI run of 2026-12-22 on a clean clone of 0dfab34 (`.ci
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Full-scale error after trim, whole DAC with its logic | +-0.5% | -0.224% (code 26) | -0.275% (code 12) | -0.097% (code 43) | met, extracted array |
-| Full-scale error at the middle code, clocked | reported | +3.44% | +14.03% | -6.99% | reported |
+| Full-scale error after trim, whole DAC with its logic, benches' reference | +-0.5% | -0.224% (code 26) | -0.275% (code 12) | -0.097% (code 43) | met, extracted array |
+| Full-scale error at the middle code, clocked, benches' reference | reported | +3.44% | +14.03% | -6.99% | reported |
 | Trim range down, least of 20 mismatch samples | at least 20% | 20.25% | 20.21% | 20.27% | met, extracted array |
 | Trim range up, least of 20 mismatch samples | at least 20% | 20.23% | 20.15% | 20.25% | met, extracted array |
 | Largest trim step of 20 mismatch samples | at most 0.7% | 0.663% | 0.664% | 0.661% | met, extracted array |
@@ -46,6 +46,8 @@ All figures come from the CI run of 2026-12-22 on a clean clone of 0dfab34 (`.ci
 | Setup slack, worst of ss_100C_1v60 and ss_n40C_1v60, 5% derate | at least 0 | 0.333 ns | | | met, OpenROAD |
 | Hold slack, worst of ff_n40C_1v95 and ff_100C_1v95, 5% derate | at least 0 | 0.145 ns | | | met, OpenROAD |
 | FIR stopband of the drawn array's tap currents (own row) | at least 47.4 dB | 48.39 dB | 48.39 dB | 48.39 dB | met, extracted |
+
+The full-scale codes and errors hold for the benches' reference, a 10 uA source with 10 Mohm in parallel from vdd, which puts 10.11 uA into the iref pin at tt (10.09 at slow, 10.14 at fast). The full scale and the pre-trim error follow the pin current one for one: with exactly 10 uA the array current at the chosen code reads 0.9 to 1.3% lower, about two trim codes. A code holds the 0.5% only at the temperature and supply where it was chosen. The datasheet's Trim section and doc/runs/reference_power_up_drift.md give the hand runs behind both.
 
 The project's own rows hold the headroom of each block's tightest device (217 mV array, 170 mV bias, 71 mV TIA, all at slow), the drivers' rise-to-fall skew (0.79 ps at slow against a 4 ps share) and the margins of the return-to-both-on pulse: it is up at least 47 ps before any latch output moves (fast) and ends at least 333 ps after the last one settles (slow), with t_rz of 0.57 ns at tt, 0.65 ns at slow and 0.53 ns at fast. The array's configuration is DRC clean in Magic and KLayout, matches in LVS, and catches its planted layout fault. The four planted faults of the DAC's configuration (the TIA's Miller capacitors, the TIA's first-stage loads, a shift in the modulator, the driver latches opened before the pulse) are all caught.
 
@@ -93,7 +95,7 @@ Sweeps that are too long for CI are make targets whose results are written to do
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.8 V analog supply of the macro and its drivers |
-| iref | in | 10 uA reference current, pushed into the pin |
+| iref | in | reference current, pushed into the pin; the figures hold for 10.11 uA at tt (see Results) |
 | trim_on[62:0] | in | full-scale trim lines from fts_stim, unit k on while line k is high, steps of 0.65% |
 | settle | in | bypasses the bias filter while high (from fts_stim) |
 | clk | in | 100 MHz clock; the switches move on its falling edge |
@@ -101,7 +103,7 @@ Sweeps that are too long for CI are make targets whose results are written to do
 | vcm | in | output common-mode reference, 0.9 V |
 | outp, outn | out | differential output, 1.0 Vpp at full scale into 10 pF each |
 
-fts_stim takes clk, rst_n, mode (DC, ramp, sine or pattern), the stimulus settings and the 6-bit trim code, and gives tap[15:0], settle and trim_on[62:0]. trim_on is decoded from the trim pins by gates alone, so the bias holds its code from power-up. Settle is high for 2^14 cycles after reset and again for 2^14 cycles after every trim change, so a trim search must wait for settle to fall before it reads the full scale.
+fts_stim takes clk, rst_n, mode (DC, ramp, sine or pattern), the stimulus settings and the 6-bit trim code, and gives tap[15:0], settle and trim_on[62:0]. trim_on is decoded from the trim pins by gates alone, so the bias holds its code from power-up. Settle is high for 2^14 cycles after reset and again for 2^14 cycles after every trim change, so a trim search must wait for settle to fall before it reads the full scale. Settle must also be high while vdd rises: hold rst_n low until vdd is up, or change the trim code once it is. With settle low during power-up the bias filter's 22.5 pF holds vbp near vdd and the array stays off (datasheet, Operation).
 
 ## Layout of the repository
 
