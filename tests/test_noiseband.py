@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from furtapstim import blocks, noiseband
+from furtapstim import blocks
 from furtapstim.noiseband import BandError, check, lin_sweep, resistor_uv, sweeps, white_uv
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -49,11 +49,12 @@ def test_sweep_past_the_band_fails_and_so_does_a_doubled_resistor():
     assert resistor_uv("lin 390 1k 390k", ohms=40e3) == pytest.approx(2 * 8.0300, rel=1e-3)
 
 
-def test_deck_without_noise_and_bad_sweep_fail():
+def test_deck_without_noise_and_bad_sweep_fail(monkeypatch):
     with pytest.raises(BandError, match="no noise analysis"):
         sweeps("title\nr1 a 0 1k\n.end\n")
     with pytest.raises(BandError, match="no total"):
         resistor_uv("lin x 1k 390k")
-    with pytest.raises(BandError, match="did not run"):
-        noiseband.resistor_uv("lin 390 1k 390k", ngspice="/nonexistent/ngspice")
     assert math.isfinite(resistor_uv("lin 390 1k 390k"))
+    monkeypatch.setenv("PATH", "/nonexistent")
+    with pytest.raises(BandError, match="did not run"):
+        resistor_uv("lin 390 1k 390k")

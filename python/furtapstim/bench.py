@@ -101,18 +101,23 @@ cloadn outn 0 10p
 
 def run(corner, name, deck, minutes=20):
     """Run one deck in the bench's folder; any ngspice error fails the bench."""
-    path = corner.folder / f"{name}.sp"
+    return run_in(corner.folder, name, deck, minutes)
+
+
+def run_in(folder, name, deck, minutes=20):
+    """Run one deck in a folder and return its log; any ngspice error raises BenchError."""
+    path = folder / f"{name}.sp"
     path.write_text(deck)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True, text=True,
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                               timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
     log = done.stdout + done.stderr
-    (corner.folder / f"{name}.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or (found := ERRORS.search(log)):
         reason = found[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"
-        raise BenchError(f"{name}: ngspice failed ({reason}); see {corner.folder / (name + '.log')}")
+        raise BenchError(f"{name}: ngspice failed ({reason}); see {folder / (name + '.log')}")
     return log
 
 

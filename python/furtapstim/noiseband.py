@@ -9,11 +9,10 @@ law, which is exact for a white or a 1/f density.
 """
 import math
 import re
-import subprocess
 import tempfile
 from pathlib import Path
 
-from furtapstim.bench import BenchError, echoed
+from furtapstim.bench import BenchError, echoed, run_in
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -50,7 +49,7 @@ def white_uv(ohms, low, high, temp):
     return math.sqrt(4 * BOLTZMANN * (temp + KELVIN) * ohms * (high - low)) * 1e6
 
 
-def resistor_uv(sweep, ohms=10e3, temp=27.0, ngspice="ngspice"):
+def resistor_uv(sweep, ohms=10e3, temp=27.0):
     """onoise_total in uV rms of one resistor driven by a current, over an ngspice sweep."""
     deck = f"""noise band check on one resistor
 r1 a 0 {ohms:g}
@@ -63,17 +62,14 @@ echo "total_uv = $&onoise_total"
 .end
 """
     with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "band.sp"
-        path.write_text(deck)
         try:
-            done = subprocess.run([ngspice, "-b", str(path)], capture_output=True, text=True,
-                                  cwd=folder, timeout=60)
-        except (OSError, subprocess.TimeoutExpired) as error:
+            log = run_in(Path(folder), "band", deck, minutes=1)
+        except OSError as error:
             raise BandError(f"ngspice did not run: {error}") from None
-    if done.returncode != 0:
-        raise BandError(f"ngspice gave no total for sweep {sweep!r} (exit {done.returncode})")
+        except BenchError as error:
+            raise BandError(f"ngspice gave no total for sweep {sweep!r}: {error}") from None
     try:
-        return echoed(done.stdout, "total_", ["uv"])["uv"] * 1e6
+        return echoed(log, "total_", ["uv"])["uv"] * 1e6
     except BenchError as error:
         raise BandError(f"ngspice gave no total for sweep {sweep!r}: {error}") from None
 
