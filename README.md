@@ -47,7 +47,7 @@ All figures come from the CI run of 2026-12-22 on a clean clone of 0dfab34 (`.ci
 | Hold slack, worst of ff_n40C_1v95 and ff_100C_1v95, 5% derate | at least 0 | 0.145 ns | | | met, OpenROAD |
 | FIR stopband of the drawn array's tap currents (own row) | at least 47.4 dB | 48.39 dB | 48.39 dB | 48.39 dB | met, extracted |
 
-The full-scale codes and errors hold for the benches' reference, a 10 uA source with 10 Mohm in parallel from vdd, which puts 10.11 uA into the iref pin at tt (10.09 at slow, 10.14 at fast). The full scale and the pre-trim error follow the pin current one for one: with exactly 10 uA the array current at the chosen code reads 0.9 to 1.3% lower, about two trim codes. A code holds the 0.5% only at the temperature and supply where it was chosen. The datasheet's Trim section and doc/runs/reference_power_up_drift.md give the hand runs behind both.
+The full-scale codes and errors hold for the benches' reference, a 10 uA source with 10 Mohm in parallel from vdd, which puts 10.11 uA into the iref pin at tt (10.09 at slow, 10.14 at fast). The full scale and the pre-trim error follow the pin current one for one: with exactly 10 uA the array current at the chosen code reads 0.9 to 1.3% lower, about two trim codes. A code holds the 0.5% only at the temperature and supply where it was chosen. The datasheet's Trim section and doc/runs/reference_power_up_drift.md give the hand runs behind both (on 6f887b4; bias, drivers and TIA from their schematics, the array from its extraction).
 
 The project's own rows hold the headroom of each block's tightest device (217 mV array, 170 mV bias, 71 mV TIA, all at slow), the drivers' rise-to-fall skew (0.79 ps at slow against a 4 ps share) and the margins of the return-to-both-on pulse: it is up at least 47 ps before any latch output moves (fast) and ends at least 333 ps after the last one settles (slow), with t_rz of 0.57 ns at tt, 0.65 ns at slow and 0.53 ns at fast. The array's configuration is DRC clean in Magic and KLayout, matches in LVS, and catches its planted layout fault. The four planted faults of the DAC's configuration (the TIA's Miller capacitors, the TIA's first-stage loads, a shift in the modulator, the driver latches opened before the pulse) are all caught.
 

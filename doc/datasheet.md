@@ -6,7 +6,7 @@ furtapstim is a test stimulus DAC for on-die monitor ADCs. A third-order CIFF de
 
 After reset fts_stim holds `settle` high for 2^14 cycles (164 us at 100 MHz). While it is high, the bias filter is bypassed so that the bias lines reach their value quickly. Once it falls, vbp and vbc are held through a filter with its pole below 1 Hz, which removes the noise of the bias chain from the output. A change of the trim code starts the settle period again, so a trim search must wait for `settle` to fall before it reads the full scale.
 
-`settle` must be high while vdd rises. fts_stim holds it high while rst_n is low, so hold rst_n low until vdd is up; if the logic is already out of reset when vdd rises, change the trim code once vdd is up, which starts the settle period again. With settle low during power-up the filter capacitor from vbp to vdd (22.5 pF) carries vbp up with the supply and only the pseudo-resistor pulls it down, with the filter's pole at 0.013 Hz at tt and below 1 Hz at every corner, so the array stays off. In hand runs of the trim bench's deck with a 10 us supply ramp (doc/runs/reference_power_up_drift.md), the array carried at most 1.6 nA 500 us later with settle low, at tt, slow and fast, against 280 to 287 uA with settle high, within 0.01% of its DC value 100 us after the ramp began.
+`settle` must be high while vdd rises. fts_stim holds it high while rst_n is low, so hold rst_n low until vdd is up; if the logic is already out of reset when vdd rises, change the trim code once vdd is up, which starts the settle period again. With settle low during power-up the filter capacitor from vbp to vdd (22.5 pF) carries vbp up with the supply and only the pseudo-resistor pulls it down, with the filter's pole at 0.013 Hz at tt and below 1 Hz at every corner, so the array stays off. In hand runs of the trim bench's deck with a 10 us supply ramp (doc/runs/reference_power_up_drift.md, on 6f887b4, the bias's schematic with the extracted array), the array carried at most 1.6 nA 500 us later with settle low, at tt, slow and fast, against 280 to 287 uA with settle high, within 0.01% of its DC value 100 us after the ramp began.
 
 A full-scale code drives the modulator with u = +-0.75, and the mean differential output is u times I_tot times R_f. The trim scales I_tot in 63 equal steps. The tap register resets to 0x5555, which puts half of the units on each side, so the output starts at mid-scale.
 
@@ -201,9 +201,9 @@ The DAC's transistor benches simulate this merged extraction. Its first version 
 
 The trim current is 123 base units plus one of 63 thermometer units for each code, each unit behind its own switch on one trim line of fts_stim. The middle value, the mean of codes 31 and 32, is 154.5 units, so code 0 gives -20.4% and code 63 gives +20.4% of the middle value in steps of 0.65%. The drivers' pulse takes about 3.6% of the full scale at tt, which no DC solution sees, so the fullscale bench picks the code at each corner from a DC sweep of the array current and one static full-scale point, scaled by the clocked ratio of a 17-cycle transient of bias, drivers and array with every tap on one side. It then runs the whole DAC at that code and moves the code once more if the measured gain shows another code closer.
 
-The codes and errors hold for the benches' reference: a 10 uA source with 10 Mohm in parallel, from vdd into iref, which puts 10.113 uA into the pin at tt, 10.092 uA at slow and 10.136 uA at fast (operating points of the trim bench's deck, doc/runs/reference_power_up_drift.md). The full scale and the pre-trim error follow the pin current one for one. With exactly 10 uA into the pin the array current at the chosen code reads 1.11%, 0.91% and 1.33% lower, so by that ratio the middle-code errors fall by 1.0 to 1.2 points and the closest codes become two higher (28, 14 and 45). The whole DAC was not run with exactly 10 uA.
+The codes and errors hold for the benches' reference: a 10 uA source with 10 Mohm in parallel, from vdd into iref, which puts 10.113 uA into the pin at tt, 10.092 uA at slow and 10.136 uA at fast (operating points of the trim bench's deck on 6f887b4, the bias's schematic with the extracted array, doc/runs/reference_power_up_drift.md). The full scale and the pre-trim error follow the pin current one for one. With exactly 10 uA into the pin the array current at the chosen code reads 1.11%, 0.91% and 1.33% lower, so by that ratio the middle-code errors fall by 1.0 to 1.2 points and the closest codes become two higher (28, 14 and 45). The whole DAC was not run with exactly 10 uA.
 
-The code sets the full scale within 0.5% only at the temperature and supply where it was chosen, so trim again after either changes. In hand runs of the fullscale bench at tt (the same record) the clocked middle-code error reads +1.56% at 0 C and 1.62 V and +8.34% at 100 C and 1.98 V, against +3.44% at 27 C and 1.8 V, and the bench chooses codes 29 and 20 against 26. By the ratio of those errors, code 26 held from 27 C and 1.8 V reads about -2.0% at the cold end and +4.5% at the hot end; the whole DAC was not run at a held code.
+The code sets the full scale within 0.5% only at the temperature and supply where it was chosen, so trim again after either changes. In hand runs of the fullscale bench at tt (the same record; schematic blocks with the extracted array) the clocked middle-code error reads +1.56% at 0 C and 1.62 V and +8.34% at 100 C and 1.98 V, against +3.44% at 27 C and 1.8 V, and the bench chooses codes 29 and 20 against 26. By the ratio of those errors, code 26 held from 27 C and 1.8 V reads about -2.0% at the cold end and +4.5% at the hot end; the whole DAC was not run at a held code.
 
 ![Trim](trim.png)
 
